@@ -1,0 +1,40 @@
+# Jarnic build: netlists, main job and checks
+KIT ?= sky130A
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+BUILD := build
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists kit sim check test signoff clean
+
+all: netlists
+
+kit:
+	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "error: kit '$(KIT)' not found under $(PDK_ROOT); Jarnic is built on sky130A" >&2; exit 2; }
+	@test -f "$(XSCHEMRC)" || { echo "error: kit '$(KIT)' has no xschemrc at $(XSCHEMRC)" >&2; exit 2; }
+
+netlists: kit $(NETLISTS)
+
+# xschem wants a writable HOME with a .xschem folder, so it gets one of its own
+$(BUILD)/%.spice: cells/%.sch cells/%.sym | kit
+	@mkdir -p $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+sim: netlists
+	signoff sim signoff/jarnic.toml chain --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+check: netlists test signoff
+
+clean:
+	rm -rf $(BUILD)

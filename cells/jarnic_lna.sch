@@ -1,0 +1,163 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Jarnic noise-cancelling LNA: matching stage, auxiliary path, bleed and RFOUT servo} -40 -760 0 0 0.4 0.4 {}
+T {matching stage} -40 -640 0 0 0.3 0.3 {}
+T {auxiliary path} 560 -640 0 0 0.3 0.3 {}
+T {bleed} 980 -760 0 0 0.3 0.3 {}
+T {RFOUT servo} 1380 -640 0 0 0.3 0.3 {}
+T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 24 mS at 2.4 mA} 60 20 0 0 0.2 0.2 {}
+T {cascode lifts R_X for the gain spread} 60 -220 0 0 0.2 0.2 {}
+T {servo-driven load, L = 0.35 for R_X near 2 kohm} 60 -430 0 0 0.2 0.2 {}
+T {Rf near 390 ohm, res_high_po as in the bias} 220 -220 0 0 0.2 0.2 {}
+T {7.2 pF, 60 ohm at 0.3 GHz} 220 -10 0 0 0.2 0.2 {}
+T {3.6 pF, M2 gate about 0.5 pF} 420 -10 0 0 0.2 0.2 {}
+T {gm2 near 58 mS at 3.7 mA for the auxiliary noise term} 660 20 0 0 0.2 0.2 {}
+T {cascode keeps the Miller capacitance of M2 small} 660 -220 0 0 0.2 0.2 {}
+T {gm3 = gm2/(1 + Rf/Rs), near 7 mS} 820 -360 0 0 0.2 0.2 {}
+T {lvt in an isolated p-well, body on RFOUT, so VGS3 has no body effect (headroom)} 820 -340 0 0 0.2 0.2 {}
+T {3.0 mA, about 80 % of I2, 130 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
+T {split tails with Rdg between them set the pair's gm without a DC drop} 1380 -300 0 0 0.2 0.2 {}
+T {186 kohm: gm of the pair near 4 uS, loop crossing near 2 MHz} 1720 -250 0 0 0.2 0.2 {}
+T {186 kohm and 0.2 pF keep 900 MHz off the servo input} 1420 -120 0 0 0.2 0.2 {}
+T {dominant pole of the servo loop, about 7 pF} 2020 -300 0 0 0.2 0.2 {}
+T {load off in power-down} 2020 -500 0 0 0.2 0.2 {}
+T {AC grounds of the cascode gates and the bleed gate} 380 -560 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -700 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -680 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -200 -660 0 0 {name=p3 lab=RFIN}
+C {devices/iopin.sym} -200 -640 0 0 {name=p4 lab=RFOUT}
+C {devices/iopin.sym} -200 -620 0 0 {name=p5 lab=G2}
+C {devices/iopin.sym} -200 -600 0 0 {name=p6 lab=VC1}
+C {devices/iopin.sym} -200 -580 0 0 {name=p7 lab=VC2}
+C {devices/iopin.sym} -200 -560 0 0 {name=p8 lab=VBP}
+C {devices/iopin.sym} -200 -540 0 0 {name=p9 lab=VREF}
+C {devices/iopin.sym} -200 -520 0 0 {name=p10 lab=ISRV}
+C {devices/iopin.sym} -200 -500 0 0 {name=p11 lab=EN}
+C {devices/iopin.sym} -200 -480 0 0 {name=p12 lab=SOUT}
+C {devices/iopin.sym} -200 -460 0 0 {name=p13 lab=LG}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=D1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RFIN}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1C L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=VC1}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=D1}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=ML L=0.35 W=720 nf=360 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l9 lab=X}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=LG}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/res_high_po_2p85.sym} 200 -200 0 0 {name=RF L=2.2 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -230 0 1 {name=l13 lab=X}
+C {devices/lab_pin.sym} 200 -170 0 1 {name=l14 lab=XF}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -30 0 1 {name=l16 lab=XF}
+C {devices/lab_pin.sym} 200 30 0 1 {name=l17 lab=RFIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l18 lab=RFIN}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l19 lab=G2}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=560 nf=140 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l20 lab=D2}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=G2}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2C L=0.15 W=560 nf=140 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l24 lab=RFOUT}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 lab=VC2}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l26 lab=D2}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l27 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=M3 L=0.15 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=X}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l30 lab=RFOUT}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l31 lab=RFOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MB L=1 W=440 nf=220 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l32 lab=RFOUT}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l33 lab=VBP}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l34 lab=SB}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l35 lab=VDD}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 -600 0 0 {name=RDEG L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -630 0 1 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} 1200 -570 0 1 {name=l37 lab=SB}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l38 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MSD L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -370 0 1 {name=l42 lab=ISRV}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=l43 lab=ISRV}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l45 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MSTA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -370 0 1 {name=l46 lab=TA}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=l47 lab=ISRV}
+C {devices/lab_pin.sym} 1620 -430 0 1 {name=l48 lab=VDD}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=l49 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MSTB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l50 lab=TB}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l51 lab=ISRV}
+C {devices/lab_pin.sym} 1820 -430 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l53 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -250 0 0 {name=RDG L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 -280 0 1 {name=l54 lab=TA}
+C {devices/lab_pin.sym} 1700 -220 0 1 {name=l55 lab=TB}
+C {devices/lab_pin.sym} 1680 -250 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPA L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l57 lab=NA}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l58 lab=SLP}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l59 lab=TA}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MPB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l61 lab=SOUT}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l62 lab=VREF}
+C {devices/lab_pin.sym} 1820 -130 0 1 {name=l63 lab=TB}
+C {devices/lab_pin.sym} 1820 -100 0 1 {name=l64 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNA L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=l65 lab=NA}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l66 lab=NA}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1620 100 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MNB L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l69 lab=SOUT}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l70 lab=NA}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -100 0 0 {name=RLP L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l73 lab=RFOUT}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=l74 lab=SLP}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CLP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=l76 lab=SLP}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l77 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CCOMP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -330 0 1 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 2000 -270 0 1 {name=l79 lab=SOUT}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -470 0 1 {name=l80 lab=SOUT}
+C {devices/lab_pin.sym} 1980 -500 0 0 {name=l81 lab=EN}
+C {devices/lab_pin.sym} 2020 -530 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 2020 -500 0 1 {name=l83 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MDC1 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l85 lab=VC1}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -480 0 0 {name=MDC2 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -510 0 1 {name=l88 lab=VSS}
+C {devices/lab_pin.sym} 580 -480 0 0 {name=l89 lab=VC2}
+C {devices/lab_pin.sym} 620 -450 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 620 -480 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -620 0 0 {name=MDBP L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -590 0 1 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 980 -620 0 0 {name=l93 lab=VBP}
+C {devices/lab_pin.sym} 1020 -650 0 1 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1020 -620 0 1 {name=l95 lab=VDD}
+T {wire estimate at X, removed once extracted} 160 -320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 -400 0 0 {name=CWX value=25f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 200 -430 0 1 {name=l96 lab=X}
+C {devices/lab_pin.sym} 200 -370 0 1 {name=l97 lab=VSS}

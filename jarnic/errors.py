@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """An input that is missing, unreadable, garbled or incomplete."""
