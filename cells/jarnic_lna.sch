@@ -14,12 +14,12 @@ T {cascode lifts R_X for the gain spread} 60 -220 0 0 0.2 0.2 {}
 T {servo-driven load, L = 0.35 for R_X near 2 kohm} 60 -430 0 0 0.2 0.2 {}
 T {Rf near 390 ohm, res_high_po as in the bias} 220 -220 0 0 0.2 0.2 {}
 T {7.2 pF, 60 ohm at 0.3 GHz} 220 -10 0 0 0.2 0.2 {}
-T {3.6 pF, M2 gate about 0.5 pF} 420 -10 0 0 0.2 0.2 {}
-T {gm2 near 58 mS at 3.7 mA for the auxiliary noise term} 660 20 0 0 0.2 0.2 {}
+T {10.8 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} 420 -10 0 0 0.2 0.2 {}
+T {gm2 near 86 mS at 5.5 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 20 0 0 0.2 0.2 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -220 0 0 0.2 0.2 {}
-T {gm3 = gm2/(1 + Rf/Rs), near 7 mS} 820 -360 0 0 0.2 0.2 {}
+T {gm3 = gm2/(1 + Rf/Rs), near 10 mS at 1.6 mA} 820 -360 0 0 0.2 0.2 {}
 T {lvt in an isolated p-well, body on RFOUT, so VGS3 has no body effect (headroom)} 820 -340 0 0 0.2 0.2 {}
-T {3.0 mA, about 80 % of I2, 130 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
+T {about 80 % of I2, 65 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
 T {split tails with Rdg between them set the pair's gm without a DC drop} 1380 -300 0 0 0.2 0.2 {}
 T {186 kohm: gm of the pair near 4 uS, loop crossing near 2 MHz} 1720 -250 0 0 0.2 0.2 {}
 T {186 kohm and 0.2 pF keep 900 MHz off the servo input} 1420 -120 0 0 0.2 0.2 {}
@@ -61,15 +61,15 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l15 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l16 lab=XF}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l17 lab=RFIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l18 lab=RFIN}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l19 lab=G2}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=560 nf=140 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l20 lab=D2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=G2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2C L=0.15 W=560 nf=140 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2C L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l24 lab=RFOUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 lab=VC2}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l26 lab=D2}
@@ -79,12 +79,12 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l30 lab=RFOUT}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l31 lab=RFOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MB L=1 W=440 nf=220 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MB L=1 W=880 nf=440 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l32 lab=RFOUT}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l33 lab=VBP}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l34 lab=SB}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l35 lab=VDD}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1200 -600 0 0 {name=RDEG L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1200 -600 0 0 {name=RDEG1 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -630 0 1 {name=l36 lab=VDD}
 C {devices/lab_pin.sym} 1200 -570 0 1 {name=l37 lab=SB}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l38 lab=VSS}
@@ -161,3 +161,7 @@ T {wire estimate at X, removed once extracted} 160 -320 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 -400 0 0 {name=CWX value=25f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 200 -430 0 1 {name=l96 lab=X}
 C {devices/lab_pin.sym} 200 -370 0 1 {name=l97 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1300 -600 0 0 {name=RDEG2 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 -630 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1300 -570 0 1 {name=l40 lab=SB}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=l41 lab=VSS}
