@@ -6,11 +6,19 @@ BUILD := build
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,$(BUILD)/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+# post scripts of the benches run python3 from PATH, so the venv goes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all netlists kit sim check test signoff clean
 
-all: netlists
+all: netlists $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf pytest
+	touch $@
 
 kit:
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "error: kit '$(KIT)' not found under $(PDK_ROOT); Jarnic is built on sky130A" >&2; exit 2; }
@@ -25,13 +33,13 @@ $(BUILD)/%.spice: cells/%.sch cells/%.sym | kit
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
-sim: netlists
+sim: netlists $(VENV)/.done
 	signoff sim signoff/jarnic.toml chain --corner tt
 
-test:
+test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists $(VENV)/.done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and each finding below was checked against the plan
+and fixed there. The table keeps the failing case, its severity, the fix, and the test or run that
+covers it, with the release in which that test comes. Severity is the reviewers' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, release
+   * - DR1
+     - Rf is AC-coupled, so node X has no DC path. With a current-source load, X is set by a current
+       balance into R_X and drifts until M2 leaves saturation.
+     - serious
+     - A slow servo (PMOS pair with split tails and a degeneration resistor, 7.2 pF dominant pole)
+       compares the low-passed RFOUT with VREF and drives the gate of the PMOS load.
+     - Row servo_pm from the servo bench (0.1). The ac bench prints the core's node voltages at
+       every corner (0.1). Mismatch rows show RFOUT held in every sample (0.2).
+   * - DR2
+     - With gm2/gm3 near 7 and one current, M3 needs an overdrive above 1 V, which puts X above VDD.
+       ss_hot sets the stack, and the -30 dBm swing exceeds the margin.
+     - serious
+     - A degenerated PMOS bleed carries about 70 % of I2 into RFOUT. M3 is an nfet_01v8_lvt with its
+       body on RFOUT, so VGS3 has no body effect.
+     - Chain and ac benches at ss_hot and ss_cold (CI from 0.1). The crossing runs before the
+       corners close (0.2).
+   * - DR3
+     - The M2 width is held by the input capacitance, so gm2 and the auxiliary noise term miss the
+       budget, and NF reaches 4.5 dB at ss_hot.
+     - serious
+     - A cascode on M2. gamma was measured before sizing (1.69 at the M2 bias, benches/gamma.sp),
+       which is higher than the plan's 1, so M2 runs at 86 mS and its coupling capacitor is 10.8 pF.
+     - Rows nf_900 and nf_mismatch (0.1). The gamma run is kept as benches/gamma.sp (0.1).
+   * - DR4
+     - The bias current moves about 3 times between ss_cold and ff_hot, and R_X and the RFOUT
+       conductance move with it, for a 3.9 dB gain spread.
+     - serious
+     - Cascode on M1, L = 0.35 in the load, L = 1 in the bleed, cascode on M2.
+     - Rows gain_900 and gain_900_ceiling with their temperature sweep, and the spread goal (0.1).
+   * - DR5
+     - A 1 nF DC block with R_B of 5 kohm settles in 23 to 32 us, and the start-up row passes while
+       the LNA is still settling.
+     - serious
+     - Every bench uses a 100 pF block. Chain and supply measure after settling. The startup bench
+       checks RFIN and RFOUT within 10 mV.
+     - Rows startup, function_tt and function (0.1). The startup bench prints RFIN and RFOUT
+       errors (0.1).
+   * - DR6
+     - Eleven power-up transients at 900 MHz can take 26 to 96 minutes on 8 cores.
+     - serious
+     - A chain run lasts 12 us. Testmode takes its RF-off readings with no tone. Each bench's wall
+       time at tt is recorded and given to signoff as its minutes.
+     - Wall time of the whole signoff run, recorded in the README (0.1).
+   * - DR7
+     - The start-up row can pass with no start-up branch (a ramp from zero starts the loop, a short
+       PD pulse leaves the gates charged, a transient operating point is itself a start-up).
+     - serious
+     - EN forces the dead state. The startup bench holds PD high through the ramp, fails unless
+       iref is below 1 %, and takes its reference from an .op with .nodeset.
+     - Row startup (0.1). The planted fault that removes the start-up device (0.2).
+   * - DR8
+     - An ngspice port source keeps its 50 ohm at DC, so port 2 on RFOUT moves the bias.
+     - serious
+     - Both ports are DC-blocked, and the sparam bench prints the RFOUT operating point.
+     - Rows rollett_k and rollett_delta, and rfout_op_v beside the ac bench's (0.1).
+   * - DR9
+     - Rin = (Rf + R_X)/(1 + gm1 R_X) lies above 1/gm1, so sizing by 1/gm1 = Rs leaves S11 near
+       -8 dB at ss_hot.
+     - serious
+     - gm1 is sized by gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), about 24 mS.
+     - Rows s11_band and s11_band_stretch (0.1).
+   * - DR10
+     - The test-mode budget went wholly to the detector constant, and a 2 mV detector loses about
+       1 dB to four readings at 0.1 mV.
+     - serious
+     - The detector gives about 10 mV at -40 dBm, with res_high_po loads and IDET bias so that k
+       follows the corners. The budget is split between match, k, square law and readings.
+     - Row testmode at -40 and -30 dBm (0.1, met after calibration in 0.3). A mismatch run of the
+       testmode bench (0.3).
+   * - DR11
+     - All of M2's signal current flows through M3, so IIP3 is about 0.3 Vov3, and -10 dBm needs
+       more overdrive than the ss_hot stack allows.
+     - serious
+     - M3 is an nfet_01v8_lvt with its body on RFOUT, which frees about 0.1 V of the stack.
+     - A transistor two-tone of the core at ss_cold and ss_hot (0.2). Row iip3 on the model (0.3).
