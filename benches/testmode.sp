@@ -3,10 +3,10 @@ Jarnic testmode bench: the production test procedure against the .ac gain
 
 * Power-up in test mode, read DUM then DET with no tone, then DET and DUM with the tone on.
 * TSEL = 10 selects DUM and 01 selects DET; the tone starts at 13.5 us.
-vdd vdd 0 pwl 0 0 1u {vdd}
+vdd vdd 0 dc {vdd} pwl 0 0 1u {vdd}
 vpd pd_drive 0 0
-vtsel1 tsel1_drive 0 pwl 0 {vdd} 12u {vdd} 12.001u 0 15.5u 0 15.501u {vdd}
-vtsel0 tsel0_drive 0 pwl 0 0 12u 0 12.001u {vdd} 15.5u {vdd} 15.501u 0
+vtsel1 tsel1_drive 0 dc 0 pwl 0 {vdd} 12u {vdd} 12.001u 0 15.5u 0 15.501u {vdd}
+vtsel0 tsel0_drive 0 dc 0 pwl 0 0 12u 0 12.001u {vdd} 15.5u {vdd} 15.501u 0
 
 .param pin_dbm = -40
 .param amp_pin = {sqrt(2 * 50 * 10**(pin_dbm / 10) / 1000)}

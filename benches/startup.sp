@@ -1,0 +1,53 @@
+Jarnic startup bench: supply ramp in power-down, then release from the forced dead state
+.include benches/env.sp
+
+* PD follows VDD through the 10 us ramp and falls at 15 us. TSEL = 11 from 35 us puts VREP on TEST.
+vdd vdd 0 dc {vdd} pwl 0 0 10u {vdd}
+vpd pd_drive 0 dc 0 pwl 0 0 10u {vdd} 15u {vdd} 15.001u 0
+vtsel1 tsel1_drive 0 dc 0 pwl 0 0 35u 0 35.001u {vdd}
+vtsel0 tsel0_drive 0 dc 0 pwl 0 0 35u 0 35.001u {vdd}
+vs src 0 dc 0
+
+* live state of the beta multiplier at tt, for the reference .op
+.nodeset v(xdut.xcore.xbias.pbias)=0.86 v(xdut.xcore.xbias.core_gate)=0.86 v(xdut.xcore.xbias.core_b_source)=0.075
+
+.control
+* reference: DC sources, PD low, live state
+op
+let iref_op_v = v(xdut.xcore.xbias.core_b_source)
+let rfin_op_v = v(rfin)
+let rfout_op_v = v(rfout)
+print iref_op_v rfin_op_v rfout_op_v
+
+* the reference current is read as the voltage across the beta multiplier's resistor
+tran 10n 40u
+meas tran iref_dead_max_v max v(xdut.xcore.xbias.core_b_source) from=0 to=14.9u
+meas tran iref_v find v(xdut.xcore.xbias.core_b_source) at=35u
+meas tran rfin_v find v(rfin) at=35u
+meas tran rfout_v find v(rfout) at=35u
+meas tran test_vrep_v find v(test) at=40u
+meas tran rfin_late_v find v(rfin) at=40u
+let iref_dead_ratio = iref_dead_max_v / op1.iref_op_v
+let ratio = iref_v / op1.iref_op_v
+let settled_ratio = ratio
+if ratio > 1
+  let settled_ratio = 1 / ratio
+end
+let rfin_error_mv = 1000 * abs(rfin_v - op1.rfin_op_v)
+let rfout_error_mv = 1000 * abs(rfout_v - op1.rfout_op_v)
+let vrep_error_mv = 1000 * abs(test_vrep_v - rfin_late_v)
+
+* the ratio counts only when the dead state held through the ramp and the LNA settled
+let iref_ratio = settled_ratio
+if iref_dead_ratio >= 0.01
+  let iref_ratio = 0
+end
+if rfin_error_mv > 10
+  let iref_ratio = 0
+end
+if rfout_error_mv > 10
+  let iref_ratio = 0
+end
+print iref_dead_ratio settled_ratio rfin_error_mv rfout_error_mv vrep_error_mv iref_ratio
+.endc
+.end
