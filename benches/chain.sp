@@ -13,11 +13,11 @@ vs src 0 dc 0 sin 0 {2 * sqrt(2 * 50 * 10**(pin_dbm / 10) / 1000)} 0.9e9
 
 .control
 save v(rfin) v(rfout)
-tran 37p 12u 10.5u uic
+tran 37p 14u 12.5u uic
 
 * RFOUT's DC level in two windows shows that the LNA has settled
-meas tran rfout_early_v avg v(rfout) from=10.5u to=11u
-meas tran rfout_late_v avg v(rfout) from=11.5u to=12u
+meas tran rfout_early_v avg v(rfout) from=12.5u to=13u
+meas tran rfout_late_v avg v(rfout) from=13.5u to=14u
 let rfout_drift_mv = 1000 * abs(rfout_late_v - rfout_early_v)
 print rfout_drift_mv
 write chain.raw v(rfin) v(rfout)

@@ -61,9 +61,12 @@ for index in range(7):
 res("R8", "res_high_po_2p85", "beta_7", "VSS", 2.2, "R8 and R9 in parallel: half unit")
 res("R9", "res_high_po_2p85", "beta_7", "VSS", 2.2, "")
 
-group("VB1")
-res("R10", "res_high_po_0p69", "core_gate", "VB1", 13.5, "6.9 kohm: RFIN impedance, 0.7 us with 100 pF")
-mos("C1", "nfet_01v8", "VSS", "core_gate", "VSS", "VSS", 30, 20, 1, "5 pF MOS decap, filters the replica before R10")
+group("VB1", "Its own replica branch, so the charge of the 100 pF block at RFIN is never drawn from the core and cannot stop the loop.")
+mirror("MP15", "vb1_replica", 30, "30 units: one M1 finger at M1 density")
+mos("MN23", "nfet_01v8", "vb1_drain", "vb1_replica", "VSS", "VSS", 4, 0.15, 1, "one M1 finger")
+mos("MN24", "nfet_01v8", "vb1_replica", "VC1", "vb1_drain", "VSS", 4, 0.15, 1, "M1 cascode finger")
+res("R10", "res_high_po_0p69", "vb1_replica", "VB1", 13.5, "6.9 kohm: RFIN impedance, 0.7 us with 100 pF")
+mos("C1", "nfet_01v8", "VSS", "vb1_replica", "VSS", "VSS", 30, 20, 1, "5 pF MOS decap, filters the replica before R10")
 
 group("VREP", "Separate branch so the test bus never loads core_gate.")
 mos("MN5", "nfet_01v8", "vrep_drain", "VREP", "VSS", "VSS", 4, 0.15, 2, "two M1 fingers")
@@ -101,11 +104,12 @@ mos("MP11", "pfet_01v8_lvt", "pbias", "EN", "VDD", "VDD", 1, 0.35, 1, "lvt, so i
 mos("MP12", "pfet_01v8_lvt", "VBP", "EN", "VDD", "VDD", 1, 0.35, 1, "")
 for index, node in enumerate(["core_gate", "vb2_replica", "VREP", "VC1", "VC2", "sink_gate"]):
     mos(f"MN{14 + index}", "nfet_01v8", node, "ENB", "VSS", "VSS", 1, 0.15, 1, "")
+mos("MN25", "nfet_01v8", "vb1_replica", "ENB", "VSS", "VSS", 1, 0.15, 1, "")
 
-group("Start-up", "startup_gate is high while VB1 is low. Sensing VB1 and not core_gate keeps it on until the 100 pF at RFIN is charged, because the loop collapses if that charge is drawn from core_gate. MP14 is off once VC1 is up, so the branch draws only leakage.")
+group("Start-up", "startup_gate is high while core_gate is low. MP14 is off once VC1 is up, so the branch draws only leakage.")
 mos("MP13", "pfet_01v8", "startup_mid", "ENB", "VDD", "VDD", 0.42, 2, 1, "")
 mos("MP14", "pfet_01v8", "startup_gate", "VC1", "startup_mid", "VDD", 0.42, 2, 1, "")
-mos("MN20", "nfet_01v8", "startup_gate", "VB1", "VSS", "VSS", 0.42, 0.5, 1, "")
+mos("MN20", "nfet_01v8", "startup_gate", "core_gate", "VSS", "VSS", 0.42, 0.5, 1, "")
 mos("MN21", "nfet_01v8", "startup_gate", "ENB", "VSS", "VSS", 0.42, 0.5, 1, "")
 mos("MN22", "nfet_01v8", "pbias", "startup_gate", "VSS", "VSS", 1, 0.5, 1, "start-up device")
 

@@ -20,10 +20,10 @@ T {cascode keeps the Miller capacitance of M2 small} 660 -220 0 0 0.2 0.2 {}
 T {gm3 = gm2/(1 + Rf/Rs), near 10 mS at 1.6 mA} 820 -360 0 0 0.2 0.2 {}
 T {lvt in an isolated p-well, body on RFOUT, so VGS3 has no body effect (headroom)} 820 -340 0 0 0.2 0.2 {}
 T {about 80 % of I2, 65 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
-T {split tails with Rdg between them set the pair's gm without a DC drop} 1380 -300 0 0 0.2 0.2 {}
-T {186 kohm: gm of the pair near 4 uS, loop crossing near 2 MHz} 1720 -250 0 0 0.2 0.2 {}
+T {split tails of 2 x 2 uA with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up} 1380 -300 0 0 0.2 0.2 {}
+T {300 kohm: sets the pair gm near 6 uS, loop crossing near 1.5 MHz} 1720 -250 0 0 0.2 0.2 {}
 T {186 kohm and 0.2 pF keep 900 MHz off the servo input} 1420 -120 0 0 0.2 0.2 {}
-T {dominant pole of the servo loop, about 7 pF} 2020 -300 0 0 0.2 0.2 {}
+T {dominant pole of the servo loop, 10.8 pF} 2020 -300 0 0 0.2 0.2 {}
 T {load off in power-down} 2020 -500 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} 380 -560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -700 0 0 {name=p1 lab=VDD}
@@ -93,17 +93,17 @@ C {devices/lab_pin.sym} 1420 -370 0 1 {name=l42 lab=ISRV}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l43 lab=ISRV}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l45 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MSTA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MSTA L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l46 lab=TA}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l47 lab=ISRV}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l49 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MSTB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MSTB L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l50 lab=TB}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l51 lab=ISRV}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l53 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -250 0 0 {name=RDG L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -250 0 0 {name=RDG L=320 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1700 -280 0 1 {name=l54 lab=TA}
 C {devices/lab_pin.sym} 1700 -220 0 1 {name=l55 lab=TB}
 C {devices/lab_pin.sym} 1680 -250 0 0 {name=l56 lab=VSS}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1380 -100 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CLP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l76 lab=SLP}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l77 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CCOMP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CCOMP model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -330 0 1 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 2000 -270 0 1 {name=l79 lab=SOUT}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
