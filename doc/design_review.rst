@@ -89,3 +89,34 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - serious
      - M3 is an nfet_01v8_lvt with its body on RFOUT, which frees about 0.1 V of the stack.
      - A transistor two-tone of the core at ss_cold and ss_hot (0.2). Row iip3 on the model (0.3).
+
+Cases from a second review of the plan
+--------------------------------------
+
+Two more cases were found by reading the plan, without simulation. Each was then run on the
+schematic, and both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, release
+   * - R2-1
+     - The stack was budgeted at ss_hot with high resistors, which lower the overdrives. Slow
+       transistors at 125 C and 1.62 V with low resistors need more of the supply. On the
+       schematic the ac bench there gives 0.06 V across the load and S11 of -3.1 dB.
+     - serious
+     - Not fixed yet. The same loss of headroom fails S11 at ss_hot (doc/failures/07-ss-hot-headroom.md).
+     - Corner ss_hot_rlow in signoff/jarnic.toml, on which every row runs, and the row
+       s11_crossing (0.1, pending).
+   * - R2-2
+     - No bench selected TSEL = 11, so VREP could reach TEST dead or miswired while every row
+       passed.
+     - moderate
+     - The startup bench sets TSEL = 11 after settling and compares TEST, with the tester load,
+       with RFIN. It reads 0.7 mV at tt and 9.3 mV at ss_cold.
+     - Row vrep_on_test, at most 15 mV at every corner (0.1).
