@@ -85,12 +85,12 @@ mos("MN10", "nfet_01v8", "VC2", "VC2", "vc2_source", "VSS", 4, 0.15, 1, "cascode
 res("R13", "res_high_po_0p35", "vc2_source", "VSS", 52.6, "53 kohm: VC2 1.05 V, M2 VDS 0.23 V")
 
 group("Servo reference")
-res("R14", "res_high_po_0p69", "VREF", "VSS", 137, "65 kohm: VREF 0.42 V, tracks M2 Vdsat")
+res("R14", "res_high_po_0p69", "VREF", "VSS", 122, "58 kohm: VREF 0.37 V, tracks M2 Vdsat")
 
 group("NMOS sink line")
 mos("MN11", "nfet_01v8", "sink_gate", "sink_gate", "VSS", "VSS", 1, 2, 5, "5 units of 1/2")
 mos("MN12", "nfet_01v8", "ISRV", "sink_gate", "VSS", "VSS", 1, 2, 3, "3 of 5: ISRV 2 uA")
-mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 1, 2, 14, "14 of 5: 9 uA, one bleed finger at 0.72 of M2")
+mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 1, 2, 15, "15 of 5: 9.6 uA, one bleed finger at 0.77 of M2")
 
 group("Bleed replica", "One of the 440 bleed fingers with 440 times its degeneration.")
 mos("MP10", "pfet_01v8_lvt", "VBP", "VBP", "bleed_source", "VDD", 2, 1, 1, "bleed finger, lvt 2/1")

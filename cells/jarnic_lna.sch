@@ -17,7 +17,7 @@ T {7.2 pF, 60 ohm at 0.3 GHz} 220 -10 0 0 0.2 0.2 {}
 T {10.8 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} 420 -10 0 0 0.2 0.2 {}
 T {gm2 near 86 mS at 5.5 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 20 0 0 0.2 0.2 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -220 0 0 0.2 0.2 {}
-T {gm3 = gm2/(1 + Rf/Rs), near 10 mS at 1.6 mA} 820 -360 0 0 0.2 0.2 {}
+T {gm3 near gm2/(1 + Rf/Rs), 32 um to keep VGS3 low at ss_hot} 820 -360 0 0 0.2 0.2 {}
 T {lvt in an isolated p-well, body on RFOUT, so VGS3 has no body effect (headroom)} 820 -340 0 0 0.2 0.2 {}
 T {about 80 % of I2, 65 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
 T {split tails of 2 x 2 uA with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up} 1380 -300 0 0 0.2 0.2 {}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 620 -230 0 1 {name=l24 lab=RFOUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 lab=VC2}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l26 lab=D2}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=M3 L=0.15 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=M3 L=0.15 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=X}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l30 lab=RFOUT}
