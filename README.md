@@ -29,34 +29,36 @@ This is release 0.1: every block at transistor level, joined into the whole IP a
 
 ## Results at typical
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice through `signoff run signoff/jarnic.toml` at tt (1.8 V, 27 C) on this machine, and read from that run's logs. The worst corner is the worst of the five corners of the locked limits and the crossing ss_hot_rlow (ss, 1.62 V, 125 C, low resistors).
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by one `signoff run signoff/jarnic.toml` (the run of `bash .ci/run` in a fresh clone on this machine) and read from that run's report and logs. The worst corner is the worst of the five corners of the locked limits and the crossing ss_hot_rlow (ss, 1.62 V, 125 C, low resistors).
 
 | Figure | Bench | Typical | Worst corner | Limit |
 | --- | --- | --- | --- | --- |
-| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 18.0 dB | 15.5 dB (ss_hot_rlow) | 14 dB or more |
-| Gain at 900 MHz from power-up, -30 dBm in | chain | 18.1 dB | 15.5 dB (ss_hot_rlow) | 14 dB or more |
-| S11, greatest over the band, 0.5 pF pad | ac | -12.8 dB | -3.1 dB (ss_hot_rlow), -4.3 dB (ss_hot) | -9 dB or less |
-| NF at 900 MHz | noise | 3.36 dB | 4.16 dB (ff_hot) | 4.5 dB or less |
-| NF at node X, without the auxiliary path | noise | 8.88 dB | | |
-| F from 1 + Rs/Rf + gamma/(gm3 Rf) at the operating point | noise | 1.63 dB | | |
-| Supply current, normal mode | supply | 8.21 mA | | 11 mA or less at tt |
-| Rollett K, least from 10 MHz to 10 GHz | sparam | 3.21 | 2.20 (ss_hot_rlow) | above 1 |
-| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | 0.72 | 0.77 (ss_hot_rlow) | below 1 |
-| RFOUT operating point, sparam bench against ac bench | sparam, ac | 0.41447 V and 0.41447 V | | |
-| Servo phase margin | servo | 55 deg at 1.1 MHz | 53 deg (ss_cold); none at ss_hot_rlow | 45 deg or more |
+| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 17.4 dB | 15.2 dB (ss_hot_rlow) | 14 dB or more |
+| Gain at 900 MHz from power-up, -30 dBm in | chain | 17.6 dB | 15.3 dB (ss_hot_rlow) | 14 dB or more |
+| S11, greatest over the band, 0.5 pF pad | ac | -13.0 dB | -8.6 dB (ss_hot), -3.3 dB (ss_hot_rlow) | -9 dB or less |
+| NF at 900 MHz | noise | 3.45 dB | 4.28 dB (ss_hot) | 4.5 dB or less |
+| NF at node X, without the auxiliary path | noise | 8.89 dB | | |
+| F from 1 + Rs/Rf + gamma/(gm3 Rf) at the operating point | noise | 1.53 dB | | |
+| NF in 20 mismatch samples | noise | 3.04 to 4.37 dB | | 4.5 dB or less |
+| Supply current, normal mode | supply | 8.17 mA | | 11 mA or less at tt |
+| Rollett K, least from 10 MHz to 10 GHz | sparam | 3.02 | 2.80 (ff_cold) | above 1 |
+| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | 0.72 | 0.78 (ss_hot_rlow) | below 1 |
+| RFOUT operating point, sparam bench and ac bench | sparam, ac | 0.36894 V and 0.36894 V | | |
+| Servo phase margin | servo | 59 deg at 1.0 MHz | 56 deg (ss_cold) | 45 deg or more |
 | Start-up: iref 20 us after PD falls, lesser of r and 1/r | startup | 0.99999 | 0.99992 (ss_cold) | 0.95 or more |
-| Start-up: RFIN and RFOUT against the .op, 20 us after PD falls | startup | 0.001 mV, 0.012 mV | | 10 mV |
+| Start-up: RFIN and RFOUT against the .op, 20 us after PD falls | startup | 0.001 mV, 0.003 mV | | 10 mV |
 | VREP on TEST with TSEL = 11, against RFIN | startup | 0.7 mV | 9.3 mV (ss_cold) | 15 mV (own row) |
-| Detector change DUM minus DET at -40 and -30 dBm | testmode | 15.1 mV, 100.6 mV | | |
-| Gain spread at 900 MHz, every corner and temperature | ac | 2.30 dB | | 3 dB or less |
+| Detector change DUM minus DET at -40 and -30 dBm | testmode | 11.1 mV, 103.6 mV | | |
+| Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.82 dB, 0.51 dB | 1.97 dB (ss_cold, -40 dBm) | 2 dB or less |
+| Gain spread at 900 MHz, every corner and temperature | ac | 0.68 dB | | 3 dB or less |
 
-The noise figure with the auxiliary path is 5.5 dB below that of the matching stage alone, which is the noise cancellation at work. The formula's F ignores the noise of M1's load, M3, the bleed and the bias resistors, and the finite cancellation at 900 MHz, so the bench lies 1.7 dB above it. gamma of nfet_01v8 at the M2 bias is 1.69 (benches/gamma.sp, `signoff sim signoff/jarnic.toml gamma --corner tt`), where the plan assumed 1.
+The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone, which is the noise cancellation at work. The formula's F leaves out the noise of M1's load, M3, the bleed and the bias resistors, and the imperfect cancellation at 900 MHz (gm2/gm3 is 7.5 against 8.9 for 1 + Rf/Rs), so the bench lies 1.9 dB above it. gamma of nfet_01v8 at the M2 bias is 1.69 (benches/gamma.sp, run as `signoff sim signoff/jarnic.toml gamma --corner tt`), where the plan assumed 1.
 
-The test mode reads 19.75 dB at -40 dBm and 17.99 dB at -30 dBm at tt, against 18.22 dB from .ac, with the typical design value of the detector constant. The one-point calibration comes in release 0.3.
+The test-mode figures use the typical design value of the detector constant (15.7/V, from benches/unit/det_unit.sp). The one-point calibration comes in release 0.3.
 
-The whole `signoff run` took 9.3 minutes on 8 cores. One run at tt took, while the other corners ran beside it: chain 314 s, testmode 278 s and 301 s (-40 and -30 dBm), startup 6 s, supply 2 s, and ac, noise, sparam and servo 1 s or less. Each bench's `minutes` in signoff/jarnic.toml is twice its tt time, rounded up.
+The whole `signoff run` took 10.3 minutes on 8 cores. One run at tt took, with the other corners running beside it: chain 268 s, testmode 358 s and 369 s (-40 and -30 dBm), startup 3 s, supply 2 s, and ac, noise, sparam and servo 1 s or less. Each bench's `minutes` in signoff/jarnic.toml is twice its tt time, rounded up.
 
-What is not met yet, and every part not built yet, stands in `signoff/pending` with its figure and reason. The ss_hot match is the open design problem of this release (doc/failures/07-ss-hot-headroom.md).
+What is not met yet, and every part not built yet, stands in `signoff/pending` with its figure and reason. The match at ss_hot is the open design problem of this release (doc/failures/07-ss-hot-headroom.md).
 
 ## Tools and commands
 
