@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+GENERATED = Path(__file__).resolve().parents[1] / "build" / "test_cases"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -116,7 +117,7 @@ def test_sparam_unilateral_two_port(tmp_path):
 # chain
 
 def test_chain_ngspice_rc_record():
-    values = figures(chain(CASES / "rc_binary.raw", output="V(OUT)"))
+    values = figures(chain(GENERATED / "rc_binary.raw", output="V(OUT)"))
 
     assert list(values) == ["gain_db", "vin_mv", "vout_mv"]
     assert values["gain_db"] == pytest.approx(-1.44507, abs=0.02)
@@ -154,14 +155,14 @@ def test_chain_empty_file(tmp_path):
 
 def test_chain_garbled_file(tmp_path):
     path = tmp_path / "garbled.raw"
-    content = (CASES / "rc_binary.raw").read_bytes()
+    content = (GENERATED / "rc_binary.raw").read_bytes()
     path.write_bytes(content[: len(content) // 2])
     failed(chain(path), f"{path}: plot 'Transient Analysis' is truncated")
 
 
 def test_chain_missing_vector():
-    failed(chain(CASES / "rc_ascii.raw", output="v(rfout)"), "no vector 'v(rfout)'")
+    failed(chain(GENERATED / "rc_ascii.raw", output="v(rfout)"), "no vector 'v(rfout)'")
 
 
 def test_chain_too_many_cycles():
-    failed(chain(CASES / "rc_ascii.raw", cycles=6), "fewer than the 6 asked")
+    failed(chain(GENERATED / "rc_ascii.raw", cycles=6), "fewer than the 6 asked")

@@ -7,6 +7,7 @@ import pytest
 from jarnic.errors import MeasurementError
 from jarnic.raw import find_plot, read_raw
 
+GENERATED = Path(__file__).resolve().parents[1] / "build" / "test_cases"
 CASES = Path(__file__).parent / "cases"
 R1 = 1e3
 C1 = 1e-12
@@ -105,7 +106,7 @@ def test_synthetic_mixed_ascii_then_binary(tmp_path):
 
 @pytest.mark.parametrize("name", ["rc_ascii.raw", "rc_binary.raw"])
 def test_ngspice_transient(name):
-    plots = read_raw(CASES / name)
+    plots = read_raw(GENERATED / name)
     plot = find_plot(plots, ["v(in)", "v(out)"])
     time = plot.scale
 
@@ -121,7 +122,7 @@ def test_ngspice_transient(name):
 
 @pytest.mark.parametrize("name", ["rc_ascii.raw", "rc_binary.raw"])
 def test_ngspice_ac_follows_rc_closed_form(name):
-    plot = find_plot(read_raw(CASES / name), ["v(out)"], scale="frequency")
+    plot = find_plot(read_raw(GENERATED / name), ["v(out)"], scale="frequency")
     frequency = plot.scale
     omega = 2 * np.pi * frequency
 
@@ -134,8 +135,8 @@ def test_ngspice_ac_follows_rc_closed_form(name):
 
 
 def test_ngspice_ascii_and_binary_agree():
-    ascii_plots = read_raw(CASES / "rc_ascii.raw")
-    binary_plots = read_raw(CASES / "rc_binary.raw")
+    ascii_plots = read_raw(GENERATED / "rc_ascii.raw")
+    binary_plots = read_raw(GENERATED / "rc_binary.raw")
 
     for ascii_plot_, binary_plot_ in zip(ascii_plots, binary_plots):
         assert ascii_plot_.names == binary_plot_.names
@@ -146,7 +147,7 @@ def test_ngspice_ascii_and_binary_agree():
 
 
 def test_names_are_case_insensitive():
-    plot = read_raw(CASES / "rc_binary.raw")[0]
+    plot = read_raw(GENERATED / "rc_binary.raw")[0]
     expected = plot.vector("v(out)")
 
     for name in ("V(OUT)", "out", "OUT", "v( out )"):
@@ -156,7 +157,7 @@ def test_names_are_case_insensitive():
 
 
 def test_missing_vector():
-    path = CASES / "rc_binary.raw"
+    path = GENERATED / "rc_binary.raw"
     plot = read_raw(path)[0]
     with pytest.raises(MeasurementError, match=re.escape(f"{path}: plot 'Transient Analysis' has no vector 'v(rfout)'")):
         plot.vector("v(rfout)")
@@ -201,7 +202,7 @@ def test_garbage_bytes(tmp_path):
 
 
 def test_garbled_point_count(tmp_path):
-    content = (CASES / "rc_ascii.raw").read_bytes().replace(b"No. Points: 209", b"No. Points: many", 1)
+    content = (GENERATED / "rc_ascii.raw").read_bytes().replace(b"No. Points: 209", b"No. Points: many", 1)
     path = tmp_path / "count.raw"
     path.write_bytes(content)
     with pytest.raises(MeasurementError, match="garbled header .*No. Points: many"):
@@ -209,7 +210,7 @@ def test_garbled_point_count(tmp_path):
 
 
 def test_garbled_variable_line(tmp_path):
-    content = (CASES / "rc_binary.raw").read_bytes().replace(b"\t1\tv(in)\tvoltage", b"\tv(in)", 1)
+    content = (GENERATED / "rc_binary.raw").read_bytes().replace(b"\t1\tv(in)\tvoltage", b"\tv(in)", 1)
     path = tmp_path / "variable.raw"
     path.write_bytes(content)
     with pytest.raises(MeasurementError, match="garbled variable line"):
@@ -217,7 +218,7 @@ def test_garbled_variable_line(tmp_path):
 
 
 def test_unknown_flag(tmp_path):
-    content = (CASES / "rc_binary.raw").read_bytes().replace(b"Flags: real", b"Flags: real stepped", 1)
+    content = (GENERATED / "rc_binary.raw").read_bytes().replace(b"Flags: real", b"Flags: real stepped", 1)
     path = tmp_path / "flag.raw"
     path.write_bytes(content)
     with pytest.raises(MeasurementError, match="unknown flag 'stepped'"):
@@ -225,7 +226,7 @@ def test_unknown_flag(tmp_path):
 
 
 def test_truncated_binary(tmp_path):
-    content = (CASES / "rc_binary.raw").read_bytes()
+    content = (GENERATED / "rc_binary.raw").read_bytes()
     path = tmp_path / "truncated.raw"
     path.write_bytes(content[:-12])
     with pytest.raises(MeasurementError, match="plot 'AC Analysis' is truncated"):
@@ -233,7 +234,7 @@ def test_truncated_binary(tmp_path):
 
 
 def test_truncated_ascii(tmp_path):
-    content = (CASES / "rc_ascii.raw").read_bytes()
+    content = (GENERATED / "rc_ascii.raw").read_bytes()
     path = tmp_path / "truncated.raw"
     path.write_bytes(content[: content.rindex(b" 20\t")])
     with pytest.raises(MeasurementError, match=r"plot 'AC Analysis' is truncated: 21 points expected, 20 found"):
@@ -241,7 +242,7 @@ def test_truncated_ascii(tmp_path):
 
 
 def test_binary_cut_inside_the_first_plot(tmp_path):
-    content = (CASES / "rc_binary.raw").read_bytes()
+    content = (GENERATED / "rc_binary.raw").read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(content[: content.index(b"Binary:\n") + 100])
     with pytest.raises(MeasurementError, match="plot 'Transient Analysis' is truncated"):
@@ -249,7 +250,7 @@ def test_binary_cut_inside_the_first_plot(tmp_path):
 
 
 def test_header_cut_short(tmp_path):
-    content = (CASES / "rc_ascii.raw").read_bytes()
+    content = (GENERATED / "rc_ascii.raw").read_bytes()
     path = tmp_path / "header.raw"
     path.write_bytes(content[: content.index(b"\nVariables:")])
     with pytest.raises(MeasurementError, match="file ends inside the header of plot 'Transient Analysis'"):
@@ -257,7 +258,7 @@ def test_header_cut_short(tmp_path):
 
 
 def test_garbled_ascii_value(tmp_path):
-    content = (CASES / "rc_ascii.raw").read_bytes()
+    content = (GENERATED / "rc_ascii.raw").read_bytes()
     start = content.index(b"\n 5\t") + 4
     path = tmp_path / "value.raw"
     path.write_bytes(content[:start] + b"1.0e-9x" + content[start + 7 :])
@@ -266,7 +267,7 @@ def test_garbled_ascii_value(tmp_path):
 
 
 def test_data_after_the_last_plot(tmp_path):
-    content = (CASES / "rc_binary.raw").read_bytes()
+    content = (GENERATED / "rc_binary.raw").read_bytes()
     path = tmp_path / "extra.raw"
     path.write_bytes(content + np.arange(3, dtype="<f8").tobytes())
     with pytest.raises(MeasurementError, match="unexpected data after plot 'AC Analysis'"):

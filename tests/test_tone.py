@@ -8,7 +8,7 @@ from jarnic.errors import MeasurementError
 from jarnic.raw import find_plot, read_raw
 from jarnic.tone import gain_db, phasor, tone
 
-CASES = Path(__file__).parent / "cases"
+GENERATED = Path(__file__).resolve().parents[1] / "build" / "test_cases"
 FREQUENCY = 9e8
 
 
@@ -129,7 +129,7 @@ def test_input_without_tone():
 
 def test_ngspice_rc_record():
     # 1 kohm and 1 pF at 100 MHz: |H| = 1 / sqrt(1 + (0.2 pi)^2), a lag of atan(0.2 pi)
-    plot = find_plot(read_raw(CASES / "rc_binary.raw"), ["v(in)", "v(out)"])
+    plot = find_plot(read_raw(GENERATED / "rc_binary.raw"), ["v(in)", "v(out)"])
     time = plot.scale
     output = phasor(time, plot.vector("v(out)"), 1e8, 3)
     source = phasor(time, plot.vector("v(in)"), 1e8, 3)
