@@ -35,7 +35,7 @@ covers it, with the release in which that test comes. Severity is the reviewers'
        budget, and NF reaches 4.5 dB at ss_hot.
      - serious
      - A cascode on M2. gamma was measured before sizing (1.69 at the M2 bias, benches/gamma.sp),
-       which is higher than the plan's 1, so M2 runs at 86 mS and its coupling capacitor is 10.8 pF.
+       (schematic, `signoff sim signoff/jarnic.toml gamma --corner tt`), which is higher than the plan's 1, so M2 runs at 86 mS and its coupling capacitor is 10.8 pF.
      - Rows nf_900 and nf_mismatch (0.1). The gamma run is kept as benches/gamma.sp (0.1).
    * - DR4
      - The bias current moves about 3 times between ss_cold and ff_hot, and R_X and the RFOUT
@@ -94,7 +94,8 @@ Cases from a second review of the plan
 --------------------------------------
 
 Two more cases were found by reading the plan, without simulation. Each was then run on the
-schematic, and both held.
+schematic, and both held. The figures below are from the schematic, in the whole `signoff run`
+of `bash .ci/run`.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +109,7 @@ schematic, and both held.
    * - R2-1
      - The stack was budgeted at ss_hot with high resistors, which lower the overdrives. Slow
        transistors at 125 C and 1.62 V with low resistors need more of the supply. On the
-       schematic the ac bench there gives 0.06 V across the load and S11 of -3.1 dB.
+       schematic the ac bench there gives 0.10 V across the load and S11 of -3.3 dB.
      - serious
      - Not fixed yet. The same loss of headroom fails S11 at ss_hot (doc/failures/07-ss-hot-headroom.md).
      - Corner ss_hot_rlow in signoff/jarnic.toml, on which every row runs, and the row

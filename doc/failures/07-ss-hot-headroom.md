@@ -12,3 +12,5 @@ Attempts, each run on the ac bench at all corners:
 | 4 | as 3, with VREF at 0.37 V, M3 at 32 um and the bleed at 77 % of I2 | 0.32 V | -8.6 dB | -13.0 dB |
 
 Two side runs showed that a wider load (900 um) or a narrower M1 cascode (48 um) makes S11 worse at every corner, because the capacitance at X grows or the cascode's VDS shrinks. Attempt 4 is what the schematic holds. It costs 0.1 dB of NF at tt (3.45 dB) and the servo margin stays at 56 degrees or more. S11 at ss_hot is still 0.4 dB short, and at ss_hot_rlow the load still has only 0.10 V. The row stays pending. What is left to try is the stack itself: an RFOUT set point that rises less with temperature than I R does, or a bleed ratio that rises with temperature so that M3 carries less at ss_hot.
+
+Every figure here is from the schematic, run with `signoff sim signoff/jarnic.toml ac --samples 0` for each attempt, and attempt 4 again in the whole `signoff run` of `bash .ci/run`.

@@ -7,3 +7,5 @@
 - The start-up released too early and the loop collapsed while the 100 pF at RFIN charged from the core gate. The start-up was moved to sense VB1; the lasting fix is VB1's own replica branch (09).
 - VREP on one finger moved 0.97 mV for the tester's 0.86 uA. It now has two fingers (0.5 mV).
 - In that first cut, removing the start-up device left the loop dead through the ramp (iref ratio below 1e-6 at every corner), while a .op still found the live state, so the start-up is shown by the transient only.
+
+Figures are from the schematic of the bias block alone, run by hand with benches/unit/bias_unit.sp and bias_startup.sp on the first cut.
