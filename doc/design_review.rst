@@ -18,7 +18,7 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - Rf is AC-coupled, so node X has no DC path. With a current-source load, X is set by a current
        balance into R_X and drifts until M2 leaves saturation.
      - serious
-     - A slow servo (PMOS pair with split tails and a degeneration resistor, 7.2 pF dominant pole)
+     - A slow servo (PMOS pair with split tails and a degeneration resistor, 10.8 pF dominant pole)
        compares the low-passed RFOUT with VREF and drives the gate of the PMOS load.
      - Row servo_pm from the servo bench (0.1). The ac bench prints the core's node voltages at
        every corner (0.1). Mismatch rows show RFOUT held in every sample (0.2).
@@ -26,7 +26,7 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - With gm2/gm3 near 7 and one current, M3 needs an overdrive above 1 V, which puts X above VDD.
        ss_hot sets the stack, and the -30 dBm swing exceeds the margin.
      - serious
-     - A degenerated PMOS bleed carries about 70 % of I2 into RFOUT. M3 is an nfet_01v8_lvt with its
+     - A degenerated PMOS bleed carries about 77 % of I2 into RFOUT. M3 is an nfet_01v8_lvt with its
        body on RFOUT, so VGS3 has no body effect.
      - Chain and ac benches at ss_hot and ss_cold (CI from 0.1). The crossing runs before the
        corners close (0.2).
@@ -54,7 +54,7 @@ covers it, with the release in which that test comes. Severity is the reviewers'
    * - DR6
      - Eleven power-up transients at 900 MHz can take 26 to 96 minutes on 8 cores.
      - serious
-     - A chain run lasts 12 us. Testmode takes its RF-off readings with no tone. Each bench's wall
+     - A chain run lasts 14 us. Testmode takes its RF-off readings with no tone. Each bench's wall
        time at tt is recorded and given to signoff as its minutes.
      - Wall time of the whole signoff run, recorded in the README (0.1).
    * - DR7

@@ -1,6 +1,6 @@
 # S11 at ss_hot: the load runs out of headroom
 
-At ss_hot (ss, 1.62 V, 125 C) the ac bench gave S11 of -4.3 dB while every other corner was below -10 dB. M3 needs about 0.95 V of VGS there, so X sits near 1.45 V and leaves 0.17 V across the PMOS load, whose Vdsat is 0.27 V. The load leaves saturation, R_X collapses, and Rin rises. The crossing of slow transistors with low resistors at 125 C and 1.62 V is worse still (0.06 V across the load).
+At ss_hot (ss, 1.62 V, 125 C) the ac bench gave S11 of -4.3 dB while every other corner was below -10 dB. M3 needs about 0.95 V of VGS there, so X sits near 1.45 V and leaves 0.17 V across the PMOS load, whose Vdsat is 0.27 V. The load leaves saturation, R_X collapses, and Rin rises. The crossing of slow transistors with low resistors at 125 C and 1.62 V is worse still (0.06 V across the load with attempt 3, 0.10 V with attempt 4).
 
 Attempts, each run on the ac bench at all corners:
 
