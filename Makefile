@@ -46,3 +46,13 @@ check: netlists test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# jarnic_core drawn by layout/jarnic_core.tcl; the GDS is built, never committed
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+.PHONY: layout
+layout: netlists
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/jarnic_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jarnic_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
+	@test -f $(BUILD)/layout/jarnic_core.gds || { tail -20 $(BUILD)/layout/magic.log >&2; exit 1; }
+	GDS=$(BUILD)/layout/jarnic_core.gds PNG=doc/layout_jarnic_core.png klayout -zz -r layout/render.py

@@ -8,6 +8,9 @@ vtsel1 tsel1_drive 0 dc 0 pwl 0 0 35u 0 35.001u {vdd}
 vtsel0 tsel0_drive 0 dc 0 pwl 0 0 35u 0 35.001u {vdd}
 vs src 0 dc 0
 
+* small-signal current into TEST, for the bus resistance only
+itest 0 test dc 0 ac 1u
+
 * live state of the beta multiplier at tt, for the reference .op
 .nodeset v(xdut.xcore.xbias.pbias)=0.86 v(xdut.xcore.xbias.core_gate)=0.86 v(xdut.xcore.xbias.core_b_source)=0.075
 
@@ -49,5 +52,15 @@ if rfout_error_mv > 10
   let iref_ratio = 0
 end
 print iref_dead_ratio settled_ratio rfin_error_mv rfout_error_mv vrep_error_mv iref_ratio
+
+* bus resistance into the tester with TSEL = 11 and the 1 Mohm load at its operating point.
+* It is taken from .ac at 1 Hz, because the DC drop across the gate (below 1 mV) is within the
+* transient's tolerance: R = (TEST - VREP) / (1 uA - TEST / 1 Mohm), node voltages only.
+let supply_v = op1.v(vdd)
+alter vtsel1 dc = $&supply_v
+alter vtsel0 dc = $&supply_v
+ac lin 1 1 1
+let bus_resistance_ohm = real((v(test) - v(xdut.vrep)) / (1u - v(test) / 1meg))
+print bus_resistance_ohm
 .endc
 .end

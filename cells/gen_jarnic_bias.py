@@ -14,8 +14,9 @@ PINS = [
     ("ISRV", "iopin", "inout"), ("IDET", "iopin", "inout"),
 ]
 
-# (name, model, pins, W, L, mult, reason); MOS pins D G S B, resistor pins P M B
-MIRROR = ("pfet_01v8_lvt", 1, 2)
+# (name, model, pins, W, L, nf, reason); MOS pins D G S B, W is the total width, resistor pins P M B
+# Ratioed devices are built from equal fingers (nf) so that mismatch sees the whole area.
+MIRROR = ("pfet_01v8_lvt", 2, 4)
 GROUPS = []
 
 
@@ -23,81 +24,93 @@ def group(title, note=None):
     GROUPS.append({"title": title, "note": note, "devices": []})
 
 
-def mos(name, model, d, g, s, b, w, l, mult=1, reason=""):
+def mos(name, model, d, g, s, b, w, l, nf=1, reason=""):
     GROUPS[-1]["devices"].append(dict(kind="mos", name=name, model=model,
-                                      pins=dict(D=d, G=g, S=s, B=b), W=w, L=l, mult=mult, reason=reason))
+                                      pins=dict(D=d, G=g, S=s, B=b), W=w, L=l, nf=nf, reason=reason))
 
 
-def res(name, model, p, m, l, reason="", mult=1):
+def res(name, model, p, m, l, reason=""):
     GROUPS[-1]["devices"].append(dict(kind="res", name=name, model=model,
-                                      pins=dict(P=p, M=m, B="VSS"), L=l, mult=mult, reason=reason))
+                                      pins=dict(P=p, M=m, B="VSS"), L=l, reason=reason))
 
 
-def mirror(name, drain, units, reason, width=None):
+def mirror(name, drain, units, reason, scale=1):
     model, w, l = MIRROR
-    mos(name, model, drain, "pbias", "VDD", "VDD", width or w, l, units, reason)
+    mos(name, model, drain, "pbias", "VDD", "VDD", round(w * scale * units, 4), l, units, reason)
 
 
-group("PMOS mirror", "pfet_01v8_lvt 1/2 unit of about 3.2 uA. pfet_01v8 needs 1.26 V VSG at ss_cold, which leaves no room at 1.62 V.")
-mirror("MP1", "core_gate", 30, "30 units: core leg A, M1 finger density")
+# Matching: the replicas keep the M1 and M2 finger (4/0.15) and gain area by finger count,
+# and the beta multiplier pair is long because its offset adds straight to I R.
+CORE = dict(w=28, l=1, nf=4)
+BETA_UNITS = 7.5
+VB1_FINGERS = 4
+VB2_FINGERS = 16
+BLEED_FINGERS = 3
+BLEED_SEGMENTS = 6
+
+group("PMOS mirror", "pfet_01v8_lvt 2/4 unit of about 3.2 uA, long for matching. pfet_01v8 needs 1.26 V VSG at ss_cold, which leaves no room at 1.62 V.")
+mirror("MP1", "core_gate", 30, "30 units: core leg A")
 mirror("MP2", "pbias", 8, "8 units: core leg B, 25 uA")
 mirror("MP3", "VREP", 60, "60 units: two M1 fingers, VREP drops 0.6 mV per uA")
-mirror("MP4", "vb2_replica", 8, "8 units 5 % wide: one M2 finger at 26.5 uA", 1.05)
+mirror("MP4", "vb2_replica", 8 * VB2_FINGERS, f"8 units 5 % wide per M2 finger, {VB2_FINGERS} fingers at 26.5 uA", 1.05)
 mirror("MP5", "VC1", 3, "3 units into MN9")
 mirror("MP6", "VC2", 2, "2 units into MN10")
 mirror("MP7", "VREF", 2, "2 units into R14")
 mirror("MP8", "IDET", 3, "3 units 5 % wide: 10 uA", 1.05)
-mirror("MP9", "sink_gate", 1, "1 unit: NMOS sink line")
+mirror("MP9", "sink_gate", 2, "2 units: NMOS sink line")
 
-group("Beta multiplier", "gm of the unit NMOS goes as 1/R, and R is built from Rf units, so gm1 Rf holds.")
-mos("MN1", "nfet_01v8", "core_a_drain", "core_gate", "VSS", "VSS", 4, 0.15, 1, "unit NMOS: one M1 finger")
-mos("MN2", "nfet_01v8", "core_gate", "VC1", "core_a_drain", "VSS", 4, 0.15, 1, "M1 cascode finger, MN1 sees M1's VDS")
-mos("MN3", "nfet_01v8", "core_b_drain", "core_gate", "core_b_source", "VSS", 4, 0.15, 1, "one finger at 25 uA, 1/3.8 of MN1 density")
-mos("MN4", "nfet_01v8_lvt", "pbias", "core_gate", "core_b_drain", "VSS", 10, 0.15, 1, "lvt cascode, gate on core_gate so the loop needs no VC1")
-chain = ["core_b_source"] + [f"beta_{index}" for index in range(1, 8)] + ["VSS"]
-for index in range(7):
-    res(f"R{index + 1}", "res_high_po_2p85", chain[index], chain[index + 1], 2.2,
-        "" if index else "Rf units 2p85/2.2, 7.5 in all (2.95 kohm)")
-res("R8", "res_high_po_2p85", "beta_7", "VSS", 2.2, "R8 and R9 in parallel: half unit")
-res("R9", "res_high_po_2p85", "beta_7", "VSS", 2.2, "")
+group("Beta multiplier", "MN1 and MN3 are long, equal and without cascodes, so both sit near VGS and their offset is small against the 75 mV across R. R is built from Rf units.")
+mos("MN1", "nfet_01v8", "core_gate", "core_gate", "VSS", "VSS", CORE["w"], CORE["l"], CORE["nf"], "diode, leg A at 3.8 times the density of MN3")
+mos("MN3", "nfet_01v8", "pbias", "core_gate", "core_b_source", "VSS", CORE["w"], CORE["l"], CORE["nf"], "leg B at 25 uA")
+whole = int(BETA_UNITS)
+chain = ["core_b_source"] + [f"beta_{index}" for index in range(1, whole + 1)]
+if BETA_UNITS == whole:
+    chain[-1] = "VSS"
+for index in range(whole):
+    res(f"RB{index + 1}", "res_high_po_2p85", chain[index], chain[index + 1], 2.2,
+        "" if index else f"Rf units 2p85/2.2, {BETA_UNITS:g} in all")
+if BETA_UNITS != whole:
+    res(f"RB{whole + 1}", "res_high_po_2p85", chain[-1], "VSS", 2.2, "last two in parallel: half unit")
+    res(f"RB{whole + 2}", "res_high_po_2p85", chain[-1], "VSS", 2.2, "")
 
 group("VB1", "Its own replica branch, so the charge of the 100 pF block at RFIN is never drawn from the core and cannot stop the loop.")
-mirror("MP15", "vb1_replica", 30, "30 units: one M1 finger at M1 density")
-mos("MN23", "nfet_01v8", "vb1_drain", "vb1_replica", "VSS", "VSS", 4, 0.15, 1, "one M1 finger")
-mos("MN24", "nfet_01v8", "vb1_replica", "VC1", "vb1_drain", "VSS", 4, 0.15, 1, "M1 cascode finger")
+mirror("MP15", "vb1_replica", 30 * VB1_FINGERS, f"30 units per M1 finger, {VB1_FINGERS} fingers at M1 density")
+mos("MN23", "nfet_01v8", "vb1_drain", "vb1_replica", "VSS", "VSS", 4 * VB1_FINGERS, 0.15, VB1_FINGERS, f"{VB1_FINGERS} M1 fingers")
+mos("MN24", "nfet_01v8", "vb1_replica", "VC1", "vb1_drain", "VSS", 4 * VB1_FINGERS, 0.15, VB1_FINGERS, f"{VB1_FINGERS} M1 cascode fingers")
 res("R10", "res_high_po_0p69", "vb1_replica", "VB1", 13.5, "6.9 kohm: RFIN impedance, 0.7 us with 100 pF")
 mos("C1", "nfet_01v8", "VSS", "vb1_replica", "VSS", "VSS", 30, 20, 1, "5 pF MOS decap, filters the replica before R10")
 
 group("VREP", "Separate branch so the test bus never loads core_gate.")
-mos("MN5", "nfet_01v8", "vrep_drain", "VREP", "VSS", "VSS", 4, 0.15, 2, "two M1 fingers")
-mos("MN6", "nfet_01v8", "VREP", "VC1", "vrep_drain", "VSS", 4, 0.15, 2, "two M1 cascode fingers")
+mos("MN5", "nfet_01v8", "vrep_drain", "VREP", "VSS", "VSS", 8, 0.15, 2, "two M1 fingers")
+mos("MN6", "nfet_01v8", "VREP", "VC1", "vrep_drain", "VSS", 8, 0.15, 2, "two M1 cascode fingers")
 
 group("VB2")
-mos("MN7", "nfet_01v8", "vb2_drain", "vb2_replica", "VSS", "VSS", 4, 0.15, 1, "one M2 finger")
-mos("MN8", "nfet_01v8", "vb2_replica", "VC2", "vb2_drain", "VSS", 4, 0.15, 1, "M2 cascode finger")
+mos("MN7", "nfet_01v8_lvt", "vb2_drain", "vb2_replica", "VSS", "VSS", 4 * VB2_FINGERS, 0.15, VB2_FINGERS, f"{VB2_FINGERS} M2 fingers, lvt like M2")
+mos("MN8", "nfet_01v8_lvt", "vb2_replica", "VC2", "vb2_drain", "VSS", 4 * VB2_FINGERS, 0.15, VB2_FINGERS, f"{VB2_FINGERS} M2 cascode fingers")
 res("R11", "res_high_po_0p69", "vb2_replica", "VB2", 13.5, "6.9 kohm")
 mos("C2", "nfet_01v8", "VSS", "vb2_replica", "VSS", "VSS", 30, 20, 1, "5 pF MOS decap")
 
 group("Cascode gates", "VC = VGS + I R. I R scales with the overdrive under constant gm.")
 mos("MN9", "nfet_01v8", "VC1", "VC1", "vc1_source", "VSS", 4, 0.15, 1, "cascode finger at 9.5 uA")
 res("R12", "res_high_po_0p35", "vc1_source", "VSS", 59.3, "60 kohm: VC1 1.30 V, M1 VDS 0.41 V")
-mos("MN10", "nfet_01v8", "VC2", "VC2", "vc2_source", "VSS", 4, 0.15, 1, "cascode finger at 6 uA")
-res("R13", "res_high_po_0p35", "vc2_source", "VSS", 52.6, "53 kohm: VC2 1.05 V, M2 VDS 0.23 V")
+mos("MN10", "nfet_01v8_lvt", "VC2", "VC2", "vc2_source", "VSS", 4, 0.15, 1, "lvt cascode finger at 6 uA")
+res("R13", "res_high_po_0p35", "vc2_source", "VSS", 46, "46 kohm: M2 and M2C each 0.07 V or more above Vdsat")
 
 group("Servo reference")
 res("R14", "res_high_po_0p69", "VREF", "VSS", 122, "58 kohm: VREF 0.37 V, tracks M2 Vdsat")
 
 group("NMOS sink line")
-mos("MN11", "nfet_01v8", "sink_gate", "sink_gate", "VSS", "VSS", 1, 2, 5, "5 units of 1/2")
-mos("MN12", "nfet_01v8", "ISRV", "sink_gate", "VSS", "VSS", 1, 2, 3, "3 of 5: ISRV 2 uA")
-mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 1, 2, 15, "15 of 5: 9.6 uA, one bleed finger at 0.77 of M2")
+mos("MN11", "nfet_01v8", "sink_gate", "sink_gate", "VSS", "VSS", 10, 2, 10, "10 units of 1/2")
+mos("MN12", "nfet_01v8", "ISRV", "sink_gate", "VSS", "VSS", 3, 2, 3, "3 units: ISRV 2 uA")
+mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 15 * BLEED_FINGERS, 2, 15 * BLEED_FINGERS,
+    f"15 units per bleed finger, {BLEED_FINGERS} fingers at 9.6 uA, 0.77 of M2")
 
-group("Bleed replica", "One of the 440 bleed fingers with 440 times its degeneration.")
-mos("MP10", "pfet_01v8_lvt", "VBP", "VBP", "bleed_source", "VDD", 2, 1, 1, "bleed finger, lvt 2/1")
-ladder = ["VDD"] + [f"bleed_{index}" for index in range(1, 18)] + ["bleed_source"]
-for index in range(18):
-    res(f"R{15 + index}", "res_high_po_0p35", ladder[index], ladder[index + 1], 0.62,
-        "" if index else "18 x 0p35/0.62 = 28.4 kohm, same head share as 2 x 5p73/1")
+group("Bleed replica", f"{BLEED_FINGERS} of the 440 bleed fingers with 440/{BLEED_FINGERS} times their degeneration.")
+mos("MP10", "pfet_01v8_lvt", "VBP", "VBP", "bleed_source", "VDD", 2 * BLEED_FINGERS, 1, BLEED_FINGERS, "bleed fingers, lvt 2/1")
+ladder = ["VDD"] + [f"bleed_{index}" for index in range(1, BLEED_SEGMENTS)] + ["bleed_source"]
+for index in range(BLEED_SEGMENTS):
+    res(f"RL{index + 1}", "res_high_po_0p35", ladder[index], ladder[index + 1], 0.62,
+        "" if index else f"{BLEED_SEGMENTS} x 0p35/0.62, 28.4 kohm / {BLEED_FINGERS}")
 
 group("Power-down")
 mos("MP11", "pfet_01v8_lvt", "pbias", "EN", "VDD", "VDD", 1, 0.35, 1, "lvt, so it turns on with the mirror in a ramp")
@@ -162,8 +175,8 @@ def schematic():
             dy = (device_index // 2) * row_height + 40 + (20 * (note.count(chr(10)) if entry["note"] else 0))
             if device["kind"] == "mos":
                 kind = "pfet" if device["model"].startswith("pfet") else "nfet"
-                attributes = (f"name={device['name']}\nL={fmt(device['L'])}\nW={fmt(device['W'])}\nnf=1\n"
-                              f"mult={device['mult']}\n{MOS_TEMPLATE}\nmodel={device['model']}\nspiceprefix=X")
+                attributes = (f"name={device['name']}\nL={fmt(device['L'])}\nW={fmt(device['W'])}\nnf={device['nf']}\n"
+                              f"mult=1\n{MOS_TEMPLATE}\nmodel={device['model']}\nspiceprefix=X")
                 lines.append(f"C {{sky130_fd_pr/{device['model']}.sym}} {dx} {dy} 0 0 {{{attributes}\n}}")
                 for pin, (px, py) in MOS_PINS[kind].items():
                     net = device["pins"][pin]
@@ -177,7 +190,7 @@ def schematic():
                     lines.append(label(dx + ex, dy + ey, net, flip))
             else:
                 attributes = (f"name={device['name']}\nL={fmt(device['L'])}\nmodel={device['model']}\n"
-                              f"spiceprefix=X\nmult={device['mult']}")
+                              "spiceprefix=X\nmult=1")
                 lines.append(f"C {{sky130_fd_pr/{device['model']}.sym}} {dx} {dy} 0 0 {{{attributes}}}")
                 for pin, (px, py) in RES_PINS.items():
                     net = device["pins"][pin]

@@ -17,12 +17,8 @@ T {7.2 pF, 60 ohm at 0.3 GHz} 220 -10 0 0 0.2 0.2 {}
 T {10.8 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} 420 -10 0 0 0.2 0.2 {}
 T {gm2 near 86 mS at 5.5 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 20 0 0 0.2 0.2 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -220 0 0 0.2 0.2 {}
-T {gm3 near gm2/(1 + Rf/Rs), 32 um to keep VGS3 low at ss_hot} 820 -360 0 0 0.2 0.2 {}
-T {lvt in an isolated p-well, body on RFOUT, so VGS3 has no body effect (headroom)} 820 -340 0 0 0.2 0.2 {}
-T {about 80 % of I2, 65 ohm degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
 T {split tails of 2 x 2 uA with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up} 1380 -300 0 0 0.2 0.2 {}
 T {300 kohm: sets the pair gm near 6 uS, loop crossing near 1.5 MHz} 1720 -250 0 0 0.2 0.2 {}
-T {186 kohm and 0.2 pF keep 900 MHz off the servo input} 1420 -120 0 0 0.2 0.2 {}
 T {dominant pole of the servo loop, 10.8 pF} 2020 -300 0 0 0.2 0.2 {}
 T {load off in power-down} 2020 -500 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} 380 -560 0 0 0.2 0.2 {}
@@ -64,21 +60,21 @@ C {devices/lab_pin.sym} 200 30 0 1 {name=l17 lab=RFIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l18 lab=RFIN}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l19 lab=G2}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l20 lab=D2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=G2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2C L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M2C L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l24 lab=RFOUT}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 lab=VC2}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l26 lab=D2}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=M3 L=0.15 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -400 0 0 {name=M3 L=0.15 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l28 lab=VDD}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=X}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=G3}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l30 lab=RFOUT}
-C {devices/lab_pin.sym} 820 -400 0 1 {name=l31 lab=RFOUT}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l31 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=MB L=1 W=880 nf=440 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l32 lab=RFOUT}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l33 lab=VBP}
@@ -114,7 +110,7 @@ C {devices/lab_pin.sym} 1620 -130 0 1 {name=l59 lab=TA}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l60 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=MPB L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l61 lab=SOUT}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l62 lab=VREF}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l62 lab=XREF}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l63 lab=TB}
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MNA L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -128,10 +124,10 @@ C {devices/lab_pin.sym} 1780 100 0 0 {name=l70 lab=NA}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -100 0 0 {name=RLP L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -130 0 1 {name=l73 lab=RFOUT}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l73 lab=X}
 C {devices/lab_pin.sym} 1400 -70 0 1 {name=l74 lab=SLP}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CLP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=CLP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l76 lab=SLP}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l77 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -300 0 0 {name=CCOMP model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
@@ -165,3 +161,120 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 1300 -600 0 0 {name=RDEG2 L=1 model=res_hi
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1300 -570 0 1 {name=l40 lab=SB}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l41 lab=VSS}
+T {gm3 near gm2/(1 + Rf/Rs); lvt like M2, so the two interleave and track} 820 -360 0 0 0.2 0.2 {}
+T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 820 -340 0 0 0.2 0.2 {}
+T {about 77 % of I2, so M3 carries 1.3 mA at tt; degeneration halves its noise current} 1020 -360 0 0 0.2 0.2 {}
+T {X/2 low-passed; 186 kohm twice and 0.4 pF keep 900 MHz off the servo input} 1420 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -630 0 1 {name=l1001 lab=G3}
+C {devices/lab_pin.sym} 700 -570 0 1 {name=l1002 lab=X}
+T {3.6 pF against 10 fF at the M3 gate} 720 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -800 0 0 {name=R3 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -830 0 1 {name=l1003 lab=VB3}
+C {devices/lab_pin.sym} 700 -770 0 1 {name=l1004 lab=G3}
+C {devices/lab_pin.sym} 680 -800 0 0 {name=l1005 lab=VSS}
+T {50 kohm: the G3 pole sits near 0.9 MHz, outside the RFOUT servo crossing} 720 -840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 300 0 0 {name=RLP2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 270 0 1 {name=l1006 lab=SLP}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l1007 lab=VSS}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l1008 lab=VSS}
+T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} 2400 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -600 0 0 {name=RX1 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -630 0 1 {name=l1009 lab=VDD}
+C {devices/lab_pin.sym} 2400 -570 0 1 {name=l1010 lab=XR1}
+C {devices/lab_pin.sym} 2380 -600 0 0 {name=l1011 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -500 0 0 {name=RX2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -530 0 1 {name=l1012 lab=XR1}
+C {devices/lab_pin.sym} 2400 -470 0 1 {name=l1013 lab=XR2}
+C {devices/lab_pin.sym} 2380 -500 0 0 {name=l1014 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -400 0 0 {name=RX3 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -430 0 1 {name=l1015 lab=XR2}
+C {devices/lab_pin.sym} 2400 -370 0 1 {name=l1016 lab=XREF}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=l1017 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 -300 0 0 {name=RX4 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -330 0 1 {name=l1018 lab=XREF}
+C {devices/lab_pin.sym} 2400 -270 0 1 {name=l1019 lab=XRB}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l1020 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MXSW L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -180 0 1 {name=l1021 lab=XRB}
+C {devices/lab_pin.sym} 2380 -150 0 0 {name=l1022 lab=EN}
+C {devices/lab_pin.sym} 2420 -120 0 1 {name=l1023 lab=VSS}
+C {devices/lab_pin.sym} 2420 -150 0 1 {name=l1024 lab=VSS}
+T {no divider current in power-down} 2460 -160 0 0 0.2 0.2 {}
+T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that RFOUT sits at 4/3 VREF} 2800 -760 0 0 0.3 0.3 {}
+T {VREF is I R of the constant-gm bias, so it follows the M2 stack saturation voltage} 2800 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -600 0 0 {name=MSTC L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -630 0 1 {name=l1025 lab=VDD}
+C {devices/lab_pin.sym} 2780 -600 0 0 {name=l1026 lab=ISRV}
+C {devices/lab_pin.sym} 2820 -570 0 1 {name=l1027 lab=TC}
+C {devices/lab_pin.sym} 2820 -600 0 1 {name=l1028 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=MSTD L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -630 0 1 {name=l1029 lab=VDD}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l1030 lab=ISRV}
+C {devices/lab_pin.sym} 3020 -570 0 1 {name=l1031 lab=TD}
+C {devices/lab_pin.sym} 3020 -600 0 1 {name=l1032 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -500 0 0 {name=RDG2 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2900 -530 0 1 {name=l1033 lab=TD}
+C {devices/lab_pin.sym} 2900 -470 0 1 {name=l1034 lab=TC}
+C {devices/lab_pin.sym} 2880 -500 0 0 {name=l1035 lab=VSS}
+T {200 kohm between the tails: Gm near 8 uS, loop crossing near 0.2 MHz} 2920 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MPC L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -430 0 1 {name=l1036 lab=TC}
+C {devices/lab_pin.sym} 2780 -400 0 0 {name=l1037 lab=SLQ}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=l1038 lab=NC}
+C {devices/lab_pin.sym} 2820 -400 0 1 {name=l1039 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=MPE2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -430 0 1 {name=l1040 lab=TD}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=l1041 lab=VREF}
+C {devices/lab_pin.sym} 3020 -370 0 1 {name=l1042 lab=ND}
+C {devices/lab_pin.sym} 3020 -400 0 1 {name=l1043 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -200 0 0 {name=MNC L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l1044 lab=NC}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l1045 lab=NC}
+C {devices/lab_pin.sym} 2820 -170 0 1 {name=l1046 lab=VSS}
+C {devices/lab_pin.sym} 2820 -200 0 1 {name=l1047 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -200 0 0 {name=MND L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -230 0 1 {name=l1048 lab=ND}
+C {devices/lab_pin.sym} 2980 -200 0 0 {name=l1049 lab=ND}
+C {devices/lab_pin.sym} 3020 -170 0 1 {name=l1050 lab=VSS}
+C {devices/lab_pin.sym} 3020 -200 0 1 {name=l1051 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=MNC2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -230 0 1 {name=l1052 lab=NE}
+C {devices/lab_pin.sym} 3180 -200 0 0 {name=l1053 lab=NC}
+C {devices/lab_pin.sym} 3220 -170 0 1 {name=l1054 lab=VSS}
+C {devices/lab_pin.sym} 3220 -200 0 1 {name=l1055 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MPE L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -430 0 1 {name=l1056 lab=VDD}
+C {devices/lab_pin.sym} 3180 -400 0 0 {name=l1057 lab=NE}
+C {devices/lab_pin.sym} 3220 -370 0 1 {name=l1058 lab=NE}
+C {devices/lab_pin.sym} 3220 -400 0 1 {name=l1059 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -400 0 0 {name=MPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -430 0 1 {name=l1060 lab=VDD}
+C {devices/lab_pin.sym} 3380 -400 0 0 {name=l1061 lab=NE}
+C {devices/lab_pin.sym} 3420 -370 0 1 {name=l1062 lab=VB3}
+C {devices/lab_pin.sym} 3420 -400 0 1 {name=l1063 lab=VDD}
+T {wide, so VB3 reaches VDD - 0.15 V at ss_hot} 3420 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -200 0 0 {name=MNO L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -230 0 1 {name=l1064 lab=VB3}
+C {devices/lab_pin.sym} 3380 -200 0 0 {name=l1065 lab=ND}
+C {devices/lab_pin.sym} 3420 -170 0 1 {name=l1066 lab=VSS}
+C {devices/lab_pin.sym} 3420 -200 0 1 {name=l1067 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 -100 0 0 {name=RLQ L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 -130 0 1 {name=l1068 lab=RFOUT}
+C {devices/lab_pin.sym} 2600 -70 0 1 {name=l1069 lab=SLQ}
+C {devices/lab_pin.sym} 2580 -100 0 0 {name=l1070 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 200 0 0 {name=RLQ2 L=30 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 170 0 1 {name=l1900 lab=SLQ}
+C {devices/lab_pin.sym} 2600 230 0 1 {name=l1901 lab=VSS}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l1902 lab=VSS}
+T {RFOUT 0.49 V at tt: M2C keeps 0.18 V over Vdsat for the two-tone peaks} 2620 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 50 0 0 {name=CLQ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 20 0 1 {name=l1071 lab=SLQ}
+C {devices/lab_pin.sym} 2600 80 0 1 {name=l1072 lab=VSS}
+T {31 kohm and 0.4 pF} 2620 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=MCB3 L=10 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -230 0 1 {name=l1073 lab=VSS}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l1074 lab=VB3}
+C {devices/lab_pin.sym} 3620 -170 0 1 {name=l1075 lab=VSS}
+C {devices/lab_pin.sym} 3620 -200 0 1 {name=l1076 lab=VSS}
+T {dominant pole of the RFOUT servo, about 5 pF} 3620 -240 0 0 0.2 0.2 {}

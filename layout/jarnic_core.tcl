@@ -1,0 +1,601 @@
+# jarnic_core drawn from the kit's device generators, run by `make layout`
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir [file join $out cells]
+cd [file join $out cells]
+
+# Sizes come from the netlists, so a resized device needs no edit here.
+# Devices are keyed as lna.NAME and bias.NAME, nets are those of jarnic_core.
+proc read_netlist {path prefix ports} {
+    global dev
+    set text [string map {"\n+" " "} [read [open $path]]]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> pins]} {
+            set map {}
+            foreach pin $pins net $ports {dict set map $pin $net}
+            continue
+        }
+        if {![regexp {^X(\S+)\s+(.*)$} $line -> name rest]} continue
+        set nodes {}
+        foreach token $rest {
+            if {[string match sky130_fd_pr__* $token]} {set model $token; break}
+            lappend nodes [expr {[dict exists $map $token] ? [dict get $map $token] : $token}]
+        }
+        set params [dict create W 0 L 0 nf 1 MF 1 mult 1]
+        foreach {all key value} [regexp -all -inline {\s(W|L|nf|MF|mult)=([0-9.eE+-]+)} $line] {
+            dict set params $key $value
+        }
+        set dev($prefix.$name) [dict merge $params [dict create model $model nodes $nodes]]
+    }
+}
+
+read_netlist $root/build/jarnic_lna.spice lna \
+    {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG}
+read_netlist $root/build/jarnic_bias.spice bias \
+    {VDD VSS EN ENB RFIN G2 VC1 VC2 VBP VREF VREP ISRV IDET}
+
+proc param {name key} {global dev; return [dict get $dev($name) $key]}
+proc node {name i} {global dev; return [lindex [dict get $dev($name) nodes] $i]}
+
+# Geometry helpers, in microns on the 5 nm grid
+proc ongrid {v} {return [expr {round($v / 0.005) * 0.005}]}
+proc rect {layer x1 y1 x2 y2} {
+    return [list $layer [ongrid [expr {min($x1,$x2)}]] [ongrid [expr {min($y1,$y2)}]] \
+        [ongrid [expr {max($x1,$x2)}]] [ongrid [expr {max($y1,$y2)}]]]
+}
+proc square {layer x y half} {
+    return [rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]]
+}
+proc via1 {x y} {
+    return [list [square m1 $x $y 0.16] [square via1 $x $y 0.13] [square m2 $x $y 0.16]]
+}
+proc via2 {x y} {
+    return [list [rect m2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]] \
+        [square via2 $x $y 0.14] [square m3 $x $y 0.2]]
+}
+proc via3 {x y} {
+    return [list [square m3 $x $y 0.21] [square via3 $x $y 0.16] [square m4 $x $y 0.21]]
+}
+
+# Generated cells are written out and read back, so the script follows the
+# generator's geometry rather than restating its rules.
+proc generate {model args} {
+    set cell [magic::gencell_makecell sky130::$model {*}$args]
+    writeall force $cell
+    set shapes {}
+    set layer ""
+    foreach line [split [read [open $cell.mag]] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes [list $layer [expr {$x1*0.005}] [expr {$y1*0.005}] \
+                [expr {$x2*0.005}] [expr {$y2*0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set ring [list [expr {$x1*0.005}] [expr {$y1*0.005}] [expr {$x2*0.005}] [expr {$y2*0.005}]]
+        }
+    }
+    return [list $cell $ring $shapes]
+}
+proc centres {shapes layers} {
+    set found {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {[lsearch $layers $layer] >= 0} {
+            lappend found [list [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}] $y1 $y2]
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# Lanes: each net gets one m2 bar over its terminals, and bars whose spans
+# do not meet share a lane.
+proc lanes {bars} {
+    set ends {}
+    set result {}
+    foreach bar [lsort -real -index 1 $bars] {
+        lassign $bar net lo hi
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] > $lo - 0.7} {incr lane}
+        if {$lane == [llength $ends]} {lappend ends $hi} else {lset ends $lane $hi}
+        lappend result [list $net $lo $hi $lane]
+    }
+    return $result
+}
+proc spans {points} {
+    set span [dict create]
+    foreach point $points {
+        lassign $point net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] lo hi
+            dict set span $net [list [expr {min($lo,$x)}] [expr {max($hi,$x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    set bars {}
+    dict for {net range} $span {lappend bars [list $net {*}$range]}
+    return $bars
+}
+
+# An element is {cell shapes pins box}: its instance, its own wires, the
+# m2 pins that stubs may land on ({net xlo xhi y}) and its extent, all
+# relative to its origin.
+proc element {cell ring shapes diffusion gatepins body} {
+    lassign $ring rx1 ry1 rx2 ry2
+    set wires {}
+    set pins {}
+
+    # diffusion columns, bars across the band
+    if {[llength $diffusion]} {
+        set band [expr {min(abs([lindex $diffusion 0 2]), abs([lindex $diffusion 0 3])) + 0.06}]
+        set points {}
+        foreach column $diffusion {lappend points [list [lindex $column 4] [lindex $column 0]]}
+        set bars [lanes [spans $points]]
+        set count [expr {1 + max(0, [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 3}]])}]
+        if {($count - 1) * 0.46 + 0.32 > 2 * $band + 0.001} {
+            error "$cell: $count diffusion nets do not fit in [expr {2*$band}] um"
+        }
+        set first [lindex $diffusion 0 0]
+        set last [lindex $diffusion end 0]
+        foreach bar $bars {
+            lassign $bar net lo hi lane
+            set y [expr {($lane - ($count - 1) / 2.0) * 0.46}]
+            if {$lo == $first} {set lo [expr {$rx1 - 2.0}]}
+            if {$hi == $last} {set hi [expr {$rx2 + 2.0}]}
+            lappend wires [rect m2 [expr {$lo-0.16}] [expr {$y-0.16}] [expr {$hi+0.16}] [expr {$y+0.16}]]
+            foreach column $diffusion {
+                if {[lindex $column 4] eq $net} {lappend wires {*}[via1 [lindex $column 0] $y]}
+            }
+            lappend pins [list $net $lo $hi $y]
+        }
+    }
+
+    # gate pads and resistor heads, lifted in m1 past the ring to lanes outside
+    foreach side {1 -1} {
+        set points {}
+        foreach pad $gatepins {
+            lassign $pad x y net
+            if {$y * $side > 0} {lappend points [list $net $x $y]}
+        }
+        if {![llength $points]} continue
+        set bars [lanes [lmap bar [spans $points] {
+            lassign $bar net lo hi
+            list $net [expr {$lo - 1.0}] [expr {$hi + 1.0}]
+        }]]
+        set edge [expr {$side > 0 ? $ry2 : $ry1}]
+        foreach bar $bars {
+            lassign $bar net lo hi lane
+            set y [expr {$edge + $side * (0.75 + 0.46 * $lane)}]
+            lappend wires [rect m2 [expr {$lo-0.16}] [expr {$y-0.16}] [expr {$hi+0.16}] [expr {$y+0.16}]]
+            lappend pins [list $net $lo $hi $y m2]
+            foreach point $points {
+                lassign $point pnet x py
+                if {$pnet ne $net} continue
+                lappend wires [rect m1 [expr {$x-0.13}] $py [expr {$x+0.13}] $y]
+                lappend wires {*}[via1 $x $y]
+            }
+        }
+    }
+
+    # ring tie at the corner that faces the channel
+    global facing
+    set y [expr {$facing > 0 ? $ry2 - 0.3 : $ry1 + 0.3}]
+    lappend wires {*}[via1 $rx1 $y] [rect m2 [expr {$rx1-2.2}] [expr {$y-0.16}] $rx1 [expr {$y+0.16}]]
+    lappend pins [list $body [expr {$rx1-2.2}] $rx1 $y m2]
+
+    set ys [lmap wire $wires {lindex $wire 4}]
+    set ylo [tcl::mathfunc::min {*}[lmap wire $wires {lindex $wire 2}] [expr {$ry1-0.5}]]
+    set yhi [tcl::mathfunc::max {*}$ys [expr {$ry2+0.5}]]
+    return [list $cell $wires $pins [list [expr {$rx1-2.6}] $ylo [expr {$rx2+2.6}] $yhi]]
+}
+
+# MOS row: gates has one net a finger, diffs one net a column (fingers + 1).
+# Every finger is drawn by one generator call, and the wiring decides which
+# transistor each finger belongs to.
+proc mosrow {model w l gates diffs body} {
+    set fingers [llength $gates]
+    lassign [generate $model w $w l $l nf $fingers guard 1 viagl 100 viagr 0 \
+        topc 1 botc 1] cell ring shapes
+    set columns [centres $shapes {ndiffc pdiffc}]
+    set pads [centres $shapes {polycont}]
+    set diffusion {}
+    foreach column $columns net $diffs {lappend diffusion [list {*}$column $net]}
+    set pitch [expr {([lindex $columns end 0] - [lindex $columns 0 0]) / $fingers}]
+    set x0 [lindex $columns 0 0]
+    set gatepins {}
+    set chosen {}
+    global facing
+    foreach pad $pads {
+        lassign $pad x y
+        set finger [expr {int(floor(($x - $x0) / $pitch))}]
+        # one pad a finger is enough, the one facing the channel where both ends have one
+        if {![dict exists $chosen $finger] || $y * $facing > 0} {dict set chosen $finger [list $x $y]}
+    }
+    dict for {finger pad} $chosen {lappend gatepins [list {*}$pad [lindex $gates $finger]]}
+    return [element $cell $ring $shapes $diffusion $gatepins $body]
+}
+
+# Resistor row: one generator call, segment i from tops(i) to bottoms(i)
+proc resrow {model l tops bottoms} {
+    lassign [generate $model l $l nx [llength $tops] guard 1 viagl 100] cell ring shapes
+    set heads [centres $shapes {xpolycontact}]
+    set gatepins {}
+    set lower [lsort -real -index 0 [lrange [lsort -real -index 1 $heads] 0 [expr {[llength $tops]-1}]]]
+    set upper [lsort -real -index 0 [lrange [lsort -real -index 1 $heads] [llength $tops] end]]
+    foreach head $upper net $tops {lappend gatepins [list [lindex $head 0] [lindex $head 1] $net]}
+    foreach head $lower net $bottoms {lappend gatepins [list [lindex $head 0] [lindex $head 1] $net]}
+    return [element $cell $ring $shapes {} $gatepins VSS]
+}
+
+# MIM unit: both plates are taken out on m4 past the bottom plate and
+# dropped to m3 there, clear of the capacitor.
+proc capunit {w l top bottom} {
+    lassign [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l] cell ring shapes
+    set plate {}
+    set strip {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "mimcapcontact"} {set plate [list $x1 $y1 $x2 $y2]}
+        if {$layer eq "via3"} {set strip [list $x1 $y1 $x2 $y2]}
+    }
+    set m3lo [tcl::mathfunc::min {*}[lmap s $shapes {expr {[lindex $s 0] eq "metal3" ? [lindex $s 2] : 0}}]]
+    set m3hi [tcl::mathfunc::max {*}[lmap s $shapes {expr {[lindex $s 0] eq "metal3" ? [lindex $s 4] : 0}}]]
+    set wires {}
+    set pins {}
+    set tx [expr {[lindex $plate 0] + 1.5}]
+    set bx [expr {([lindex $strip 0] + [lindex $strip 2]) / 2}]
+    global facing
+    set side $facing
+    set edge [expr {$side > 0 ? $m3hi : $m3lo}]
+    set plateedge [lindex $plate [expr {$side > 0 ? 3 : 1}]]
+    if 1 {
+        set y [expr {$edge + $side * 2.2}]
+        lappend wires [rect m4 [expr {$tx-0.5}] $plateedge [expr {$tx+0.5}] [expr {$y+$side*0.21}]]
+        lappend wires {*}[via3 $tx $y]
+        lappend wires [rect m4 [expr {$bx-0.24}] [expr {$side > 0 ? [lindex $strip 3] : [lindex $strip 1]}] \
+            [expr {$bx+0.24}] [expr {$y+$side*0.21}]]
+        lappend wires {*}[via3 $bx $y]
+        foreach x [list $tx $bx] {
+            lappend wires [rect m3 [expr {$x-2.0}] [expr {$y-0.2}] [expr {$x+2.0}] [expr {$y+0.2}]]
+        }
+        lappend pins [list $top [expr {$tx-1.8}] [expr {$tx+1.8}] $y m3] \
+            [list $bottom [expr {$bx-1.8}] [expr {$bx+1.8}] $y m3]
+    }
+    set m3left [tcl::mathfunc::min {*}[lmap s $shapes {expr {[lindex $s 0] eq "metal3" ? [lindex $s 1] : 0}}]]
+    set m3right [tcl::mathfunc::max {*}[lmap s $shapes {expr {[lindex $s 0] eq "metal3" ? [lindex $s 3] : 0}}]]
+    return [list $cell $wires $pins [list [expr {$m3left-1}] [expr {$m3lo-2.6}] \
+        [expr {$m3right+1}] [expr {$m3hi+2.6}]]]
+}
+
+# Device builders on top of the rows
+proc mos {name {fold 1} {parts 1}} {
+    lassign [dict get $::dev($name) nodes] drain gate source body
+    set w [expr {double([param $name W]) / [param $name nf] / $fold}]
+    set fingers [expr {int([param $name nf] * [param $name mult] * $fold / $parts)}]
+    set gates [lrepeat $fingers $gate]
+    set diffs {}
+    for {set i 0} {$i <= $fingers} {incr i} {lappend diffs [expr {$i % 2 ? $drain : $source}]}
+    return [mosrow [param $name model] $w [param $name L] $gates $diffs $body]
+}
+
+# A resistor longer than the longest segment is drawn as equal segments in
+# series (LVS merges them), and segments sharing a node keep it on one side.
+proc segments {names {longest 20}} {
+    set list {}
+    foreach name $names {
+        if {$name eq "dummy"} {lappend list {VSS VSS}; continue}
+        lassign [dict get $::dev($name) nodes] a b
+        set count [expr {int(ceil(double([param $name L]) / $longest - 1e-9))}]
+        for {set i 0} {$i < $count} {incr i} {
+            set lo [expr {$i == 0 ? $a : "$name.$i"}]
+            set hi [expr {$i == $count - 1 ? $b : "$name.[expr {$i+1}]"}]
+            lappend list [list $lo $hi]
+        }
+    }
+    set tops {}
+    set bottoms {}
+    foreach pair $list {
+        lassign $pair a b
+        if {[llength $tops] && ($b eq [lindex $tops end] || $a eq [lindex $bottoms end])} {
+            lappend tops $b; lappend bottoms $a
+        } else {
+            lappend tops $a; lappend bottoms $b
+        }
+    }
+    return [list $tops $bottoms]
+}
+proc res {names {longest 20}} {
+    set first [lindex [lsearch -all -inline -not $names dummy] 0]
+    set count [expr {int(ceil(double([param $first L]) / $longest - 1e-9))}]
+    lassign [segments $names $longest] tops bottoms
+    return [resrow [param $first model] [ongrid [expr {[param $first L] / $count}]] $tops $bottoms]
+}
+proc caps {name} {
+    lassign [dict get $::dev($name) nodes] top bottom
+    set units {}
+    for {set i 0} {$i < [param $name MF]} {incr i} {
+        lappend units [capunit [param $name W] [param $name L] $top $bottom]
+    }
+    return $units
+}
+
+# Interleaved rows. The bottom device and its cascode share their middle
+# node, the follower takes pairs of fingers at spread drain columns, and two
+# dummies on VSS close each end. Every finger has the bottom device's width,
+# so the follower gets its total width in fewer, wider fingers.
+proc cascoderow {bottom cascode {follower {}}} {
+    lassign [dict get $::dev($bottom) nodes] mid gate source body
+    lassign [dict get $::dev($cascode) nodes] drain bias
+    set w [expr {double([param $bottom W]) / [param $bottom nf]}]
+    set units [expr {[param $bottom nf] / 2}]
+    set inserts {}
+    if {$follower ne ""} {
+        lassign [dict get $::dev($follower) nodes] supply input
+        set pairs [expr {int(round([param $follower W] / $w / 2))}]
+        for {set k 0} {$k < $pairs} {incr k} {lappend inserts [expr {int(($k + 0.5) * $units / $pairs)}]}
+    }
+    set gates [list VSS VSS]
+    set diffs [list VSS VSS $source]
+    for {set u 0} {$u < $units} {incr u} {
+        lappend gates $gate $bias
+        lappend diffs $mid $drain
+        if {[lsearch $inserts $u] >= 0} {
+            lappend gates $input $input
+            lappend diffs $supply $drain
+        }
+        lappend gates $bias $gate
+        lappend diffs $mid $source
+    }
+    lappend gates VSS VSS
+    lappend diffs VSS VSS
+    return [mosrow [param $bottom model] $w [param $bottom L] $gates $diffs $body]
+}
+
+# Floorplan, top to bottom. Each channel has the row above it, which faces
+# down, and the row below it, which faces up.
+set plan {
+    {{caps lna.CC2} {caps lna.CF}}
+    {{cascoderow lna.M2 lna.M2C lna.M3} {cascoderow lna.M1 lna.M1C}
+     {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}}
+
+    {{mos lna.ML} {mos lna.MB 1 2}}
+    {{mos lna.MB 1 2} {caps lna.C3} {caps lna.CLP} {caps lna.CLQ}}
+
+    {{caps lna.CCOMP} {res {lna.RDEG1 lna.RDEG2}} {res {lna.R3}} {res {lna.RLQ}} {res {bias.R10 bias.R11}}}
+    {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
+     {mos lna.MPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
+     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}
+     {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
+
+    {{res {lna.RDG}} {res {lna.RLP lna.RLP2}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
+     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}
+     {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
+    {{mos bias.MN1} {mos bias.MN3} {mos bias.MN23} {mos bias.MN24} {mos bias.MN5} {mos bias.MN6}
+     {mos bias.MN7} {mos bias.MN8} {mos bias.MN9} {mos bias.MN10} {mos bias.MN11} {mos bias.MN12}
+     {mos bias.MN13} {mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
+     {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22} {mos bias.C1 3} {mos bias.C2 3}}
+
+    {{mos bias.MP4 1 2} {mos bias.MP15 1 2}}
+    {{mos bias.MP4 1 2} {mos bias.MP15 1 2}}
+
+    {{mos bias.MP3} {mos bias.MP1} {mos bias.MP2}}
+    {{mos bias.MP5} {mos bias.MP6} {mos bias.MP7} {mos bias.MP8} {mos bias.MP9} {mos bias.MP10}
+     {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14}}
+}
+set ports {VDD VSS RFIN RFOUT EN ENB VREP IDET SOUT LG}
+set power {VDD VSS}
+
+# Build every element, then count the bars of each net: a net drawn as one
+# bar is finished inside its element and needs no channel.
+set rows {}
+foreach {above below} $plan {
+    foreach row [list $above $below] facing {-1 1} {
+        set elements {}
+        foreach command $row {
+            if {[lindex $command 0] eq "caps"} {
+                lappend elements {*}[eval $command]
+            } else {
+                lappend elements [eval $command]
+            }
+        }
+        lappend rows $elements
+    }
+}
+set bars [dict create]
+foreach elements $rows {
+    foreach element $elements {
+        foreach pin [lindex $element 2] {dict incr bars [lindex $pin 0]}
+    }
+}
+proc routed {net} {
+    expr {[dict get $::bars $net] > 1 || $net in $::ports}
+}
+
+# Rows left to right, and the nets of each channel
+set gap 2.0
+set channels {}
+set placed {}
+foreach {above below} $rows {
+    set pair {}
+    foreach elements [list $above $below] {
+        set nets {}
+        set x 0.0
+        set list {}
+        foreach element $elements {
+            lassign [lindex $element 3] xlo ylo xhi yhi
+            lappend list [list $element [expr {$x - $xlo}]]
+            set x [expr {$x + $xhi - $xlo + $gap}]
+            foreach pin [lindex $element 2] {
+                set net [lindex $pin 0]
+                if {[routed $net] && $net ni $nets} {lappend nets $net}
+            }
+        }
+        lappend pair $list
+        lappend channels $nets
+    }
+    lappend placed $pair
+}
+set reach [dict create]
+foreach nets $channels {foreach net $nets {dict incr reach $net}}
+set risers {}
+dict for {net count} $reach {if {$count > 1} {lappend risers $net}}
+proc wide {net kind} {
+    set power [expr {$net in $::power}]
+    if {$kind eq "track"} {return [expr {$power ? 1.0 : 0.32}]}
+    return [expr {$power ? 2.0 : 0.4}]
+}
+set x 2.0
+foreach net $risers {
+    dict set riserx $net [expr {$x + [wide $net riser] / 2}]
+    set x [expr {$x + [wide $net riser] + 0.6}]
+}
+set left [expr {$x + 3.0}]
+
+# Heights: rows, then the channel's tracks, from the top down
+set wires {}
+set instances {}
+set y 0.0
+set trackys {}
+foreach pair $placed {nets lowernets} $channels {
+    lassign $pair above below
+    set top 0.0
+    foreach item $above {lassign [lindex $item 0 3] xlo ylo xhi yhi; set top [expr {max($top, $yhi - $ylo)}]}
+    set bottom 0.0
+    foreach item $below {lassign [lindex $item 0 3] xlo ylo xhi yhi; set bottom [expr {max($bottom, $yhi - $ylo)}]}
+    set edge [expr {$y - $top - 0.5}]
+    set t [expr {$edge - 1.0}]
+    foreach list [list $nets $lowernets] {
+        set tracky [dict create]
+        foreach net $list {
+            set t [expr {$t - [wide $net track] / 2}]
+            dict set tracky $net $t
+            set t [expr {$t - [wide $net track] / 2 - 0.3}]
+        }
+        lappend trackys $tracky
+        set t [expr {$t - 1.0}]
+    }
+    set floor [expr {$t - 0.7}]
+    set upper {}
+    foreach item $above {
+        lassign $item element x
+        lassign [lindex $element 3] xlo ylo
+        lappend upper [list $element [expr {$x + $left}] [expr {$edge - $ylo}]]
+    }
+    set lower {}
+    foreach item $below {
+        lassign $item element x
+        lassign [lindex $element 3] xlo ylo xhi yhi
+        lappend lower [list $element [expr {$x + $left}] [expr {$floor - 0.5 - $yhi}]]
+    }
+    foreach rowlist [list $upper $lower] tracky [lrange $trackys end-1 end] {
+
+    # stubs: pins with one place first, then the narrowest spans
+    set used [dict create]
+    set ordered [list]
+    foreach item $rowlist {
+        lassign $item element ex ey
+        foreach pin [lindex $element 2] {
+            lassign $pin net lo hi py layer
+            if {![routed $net]} continue
+            lappend ordered [list [expr {$hi - $lo}] $net [expr {$lo + $ex}] [expr {$hi + $ex}] [expr {$py + $ey}] $layer]
+        }
+    }
+    set extent [dict create]
+    foreach stub [lsort -real -index 0 $ordered] {
+        lassign $stub span net lo hi py layer
+        set pitch 0.4
+        if {$span == 0} {
+            set sx $lo
+        } else {
+            set best {}
+            for {set s [expr {int(ceil($lo / $pitch))}]} {$s * $pitch <= $hi} {incr s} {
+                set free 1
+                dict for {other owner} $used {
+                    if {abs($other - $s * $pitch) < 0.75 && $owner ne $net} {set free 0; break}
+                }
+                if {$free} {lappend best [list [expr {abs($s * $pitch - ($lo + $hi) / 2)}] [expr {$s * $pitch}]]}
+            }
+            if {![llength $best]} {error "no room for a stub of $net between $lo and $hi"}
+            set sx [lindex [lsort -real -index 0 $best] 0 1]
+        }
+        dict for {other owner} $used {
+            if {abs($other - $sx) < 0.75 && $owner ne $net} {error "stub of $net at $sx meets $owner"}
+        }
+        dict set used $sx $net
+        set ty [dict get $tracky $net]
+        if {$layer eq "m2"} {lappend wires {*}[via2 $sx $py]}
+        lappend wires [rect m3 [expr {$sx-0.2}] $py [expr {$sx+0.2}] $ty]
+        lappend wires {*}[via2 $sx $ty]
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] a b
+            dict set extent $net [list [expr {min($a,$sx)}] [expr {max($b,$sx)}]]
+        } else {
+            dict set extent $net [list $sx $sx]
+        }
+    }
+
+    # tracks, reaching the riser where the net leaves the channel
+    dict for {net range} $extent {
+        lassign $range a b
+        if {[dict exists $riserx $net]} {
+            set a [dict get $riserx $net]
+            lappend wires {*}[via2 $a [dict get $tracky $net]]
+        }
+        set half [expr {[wide $net track] / 2}]
+        set ty [dict get $tracky $net]
+        lappend wires [rect m2 [expr {$a-0.2}] [expr {$ty-$half}] [expr {$b+0.2}] [expr {$ty+$half}]]
+    }
+    lappend instances {*}$rowlist
+    }
+    set y [expr {$floor - 1.0 - $bottom - 4.0}]
+}
+
+# risers
+foreach net $risers {
+    set ys {}
+    foreach tracky $trackys {if {[dict exists $tracky $net]} {lappend ys [dict get $tracky $net]}}
+    set half [expr {[wide $net riser] / 2}]
+    set x [dict get $riserx $net]
+    lappend wires [rect m3 [expr {$x-$half}] [tcl::mathfunc::min {*}$ys] [expr {$x+$half}] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Draw
+cellname create jarnic_core
+load jarnic_core
+box values 0 0 0 0
+set count 0
+foreach item $instances {
+    lassign $item element ex ey
+    lassign $element cell own
+    getcell $cell child 0 0 parent ${ex}um ${ey}um
+    identify [format "D%03d" [incr count]]
+    foreach wire $own {
+        lassign $wire layer x1 y1 x2 y2
+        lappend wires [list $layer [expr {$x1+$ex}] [expr {$y1+$ey}] [expr {$x2+$ex}] [expr {$y2+$ey}]]
+    }
+}
+foreach wire $wires {
+    lassign $wire layer x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Ports, labelled on their first track
+set index 0
+foreach net $ports {
+    foreach tracky $trackys {
+        if {![dict exists $tracky $net]} continue
+        set ty [dict get $tracky $net]
+        set x [expr {[dict exists $riserx $net] ? [dict get $riserx $net] : 0}]
+        break
+    }
+    box values [expr {$x-0.1}]um [expr {$ty-0.1}]um [expr {$x+0.1}]um [expr {$ty+0.1}]um
+    label $net c m2
+    port make [incr index]
+}
+
+cd $out
+save jarnic_core
+gds write jarnic_core.gds
+quit -noprompt
