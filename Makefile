@@ -11,7 +11,7 @@ PYTHON := $(VENV)/bin/python3
 # post scripts of the benches run python3 from PATH, so the venv goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists kit sim check test signoff clean
+.PHONY: all netlists kit sim check test signoff diagnostics clean
 
 all: netlists $(VENV)/.done
 
@@ -43,6 +43,17 @@ signoff: netlists $(VENV)/.done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff
+
+# device figures of the schematic (margins, gm, gamma, the noise formula), outside CI; doc/diagnostics.md
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_hot_rlow
+diagnostics: netlists $(VENV)/.done
+	@mkdir -p $(BUILD)/diagnostics
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/jarnic.toml diag --schematic --corner $$corner --samples 0 \
+	    --out $(BUILD)/diagnostics/$$corner | grep '^diag' | tee $(BUILD)/diagnostics/$$corner.txt || exit 1; \
+	done
+	signoff sim signoff/jarnic.toml diag --schematic --corner tt --samples 20 \
+	  --out $(BUILD)/diagnostics/mismatch | grep '^diag' | tee $(BUILD)/diagnostics/mismatch.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -7,21 +7,10 @@ vpd pd_drive 0 0
 vtsel1 tsel1_drive 0 0
 vtsel0 tsel0_drive 0 0
 
-* gamma of nfet_01v8 at L = 0.15 and the M2 bias, from benches/gamma.sp at tt
-.control
-let gamma_m2 = 1.30
-let rs_ohm = 50
-op
-let gm3_ms = @m.xdut.xcore.xlna.xm3.msky130_fd_pr__nfet_01v8_lvt[gm] * 1000
-let gm2_ms = @m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[gm] * 1000
-let gm1_ms = @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[gm] * 1000
-let rf_ohm = @r.xdut.xcore.xlna.xrf.x0.rhead[resistance] + @r.xdut.xcore.xlna.xrf.x0.rbody[resistance]
-let ratio_gm2_gm3 = gm2_ms / gm3_ms
-let ratio_target = 1 + rf_ohm / rs_ohm
-let f_formula = 1 + rs_ohm / rf_ohm + gamma_m2 / (gm3_ms / 1000 * rf_ohm)
-let f_formula_db = 10 * log10(f_formula)
-print gm1_ms gm2_ms gm3_ms rf_ohm ratio_gm2_gm3 ratio_target f_formula_db
+* test current into node X, off until the cancellation check
+ix 0 xdut.xcore.xlna.x dc 0 ac 0
 
+.control
 * transfer from the source EMF, for the 290 K reference
 ac lin 1 0.9e9 0.9e9
 let h_out = mag(v(rfout))
@@ -38,5 +27,13 @@ let nf_900_db = 10 * log10((noise1.onoise_spectrum^2 - noise1.onoise_rs^2 + n_29
 let nx_290 = 4 * kb * 290 * rs_ohm * ac1.h_x^2
 let nf_x_900_db = 10 * log10((noise2.onoise_spectrum^2 - noise2.onoise_rs^2 + nx_290) / nx_290)
 print nf_900_db nf_x_900_db source_temp_k
+
+* Cancellation: a current injected at X reaches RFOUT only as far as gm2/gm3 misses 1 + Rf/Rs.
+* The residual is RFOUT over X for that current, about 0.8 with the auxiliary path gone.
+alter vs acmag = 0
+alter ix acmag = 1
+ac lin 1 0.9e9 0.9e9
+let cancel_residual = mag(v(rfout)) / mag(v(xdut.xcore.xlna.x))
+print cancel_residual
 .endc
 .end

@@ -19,12 +19,15 @@ vs src 0 dc 0 ac 1 sin 0 {2 * amp_pin} 0.9e9 16u
 .csparam amp_pin = {amp_pin}
 .csparam k_nominal = {k_nominal}
 
+* No maximum step: the RF-off readings stride, and trtol = 1 gives the tone about 30 points a cycle.
+.options trtol=1
+
 .control
 ac lin 1 0.9e9 0.9e9
 let gain_ac_db = db(mag(v(rfout) / v(rfin)))
 print gain_ac_db
 
-tran 40p 24u 0 40p uic
+tran 1n 24u 0 uic
 meas tran dum_off_v avg v(test) from=11.7u to=12u
 meas tran det_off_v avg v(test) from=15.7u to=16u
 meas tran det_on_v avg v(test) from=19.7u to=20u

@@ -11,7 +11,7 @@ T {bleed} 980 -760 0 0 0.3 0.3 {}
 T {RFOUT servo} 1380 -640 0 0 0.3 0.3 {}
 T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 24 mS at 2.4 mA} 60 20 0 0 0.2 0.2 {}
 T {cascode lifts R_X for the gain spread} 60 -220 0 0 0.2 0.2 {}
-T {servo-driven load, L = 0.35 for R_X near 2 kohm} 60 -430 0 0 0.2 0.2 {}
+T {servo-driven load; X at VDD/2 leaves it 0.8 V, so it is narrow and long for little capacitance at X} 60 -430 0 0 0.2 0.2 {}
 T {Rf near 390 ohm, res_high_po as in the bias} 220 -220 0 0 0.2 0.2 {}
 T {7.2 pF, 60 ohm at 0.3 GHz} 220 -10 0 0 0.2 0.2 {}
 T {10.8 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} 420 -10 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=VC1}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=D1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=ML L=0.35 W=720 nf=360 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=ML L=0.5 W=240 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=LG}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l11 lab=VDD}
@@ -153,10 +153,6 @@ C {devices/lab_pin.sym} 1020 -590 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 980 -620 0 0 {name=l93 lab=VBP}
 C {devices/lab_pin.sym} 1020 -650 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 1020 -620 0 1 {name=l95 lab=VDD}
-T {wire estimate at X, removed once extracted} 160 -320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -400 0 0 {name=CWX value=25f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 200 -430 0 1 {name=l96 lab=X}
-C {devices/lab_pin.sym} 200 -370 0 1 {name=l97 lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1300 -600 0 0 {name=RDEG2 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -630 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1300 -570 0 1 {name=l40 lab=SB}

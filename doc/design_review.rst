@@ -121,3 +121,93 @@ of `bash .ci/run`.
      - The startup bench sets TSEL = 11 after settling and compares TEST, with the tester load,
        with RFIN. It reads 0.7 mV at tt and 9.3 mV at ss_cold.
      - Row vrep_on_test, at most 15 mV at every corner (0.1).
+
+Review of release 0.1
+---------------------
+
+Release 0.1 was read as a whole, with its runs, before the corners were closed. Figures in the fix
+column are from the schematic, in the `signoff run` of `bash .ci/run` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - RV1
+     - At ss_hot the load keeps 0.32 V (S11 -8.6 dB), at ss_hot_rlow 0.10 V (-3.3 dB), because X
+       sits at RFOUT plus VGS3 and RFOUT follows I R.
+     - serious
+     - M3's gate is AC-coupled from X. One servo holds X at VDD/2, another holds RFOUT at 4/3 VREF
+       through M3's gate bias. M2, M2C and M3 are one lvt type (doc/failures/16-stack-redesign.md).
+     - Rows s11_band and s11_crossing. `make diagnostics` prints every saturation margin at each
+       corner and in 20 samples (doc/diagnostics.md).
+   * - RV2
+     - Supply current spans 6.5 to 10.2 mA in 20 samples at tt (sigma/mean 15 %).
+     - serious
+     - Long beta-multiplier pair, replicas of 4 and 16 fingers, 2/4 mirror units
+       (doc/failures/13-bias-mismatch.md).
+     - Row idd_spread (sigma/mean at most 5 %).
+   * - RV3
+     - The noise formula took gamma = 1.30 while the gamma run gave 1.69.
+     - moderate
+     - The diagnostic bench measures gamma on one M2 finger at M2's own bias, at the same corner,
+       and puts it into the formula.
+     - benches/diag.sp, by `make diagnostics`.
+   * - RV4
+     - The servo bench drove LG from an ideal source and dropped the load gate's capacitance from SOUT.
+     - moderate
+     - Middlebrook's two injections at the SOUT-LG junction (doc/failures/15-servo-loop-measurement.md).
+     - Row servo_pm at every corner.
+   * - RV5
+     - The test bus has a dead band at ss, 1.62 V, -40 C (33 kohm into the tester).
+     - serious
+     - Each channel is a T switch of two lvt transmission gates with a grounded middle node
+       (doc/failures/14-test-bus-leakage.md).
+     - The startup bench prints bus_resistance_ohm at every corner.
+   * - RV6
+     - jarnic_lna.sch joins its symbols by labels only.
+     - minor
+     - Not done. The schematic was edited for RV1 with labels, and its redraw with wires stays on
+       the pending list.
+     - None yet (signoff/pending, lna_schematic_wires).
+   * - RV7
+     - The crossings of the specification's ranges were never run outside CI.
+     - serious
+     - Not done yet. ss_hot_rlow stays a corner of every row.
+     - None yet (signoff/pending, crossings).
+   * - RV8
+     - In mismatch at ss_cold the servo margin fell to 41 degrees and four samples missed start-up.
+       From the latched state one sample cycled for good.
+     - serious
+     - The servo now senses X, not RFOUT, so the latch of doc/failures/03 (RFOUT high, M3 off) no
+       longer holds X low. Own rows with 20 samples at every corner.
+     - Rows servo_pm_mismatch and startup_mismatch. The start from the latched state is not built
+       yet (signoff/pending, latch_start).
+   * - RV9
+     - On a quiet machine every chain and testmode run hit its time limit.
+     - serious
+     - The tone starts after settling, with no maximum step and trtol = 1 (doc/failures/19-chain-step.md).
+       Each bench's minutes is at least three times its CPU time at tt.
+     - The whole `signoff run`, timed in the README.
+   * - RV10
+     - The transistor two-tone gave -12.4 dBm at tt and -14.2 dBm at ss_cold.
+     - serious
+     - M2's cascode was clipping on the two-tone peaks. RFOUT now sits higher
+       (doc/failures/17-intercept-cascode.md).
+     - Bench twotone and row iip3_transistors at every corner.
+   * - RV11
+     - The noise bench probed devices by name, which fails on an extracted netlist.
+     - serious
+     - Row benches use nets only. The cancellation is read as RFOUT over X for a current injected
+       at X. Device figures moved to benches/diag.sp.
+     - Rows nf_900, nf_mismatch and cancel_mismatch.
+   * - RV12
+     - The testmode row stood 0.03 dB from its limit at ss_cold.
+     - serious
+     - Not split into its terms yet. The match moved with RV1, and the row now reads well inside
+       its limit, but the budget and the calibration stay on the pending list.
+     - Row testmode (signoff/pending, testmode_budget).
