@@ -2,19 +2,20 @@
 
 Jarnic is a wideband noise-cancelling low-noise amplifier for the 433, 868 and 915 MHz bands, built as a SKY130 hard macro on one supply of 1.62 to 1.98 V for -40 to 125 C. A common-source stage with resistive shunt feedback sets the 50 ohm input. An auxiliary common-source stage and a source follower sense the input and the matching stage's drain and add them at RFOUT, so the channel noise of the matching transistor cancels while the signal adds. A constant-gm bias holds the transconductances over temperature, and a square-law detector with a matched dummy lets a tester read the gain as a DC level on one pin.
 
-This is release 0.1: every block at transistor level, joined into the whole IP and working at the typical corner. Nothing is drawn yet. CI runs every corner, and what is missed there stands in `signoff/pending`.
+This is release 0.2 in progress. Every row of the specification that the schematic can meet is met at all five corners, at the crossing ss_hot_rlow and in 20 mismatch samples, with the transistor intercept among them. The core is drawn and clean in DRC, but its wiring is still over the budget that the schematic is simulated with (doc/layout.md), so every figure below is from the schematic. What is missed or not built stands in `signoff/pending`.
 
 ## Block diagram
 
 ```
  off-chip           +-------------------- jarnic_core --------------------+
- 50 ohm -||- RFIN --+ jarnic_lna: M1 + cascode, Rf, PMOS load (servo),     +-- RFOUT --+-- 150 fF mixer input
- 100 pF    |        |             M2 + cascode, M3 follower, bleed, servo  |           |
-   pad 0.5 pF       | jarnic_bias: beta multiplier, start-up, replicas,     |     +-----+------+
-                    |             VREP, IDET                              +IDET-+ jarnic_det +-- DET, DUM
-                    +--------+------------------+--------------------------+     +-----+------+
+ 50 ohm -||- RFIN --+ jarnic_lna: M1 + cascode, Rf, PMOS load, X servo     +-- RFOUT --+-- 150 fF mixer input
+ 100 pF    |        |             M2 + cascode, M3 follower AC-coupled     |           |
+   pad 0.5 pF       |             from X, bleed, RFOUT servo on M3's gate  |     +-----+------+
+                    | jarnic_bias: beta multiplier, start-up, replicas,     +IDET-+ jarnic_det +-- DET, DUM
+                    |             VREF, VREP, IDET                          |     +-----+------+
+                    +--------+------------------+--------------------------+           |
                            EN|              VREP|                          DET_EN|
- PD, TSEL1, TSEL0 -- jarnic_ctrl -- S_*, S_*B --+-- jarnic_tbus (3 TGs) <-- DET, DUM
+ PD, TSEL1, TSEL0 -- jarnic_ctrl -- S_*, S_*B --+-- jarnic_tbus (3 T switches) <-- DET, DUM
                    (kit standard cells)                     +-- TEST (tester 1 Mohm, 10.5 pF)
 ```
 
@@ -27,38 +28,46 @@ This is release 0.1: every block at transistor level, joined into the whole IP a
 | PD | power-down, active high, overrides TSEL |
 | TSEL1, TSEL0 | 00 normal, 01 DET, 10 DUM, 11 VREP |
 
-## Results at typical
+## How the core holds its levels
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice by one `signoff run signoff/jarnic.toml` (the run of `bash .ci/run` in a fresh clone on this machine) and read from that run's report and logs. The worst corner is the worst of the five corners of the locked limits and the crossing ss_hot_rlow (ss, 1.62 V, 125 C, low resistors).
+M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. One compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The other, a symmetric OTA, compares 3/4 of RFOUT with VREF and drives M3's gate bias. VREF is I R of the constant-gm bias, which follows M2's overdrive, so RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation at every corner. M2, its cascode and M3 are nfet_01v8_lvt, so they interleave in one row and gm2/gm3 tracks over process.
 
-| Figure | Bench | Typical | Worst corner | Limit |
-| --- | --- | --- | --- | --- |
-| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 17.4 dB | 15.2 dB (ss_hot_rlow) | 14 dB or more |
-| Gain at 900 MHz from power-up, -30 dBm in | chain | 17.6 dB | 15.3 dB (ss_hot_rlow) | 14 dB or more |
-| S11, greatest over the band, 0.5 pF pad | ac | -13.0 dB | -8.6 dB (ss_hot), -3.3 dB (ss_hot_rlow) | -9 dB or less |
-| NF at 900 MHz | noise | 3.45 dB | 4.28 dB (ss_hot) | 4.5 dB or less |
-| NF at node X, without the auxiliary path | noise | 8.89 dB | | |
-| F from 1 + Rs/Rf + gamma/(gm3 Rf) at the operating point | noise | 1.53 dB | | |
-| NF in 20 mismatch samples | noise | 3.04 to 4.37 dB | | 4.5 dB or less |
-| Supply current, normal mode | supply | 8.17 mA | | 11 mA or less at tt |
-| Rollett K, least from 10 MHz to 10 GHz | sparam | 3.02 | 2.80 (ff_cold) | above 1 |
-| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | 0.72 | 0.78 (ss_hot_rlow) | below 1 |
-| RFOUT operating point, sparam bench and ac bench | sparam, ac | 0.36894 V and 0.36894 V | | |
-| Servo phase margin | servo | 59 deg at 1.0 MHz | 56 deg (ss_cold) | 45 deg or more |
-| Start-up: iref 20 us after PD falls, lesser of r and 1/r | startup | 0.99999 | 0.99992 (ss_cold) | 0.95 or more |
-| Start-up: RFIN and RFOUT against the .op, 20 us after PD falls | startup | 0.001 mV, 0.003 mV | | 10 mV |
-| VREP on TEST with TSEL = 11, against RFIN | startup | 0.7 mV | 9.3 mV (ss_cold) | 15 mV (own row) |
-| Detector change DUM minus DET at -40 and -30 dBm | testmode | 11.1 mV, 103.6 mV | | |
-| Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.82 dB, 0.51 dB | 1.97 dB (ss_cold, -40 dBm) | 2 dB or less |
-| Gain spread at 900 MHz, every corner and temperature | ac | 0.68 dB | | 3 dB or less |
+## Results
 
-The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone, which is the noise cancellation at work. The formula's F leaves out the noise of M1's load, M3, the bleed and the bias resistors, and the imperfect cancellation at 900 MHz (gm2/gm3 is 7.5 against 8.9 for 1 + Rf/Rs), so the bench lies 1.9 dB above it. gamma of nfet_01v8 at the M2 bias is 1.69 (benches/gamma.sp, run as `signoff sim signoff/jarnic.toml gamma --corner tt`), where the plan assumed 1.
+Every figure is from the schematic with the wiring budget of doc/layout.md, simulated in ngspice by one `signoff run signoff/jarnic.toml` on this machine (6 of its 8 cores, 5.4 minutes of wall time and 31 minutes of CPU time), and read from that run's spec/table.md. The worst corner is the worst of the five locked corners, ss_hot_rlow, and the temperature sweeps.
 
-The test-mode figures use the typical design value of the detector constant (15.7/V, from benches/unit/det_unit.sp). The one-point calibration comes in release 0.3.
+| Figure | Bench | Typical | Worst | Limit | From |
+| --- | --- | --- | --- | --- | --- |
+| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 18.1 dB | 17.3 dB (ss_hot) | 14 dB or more | schematic |
+| Gain at 900 MHz from power-up, -30 dBm in | chain | 18.3 dB | 17.5 dB (ss_cold) | 14 dB or more | schematic |
+| S11, greatest over the band, 0.5 pF pad | ac | -13.6 dB | -10.4 dB (ss_hot) | -9 dB or less | schematic |
+| NF at 900 MHz | noise | 3.17 dB | 4.28 dB (ss_hot) | 4.5 dB or less | schematic |
+| NF at node X, without the auxiliary path | noise | 8.30 dB | | | schematic |
+| NF in 20 mismatch samples | noise | 3.13 to 3.29 dB | | 4.5 dB or less | schematic |
+| Cancellation residual, RFOUT over X for a current at X | noise | 0.32 | 0.33 (20 samples) | 0.45 (own row) | schematic |
+| Input intercept, two tones at 900 and 910 MHz | twotone | -6.1 dBm | -9.4 dBm (ss_cold) | -10 dBm (own row) | schematic |
+| Supply current, normal mode | supply | 8.99 mA | | 11 mA or less at tt | schematic |
+| Supply current spread, sigma over mean in 20 samples | ac | 2.0 % | | 5 % (own row) | schematic |
+| Rollett K, least from 10 MHz to 10 GHz | sparam | | 2.92 (ff_hot) | above 1 | schematic |
+| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | | 0.74 (ff_cold) | below 1 | schematic |
+| X servo phase margin | servo | 68.9 deg | 65.1 deg (ss_cold), 63.7 deg in 20 samples | 45 deg or more | schematic |
+| Start-up: iref 20 us after PD falls | startup | 0.99999 | 0.99984 (20 samples, ss_cold) | 0.95 or more | schematic |
+| Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.56, 0.58 dB | 1.08 dB (ss_cold, -30 dBm) | 2 dB or less | schematic |
+| VREP on TEST against RFIN | startup | 0.66 mV | 2.6 mV (ss_cold) | 15 mV (own row) | schematic |
+| Test bus resistance into the tester | startup | 202 ohm | 3.3 kohm (ss_cold) | | schematic |
+| Gain spread at 900 MHz, every corner and temperature | ac | 0.79 dB | | 3 dB or less | schematic |
 
-The whole `signoff run` took 10.3 minutes on 8 cores. One run at tt took, with the other corners running beside it: chain 268 s, testmode 358 s and 369 s (-40 and -30 dBm), startup 3 s, supply 2 s, and ac, noise, sparam and servo 1 s or less. Each bench's `minutes` in signoff/jarnic.toml is twice its tt time, rounded up.
+The noise figure with the auxiliary path is 5.1 dB below that of the matching stage alone, which is the noise cancellation at work. The device figures behind these rows (saturation margins, gm2/gm3 against 1 + Rf/Rs, gamma at M2's bias, the formula's F) come from `make diagnostics` and stand in doc/diagnostics.md. The test-mode figures still use the typical design value of the detector constant; the one-point calibration is pending.
 
-What is not met yet, and every part not built yet, stands in `signoff/pending` with its figure and reason. The match at ss_hot is the open design problem of this release (doc/failures/07-ss-hot-headroom.md).
+The intercept is extrapolated only where the IM3 slope is 3: the bench refuses a slope outside 3 +/- 0.3. The crossings of the specification's ranges have not been run outside CI yet, so only ss_hot_rlow is covered.
+
+Each bench's `minutes` in signoff/jarnic.toml is at least three times its CPU time for one run at tt on this machine: ac 3.3 s (its four temperatures), noise 1.9 s, sparam 1.8 s, servo 1.7 s, supply 3.8 s, startup 4.6 s, latch 3.7 s, chain 17 s, twotone 36 s and testmode 252 s.
+
+## Layout
+
+jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md). The first cut is clean in KLayout's and Magic's DRC, and its wiring is being brought down to the budget.
+
+![jarnic_core](doc/layout_jarnic_core.png)
 
 ## Tools and commands
 
@@ -68,6 +77,8 @@ The project needs the open flow of this machine kind (ngspice, xschem, the sky13
 | --- | --- |
 | `make sim` | sets up the Python environment, netlists the schematics and runs the main job: the whole chain at typical from power-up with -30 dBm at 900 MHz |
 | `make check` | the same set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws jarnic_core in Magic into build/layout/jarnic_core.gds and redraws doc/layout_jarnic_core.png |
+| `make diagnostics` | device figures of the schematic at every corner and in 20 samples (outside CI), recorded in doc/diagnostics.md |
 
 `bash .ci/run` installs what the machine lacks, prints the pending list and calls `make check`.
 
@@ -76,7 +87,8 @@ The project needs the open flow of this machine kind (ngspice, xschem, the sky13
 | Folder | Contents |
 | --- | --- |
 | cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice, jarnic.spice (the top) and jarnic_ctrl.spice; cells/gen_jarnic_bias.py types out jarnic_bias.sch from its device table |
-| benches/ | the signoff benches (ngspice decks sharing benches/env.sp), benches/gamma.sp, and benches/unit/ with each block's own decks |
-| jarnic/ | the measurement package (Touchstone and raw readers, Rollett factor, tone gain, log check), tests in tests/ |
-| signoff/ | jarnic.toml, the locked jarnic.limits.toml and the pending list |
-| doc/ | design_review.rst and the design failures in doc/failures/ |
+| benches/ | the signoff benches (ngspice decks sharing benches/env.sp), the diagnostic deck benches/diag.sp, the core bench benches/core.sp, and benches/unit/ with each block's own decks |
+| jarnic/ | the measurement package (Touchstone and raw readers, Rollett factor, tone gain, two-tone intercept, log check), tests in tests/ |
+| layout/ | the Magic script that draws jarnic_core, and the script of its picture |
+| signoff/ | jarnic.toml and jarnic_core.toml, the locked limits they include, and the pending list |
+| doc/ | design_review.rst, layout.md, diagnostics.md and the design failures in doc/failures/ |
