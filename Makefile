@@ -39,7 +39,7 @@ sim: netlists $(VENV)/.done
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists $(VENV)/.done
+signoff: netlists layout $(VENV)/.done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff

@@ -30,13 +30,22 @@ proc read_netlist {path prefix ports} {
     }
 }
 
+set drawnlist {}
+
+# RF nets keep their distance from other nets in lanes and channels, and
+# the gates of bias devices are taken out on the side away from them.
+set rfnets {RFIN RFOUT X G2 G3 XF}
+set backgates {VC1 VC2 VBP LG}
 read_netlist $root/build/jarnic_lna.spice lna \
     {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG}
 read_netlist $root/build/jarnic_bias.spice bias \
     {VDD VSS EN ENB RFIN G2 VC1 VC2 VBP VREF VREP ISRV IDET}
 
 proc param {name key} {global dev; return [dict get $dev($name) $key]}
-proc node {name i} {global dev; return [lindex [dict get $dev($name) nodes] $i]}
+proc drawn {name} {
+    global drawnlist
+    if {[lsearch $drawnlist $name] < 0} {lappend drawnlist $name}
+}
 
 # Geometry helpers, in microns on the 5 nm grid
 proc ongrid {v} {return [expr {round($v / 0.005) * 0.005}]}
@@ -122,6 +131,7 @@ proc spans {points} {
 # m2 pins that stubs may land on ({net xlo xhi y}) and its extent, all
 # relative to its origin.
 proc element {cell ring shapes diffusion gatepins body} {
+    global facing
     lassign $ring rx1 ry1 rx2 ry2
     set wires {}
     set pins {}
@@ -132,22 +142,33 @@ proc element {cell ring shapes diffusion gatepins body} {
         set points {}
         foreach column $diffusion {lappend points [list [lindex $column 4] [lindex $column 0]]}
         set bars [lanes [spans $points]]
+        # where every net has a bar of its own, RF bars go to the channel side
+        if {[llength [lsort -unique [lmap bar $bars {lindex $bar 3}]]] == [llength $bars]} {
+            set ranked [lsort -integer -index 1 [lmap bar $bars {list $bar [expr {[lindex $bar 0] in $::rfnets}]}]]
+            if {$facing < 0} {set ranked [lreverse $ranked]}
+            set bars {}
+            foreach item $ranked {lappend bars [lreplace [lindex $item 0] 3 3 [llength $bars]]}
+        }
         set count [expr {1 + max(0, [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 3}]])}]
         if {($count - 1) * 0.46 + 0.32 > 2 * $band + 0.001} {
             error "$cell: $count diffusion nets do not fit in [expr {2*$band}] um"
         }
+        # lanes spread over the band to keep the coupling between them low
+        set pitch [expr {$count > 1 ? min(1.5, (2 * $band - 0.32) / ($count - 1)) : 0}]
         set first [lindex $diffusion 0 0]
         set last [lindex $diffusion end 0]
         foreach bar $bars {
             lassign $bar net lo hi lane
-            set y [expr {($lane - ($count - 1) / 2.0) * 0.46}]
+            set y [ongrid [expr {($lane - ($count - 1) / 2.0) * $pitch}]]
             if {$lo == $first} {set lo [expr {$rx1 - 2.0}]}
             if {$hi == $last} {set hi [expr {$rx2 + 2.0}]}
             lappend wires [rect m2 [expr {$lo-0.16}] [expr {$y-0.16}] [expr {$hi+0.16}] [expr {$y+0.16}]]
             foreach column $diffusion {
-                if {[lindex $column 4] eq $net} {lappend wires {*}[via1 [lindex $column 0] $y]}
+                if {[lindex $column 4] eq $net} {
+                    lappend wires {*}[via1 [lindex $column 0] $y] [square mcon [lindex $column 0] $y 0.085]
+                }
             }
-            lappend pins [list $net $lo $hi $y]
+            lappend pins [list $net $lo $hi $y m2]
         }
     }
 
@@ -164,9 +185,11 @@ proc element {cell ring shapes diffusion gatepins body} {
             list $net [expr {$lo - 1.0}] [expr {$hi + 1.0}]
         }]]
         set edge [expr {$side > 0 ? $ry2 : $ry1}]
+        set pitch 0.46
+        foreach bar $bars {if {[lindex $bar 0] in $::rfnets} {set pitch 1.5}}
         foreach bar $bars {
             lassign $bar net lo hi lane
-            set y [expr {$edge + $side * (0.75 + 0.46 * $lane)}]
+            set y [expr {$edge + $side * (0.75 + $pitch * $lane)}]
             lappend wires [rect m2 [expr {$lo-0.16}] [expr {$y-0.16}] [expr {$hi+0.16}] [expr {$y+0.16}]]
             lappend pins [list $net $lo $hi $y m2]
             foreach point $points {
@@ -179,7 +202,6 @@ proc element {cell ring shapes diffusion gatepins body} {
     }
 
     # ring tie at the corner that faces the channel
-    global facing
     set y [expr {$facing > 0 ? $ry2 - 0.3 : $ry1 + 0.3}]
     lappend wires {*}[via1 $rx1 $y] [rect m2 [expr {$rx1-2.2}] [expr {$y-0.16}] $rx1 [expr {$y+0.16}]]
     lappend pins [list $body [expr {$rx1-2.2}] $rx1 $y m2]
@@ -192,11 +214,14 @@ proc element {cell ring shapes diffusion gatepins body} {
 
 # MOS row: gates has one net a finger, diffs one net a column (fingers + 1).
 # Every finger is drawn by one generator call, and the wiring decides which
-# transistor each finger belongs to.
+# transistor each finger belongs to. The diffusion columns stay in li1 with
+# one contact under their bar, because full metal1 columns couple each drain
+# strongly to the source or cascode columns beside it.
 proc mosrow {model w l gates diffs body} {
+    global facing
     set fingers [llength $gates]
     lassign [generate $model w $w l $l nf $fingers guard 1 viagl 100 viagr 0 \
-        topc 1 botc 1] cell ring shapes
+        topc 1 botc 1 viasrc 0 viadrn 0] cell ring shapes
     set columns [centres $shapes {ndiffc pdiffc}]
     set pads [centres $shapes {polycont}]
     set diffusion {}
@@ -204,16 +229,25 @@ proc mosrow {model w l gates diffs body} {
     set pitch [expr {([lindex $columns end 0] - [lindex $columns 0 0]) / $fingers}]
     set x0 [lindex $columns 0 0]
     set gatepins {}
+    # Every gate pad grows outwards to the minimum m1 area, used or not.
+    set extra {}
+    foreach pad $pads {
+        lassign $pad x y
+        set sign [expr {$y > 0 ? 1 : -1}]
+        lappend extra [rect m1 [expr {$x-0.145}] [expr {$y-$sign*0.115}] [expr {$x+0.145}] [expr {$y+$sign*0.3}]]
+    }
     set chosen {}
-    global facing
     foreach pad $pads {
         lassign $pad x y
         set finger [expr {int(floor(($x - $x0) / $pitch))}]
-        # one pad a finger is enough, the one facing the channel where both ends have one
-        if {![dict exists $chosen $finger] || $y * $facing > 0} {dict set chosen $finger [list $x $y]}
+        # one pad a finger is enough, the one on the gate's own side where both ends have one
+        set side [expr {[lindex $gates $finger] in $::backgates ? -$facing : $facing}]
+        if {![dict exists $chosen $finger] || $y * $side > 0} {dict set chosen $finger [list $x $y]}
     }
     dict for {finger pad} $chosen {lappend gatepins [list {*}$pad [lindex $gates $finger]]}
-    return [element $cell $ring $shapes $diffusion $gatepins $body]
+    set element [element $cell $ring $shapes $diffusion $gatepins $body]
+    lset element 1 [concat [lindex $element 1] $extra]
+    return $element
 }
 
 # Resistor row: one generator call, segment i from tops(i) to bottoms(i)
@@ -270,6 +304,7 @@ proc capunit {w l top bottom} {
 
 # Device builders on top of the rows
 proc mos {name {fold 1} {parts 1}} {
+    drawn $name
     lassign [dict get $::dev($name) nodes] drain gate source body
     set w [expr {double([param $name W]) / [param $name nf] / $fold}]
     set fingers [expr {int([param $name nf] * [param $name mult] * $fold / $parts)}]
@@ -285,6 +320,7 @@ proc segments {names {longest 20}} {
     set list {}
     foreach name $names {
         if {$name eq "dummy"} {lappend list {VSS VSS}; continue}
+        drawn $name
         lassign [dict get $::dev($name) nodes] a b
         set count [expr {int(ceil(double([param $name L]) / $longest - 1e-9))}]
         for {set i 0} {$i < $count} {incr i} {
@@ -309,9 +345,10 @@ proc res {names {longest 20}} {
     set first [lindex [lsearch -all -inline -not $names dummy] 0]
     set count [expr {int(ceil(double([param $first L]) / $longest - 1e-9))}]
     lassign [segments $names $longest] tops bottoms
-    return [resrow [param $first model] [ongrid [expr {[param $first L] / $count}]] $tops $bottoms]
+    return [resrow [param $first model] [ongrid [expr {double([param $first L]) / $count}]] $tops $bottoms]
 }
 proc caps {name} {
+    drawn $name
     lassign [dict get $::dev($name) nodes] top bottom
     set units {}
     for {set i 0} {$i < [param $name MF]} {incr i} {
@@ -322,53 +359,76 @@ proc caps {name} {
 
 # Interleaved rows. The bottom device and its cascode share their middle
 # node, the follower takes pairs of fingers at spread drain columns, and two
-# dummies on VSS close each end. Every finger has the bottom device's width,
-# so the follower gets its total width in fewer, wider fingers.
+# dummies close each end. Every finger has the bottom device's width, so the
+# follower gets its total width in fewer, wider fingers. An odd follower
+# finger count starts the row from the drain column: the lone finger sits at
+# the left end beside dummies on its supply, and the right end gets dummies on
+# the drain net, because both ends of such a row are drain columns.
 proc cascoderow {bottom cascode {follower {}}} {
+    foreach name [list $bottom $cascode $follower] {if {$name ne ""} {drawn $name}}
     lassign [dict get $::dev($bottom) nodes] mid gate source body
     lassign [dict get $::dev($cascode) nodes] drain bias
     set w [expr {double([param $bottom W]) / [param $bottom nf]}]
     set units [expr {[param $bottom nf] / 2}]
-    set inserts {}
+    set fingers 0
     if {$follower ne ""} {
         lassign [dict get $::dev($follower) nodes] supply input
-        set pairs [expr {int(round([param $follower W] / $w / 2))}]
-        for {set k 0} {$k < $pairs} {incr k} {lappend inserts [expr {int(($k + 0.5) * $units / $pairs)}]}
+        set fingers [expr {int(round([param $follower W] / $w))}]
     }
-    set gates [list VSS VSS]
-    set diffs [list VSS VSS $source]
-    for {set u 0} {$u < $units} {incr u} {
-        lappend gates $gate $bias
-        lappend diffs $mid $drain
-        if {[lsearch $inserts $u] >= 0} {
-            lappend gates $input $input
-            lappend diffs $supply $drain
+    set inserts {}
+    set pairs [expr {$fingers / 2}]
+    for {set k 0} {$k < $pairs} {incr k} {lappend inserts [expr {int(($k + 0.5) * $units / $pairs)}]}
+    if {$fingers % 2 == 0} {
+        set gates [list VSS VSS]
+        set diffs [list VSS VSS $source]
+        for {set u 0} {$u < $units} {incr u} {
+            lappend gates $gate $bias
+            lappend diffs $mid $drain
+            if {[lsearch $inserts $u] >= 0} {
+                lappend gates $input $input
+                lappend diffs $supply $drain
+            }
+            lappend gates $bias $gate
+            lappend diffs $mid $source
         }
-        lappend gates $bias $gate
-        lappend diffs $mid $source
+        lappend gates VSS VSS
+        lappend diffs VSS VSS
+    } else {
+        set gates [list $supply $supply $input]
+        set diffs [list $supply $supply $supply $drain]
+        for {set u 0} {$u < $units} {incr u} {
+            lappend gates $bias $gate $gate $bias
+            lappend diffs $mid $source $mid $drain
+            if {[lsearch $inserts $u] >= 0} {
+                lappend gates $input $input
+                lappend diffs $supply $drain
+            }
+        }
+        lappend gates $drain $drain
+        lappend diffs $drain $drain
     }
-    lappend gates VSS VSS
-    lappend diffs VSS VSS
     return [mosrow [param $bottom model] $w [param $bottom L] $gates $diffs $body]
 }
 
 # Floorplan, top to bottom. Each channel has the row above it, which faces
-# down, and the row below it, which faces up.
+# down, and the row below it, which faces up. The RF devices share the first
+# channel in signal order from RFIN on the left, so that no RF net needs a
+# riser, and the servo and bias blocks follow below.
 set plan {
-    {{caps lna.CC2} {caps lna.CF}}
-    {{cascoderow lna.M2 lna.M2C lna.M3} {cascoderow lna.M1 lna.M1C}
-     {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}}
+    {{caps lna.CF}
+     {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
+     {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {bias.R10 bias.R11}} {caps lna.CC2} {res {lna.RLQ}}
+     {res {lna.RDEG1 lna.RDEG2}}}
+    {{cascoderow lna.M1 lna.M1C} {mos lna.ML 0.5} {cascoderow lna.M2 lna.M2C lna.M3}
+     {mos lna.MB 0.25 2} {mos lna.MB 0.25 2}}
 
-    {{mos lna.ML} {mos lna.MB 1 2}}
-    {{mos lna.MB 1 2} {caps lna.C3} {caps lna.CLP} {caps lna.CLQ}}
-
-    {{caps lna.CCOMP} {res {lna.RDEG1 lna.RDEG2}} {res {lna.R3}} {res {lna.RLQ}} {res {bias.R10 bias.R11}}}
+    {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
      {mos lna.MPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
      {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}
      {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
 
-    {{res {lna.RDG}} {res {lna.RLP lna.RLP2}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
+    {{res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
      {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}
      {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
     {{mos bias.MN1} {mos bias.MN3} {mos bias.MN23} {mos bias.MN24} {mos bias.MN5} {mos bias.MN6}
@@ -402,6 +462,10 @@ foreach {above below} $plan {
         lappend rows $elements
     }
 }
+# a device added to a schematic needs its place here
+set missing [lmap name [lsort [array names dev]] {expr {$name in $drawnlist ? [continue] : $name}}]
+if {[llength $missing]} {error "not placed: $missing"}
+
 set bars [dict create]
 foreach elements $rows {
     foreach element $elements {
@@ -412,12 +476,15 @@ proc routed {net} {
     expr {[dict get $::bars $net] > 1 || $net in $::ports}
 }
 
-# Rows left to right, and the nets of each channel
+# Rows left to right, and the nets of each channel. A net that both rows of
+# a channel use gets one track there, so only nets that leave the channel
+# need a riser.
 set gap 2.0
 set channels {}
 set placed {}
 foreach {above below} $rows {
     set pair {}
+    set sides {}
     foreach elements [list $above $below] {
         set nets {}
         set x 0.0
@@ -432,8 +499,14 @@ foreach {above below} $rows {
             }
         }
         lappend pair $list
-        lappend channels $nets
+        lappend sides $nets
     }
+    # tracks from the top: upper row only, both rows, lower row only
+    lassign $sides upper lower
+    set nets [concat [lmap net $upper {expr {$net in $lower ? [continue] : $net}}] \
+        [lmap net $upper {expr {$net in $lower ? $net : [continue]}}] \
+        [lmap net $lower {expr {$net in $upper ? [continue] : $net}}]]
+    lappend channels $nets
     lappend placed $pair
 }
 set reach [dict create]
@@ -444,6 +517,10 @@ proc wide {net kind} {
     set power [expr {$net in $::power}]
     if {$kind eq "track"} {return [expr {$power ? 1.0 : 0.32}]}
     return [expr {$power ? 2.0 : 0.4}]
+}
+# RF tracks keep clear of their neighbours
+proc clearance {net} {
+    return [expr {$net in $::rfnets ? 3.0 : 0.3}]
 }
 set x 2.0
 foreach net $risers {
@@ -457,7 +534,8 @@ set wires {}
 set instances {}
 set y 0.0
 set trackys {}
-foreach pair $placed {nets lowernets} $channels {
+set labelat [dict create]
+foreach pair $placed nets $channels {
     lassign $pair above below
     set top 0.0
     foreach item $above {lassign [lindex $item 0 3] xlo ylo xhi yhi; set top [expr {max($top, $yhi - $ylo)}]}
@@ -465,17 +543,19 @@ foreach pair $placed {nets lowernets} $channels {
     foreach item $below {lassign [lindex $item 0 3] xlo ylo xhi yhi; set bottom [expr {max($bottom, $yhi - $ylo)}]}
     set edge [expr {$y - $top - 0.5}]
     set t [expr {$edge - 1.0}]
-    foreach list [list $nets $lowernets] {
-        set tracky [dict create]
-        foreach net $list {
-            set t [expr {$t - [wide $net track] / 2}]
-            dict set tracky $net $t
-            set t [expr {$t - [wide $net track] / 2 - 0.3}]
+    set tracky [dict create]
+    set previous ""
+    foreach net $nets {
+        if {$previous ne ""} {
+            set t [expr {$t - max([clearance $net], [clearance $previous])}]
         }
-        lappend trackys $tracky
-        set t [expr {$t - 1.0}]
+        set t [expr {$t - [wide $net track] / 2}]
+        dict set tracky $net $t
+        set t [expr {$t - [wide $net track] / 2}]
+        set previous $net
     }
-    set floor [expr {$t - 0.7}]
+    lappend trackys $tracky
+    set floor [expr {$t - 1.7}]
     set upper {}
     foreach item $above {
         lassign $item element x
@@ -488,12 +568,11 @@ foreach pair $placed {nets lowernets} $channels {
         lassign [lindex $element 3] xlo ylo xhi yhi
         lappend lower [list $element [expr {$x + $left}] [expr {$floor - 0.5 - $yhi}]]
     }
-    foreach rowlist [list $upper $lower] tracky [lrange $trackys end-1 end] {
 
     # stubs: pins with one place first, then the narrowest spans
-    set used [dict create]
+    set used {}
     set ordered [list]
-    foreach item $rowlist {
+    foreach item [concat $upper $lower] {
         lassign $item element ex ey
         foreach pin [lindex $element 2] {
             lassign $pin net lo hi py layer
@@ -505,25 +584,31 @@ foreach pair $placed {nets lowernets} $channels {
     foreach stub [lsort -real -index 0 $ordered] {
         lassign $stub span net lo hi py layer
         set pitch 0.4
+        set ty [dict get $tracky $net]
+        set ylo [expr {min($py, $ty) - 0.5}]
+        set yhi [expr {max($py, $ty) + 0.5}]
         if {$span == 0} {
             set sx $lo
         } else {
             set best {}
             for {set s [expr {int(ceil($lo / $pitch))}]} {$s * $pitch <= $hi} {incr s} {
                 set free 1
-                dict for {other owner} $used {
-                    if {abs($other - $s * $pitch) < 0.75 && $owner ne $net} {set free 0; break}
+                foreach other $used {
+                    lassign $other ox olo ohi owner
+                    if {abs($ox - $s * $pitch) < 0.75 && $owner ne $net && $olo < $yhi && $ohi > $ylo} {set free 0; break}
                 }
                 if {$free} {lappend best [list [expr {abs($s * $pitch - ($lo + $hi) / 2)}] [expr {$s * $pitch}]]}
             }
             if {![llength $best]} {error "no room for a stub of $net between $lo and $hi"}
             set sx [lindex [lsort -real -index 0 $best] 0 1]
         }
-        dict for {other owner} $used {
-            if {abs($other - $sx) < 0.75 && $owner ne $net} {error "stub of $net at $sx meets $owner"}
+        foreach other $used {
+            lassign $other ox olo ohi owner
+            if {abs($ox - $sx) < 0.75 && $owner ne $net && $olo < $yhi && $ohi > $ylo} {
+                error "stub of $net at $sx meets $owner"
+            }
         }
-        dict set used $sx $net
-        set ty [dict get $tracky $net]
+        lappend used [list $sx $ylo $yhi $net]
         if {$layer eq "m2"} {lappend wires {*}[via2 $sx $py]}
         lappend wires [rect m3 [expr {$sx-0.2}] $py [expr {$sx+0.2}] $ty]
         lappend wires {*}[via2 $sx $ty]
@@ -544,10 +629,10 @@ foreach pair $placed {nets lowernets} $channels {
         }
         set half [expr {[wide $net track] / 2}]
         set ty [dict get $tracky $net]
-        lappend wires [rect m2 [expr {$a-0.2}] [expr {$ty-$half}] [expr {$b+0.2}] [expr {$ty+$half}]]
+        lappend wires [rect m2 [expr {$a-0.2}] [expr {$ty-$half}] [expr {max($b, $a+1.6)+0.2}] [expr {$ty+$half}]]
+        if {![dict exists $labelat $net]} {dict set labelat $net [list [expr {$a+0.6}] $ty]}
     }
-    lappend instances {*}$rowlist
-    }
+    lappend instances {*}$upper {*}$lower
     set y [expr {$floor - 1.0 - $bottom - 4.0}]
 }
 
@@ -575,7 +660,10 @@ foreach item $instances {
         lappend wires [list $layer [expr {$x1+$ex}] [expr {$y1+$ey}] [expr {$x2+$ex}] [expr {$y2+$ey}]]
     }
 }
-foreach wire $wires {
+# metals first: painting a metal over a via would take the via away
+set metals [lsearch -all -inline -regexp -index 0 $wires {^m[0-9]$}]
+set vias [lsearch -all -inline -regexp -index 0 $wires {^(via|mcon)}]
+foreach wire [concat $metals $vias] {
     lassign $wire layer x1 y1 x2 y2
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -584,12 +672,7 @@ foreach wire $wires {
 # Ports, labelled on their first track
 set index 0
 foreach net $ports {
-    foreach tracky $trackys {
-        if {![dict exists $tracky $net]} continue
-        set ty [dict get $tracky $net]
-        set x [expr {[dict exists $riserx $net] ? [dict get $riserx $net] : 0}]
-        break
-    }
+    lassign [dict get $labelat $net] x ty
     box values [expr {$x-0.1}]um [expr {$ty-0.1}]um [expr {$x+0.1}]um [expr {$ty+0.1}]um
     label $net c m2
     port make [incr index]

@@ -12,7 +12,7 @@ window = os.environ.get("WINDOW")
 colours = {
     (64, 20): 0x6fb35a, (65, 20): 0x3a8f2e, (66, 20): 0xd94040, (67, 20): 0x8a7fd6,
     (68, 20): 0x3f7fd0, (69, 20): 0xd08a2f, (70, 20): 0x2fb8c0, (71, 20): 0xb03fc0,
-    (89, 44): 0xe0c020,
+    (68, 44): 0x000000, (69, 44): 0xff0000, (70, 44): 0x00a000,
 }
 
 view = pya.LayoutView()

@@ -2,7 +2,7 @@
 
 Jarnic is a wideband noise-cancelling low-noise amplifier for the 433, 868 and 915 MHz bands, built as a SKY130 hard macro on one supply of 1.62 to 1.98 V for -40 to 125 C. A common-source stage with resistive shunt feedback sets the 50 ohm input. An auxiliary common-source stage and a source follower sense the input and the matching stage's drain and add them at RFOUT, so the channel noise of the matching transistor cancels while the signal adds. A constant-gm bias holds the transconductances over temperature, and a square-law detector with a matched dummy lets a tester read the gain as a DC level on one pin.
 
-This is release 0.2 in progress. Every row of the specification that the schematic can meet is met at all five corners, at the crossing ss_hot_rlow and in 20 mismatch samples, with the transistor intercept among them. The core is drawn and clean in DRC, but its wiring is still over the budget that the schematic is simulated with (doc/layout.md), so every figure below is from the schematic. What is missed or not built stands in `signoff/pending`.
+This is release 0.2 in progress. Every row of the specification that the schematic can meet is met at all five corners, at the crossing ss_hot_rlow and in 20 mismatch samples, with the transistor intercept among them. The core is drawn and passes its own sign-off extracted, but its wiring is still over the budget that the schematic is simulated with (doc/layout.md), so every whole-IP figure below is from the schematic. What is missed or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ Each bench's `minutes` in signoff/jarnic.toml is at least three times its CPU ti
 
 ## Layout
 
-jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md). The first cut is clean in KLayout's and Magic's DRC, and its wiring is being brought down to the budget.
+jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md), with M2, M2C and M3 interleaved in one row and the bias resistors in one row with Rf. `signoff run signoff/jarnic_core.toml` passes: zero DRC errors in KLayout and Magic, an LVS match, and a least gain of 16.91 dB (ss_hot) from the core bench on the extracted core alone. Its wiring at RFIN, G2 and RFOUT is still over the budget, so the whole IP is not yet simulated with it.
 
 ![jarnic_core](doc/layout_jarnic_core.png)
 
