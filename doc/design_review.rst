@@ -19,7 +19,8 @@ covers it, with the release in which that test comes. Severity is the reviewers'
        balance into R_X and drifts until M2 leaves saturation.
      - serious
      - A slow servo (PMOS pair with split tails and a degeneration resistor, 10.8 pF dominant pole)
-       compares the low-passed RFOUT with VREF and drives the gate of the PMOS load.
+       compares the low-passed RFOUT with VREF and drives the gate of the PMOS load. In 0.2 it
+       senses X instead (RV1).
      - Row servo_pm from the servo bench (0.1). The ac bench prints the core's node voltages at
        every corner (0.1). Mismatch rows show RFOUT held in every sample (0.2).
    * - DR2
@@ -36,7 +37,8 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - serious
      - A cascode on M2. gamma was measured before sizing (1.69 at the M2 bias, benches/gamma.sp),
        (schematic, `signoff sim signoff/jarnic.toml gamma --corner tt`), which is higher than the plan's 1, so M2 runs at 86 mS and its coupling capacitor is 10.8 pF.
-     - Rows nf_900 and nf_mismatch (0.1). The gamma run is kept as benches/gamma.sp (0.1).
+     - Rows nf_900 and nf_mismatch (0.1). The gamma run now sits in benches/diag.sp, at M2's own
+       bias at every corner (0.2, RV3).
    * - DR4
      - The bias current moves about 3 times between ss_cold and ff_hot, and R_X and the RFOUT
        conductance move with it, for a 3.9 dB gain spread.
@@ -87,7 +89,8 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - All of M2's signal current flows through M3, so IIP3 is about 0.3 Vov3, and -10 dBm needs
        more overdrive than the ss_hot stack allows.
      - serious
-     - M3 is an nfet_01v8_lvt with its body on RFOUT, which frees about 0.1 V of the stack.
+     - M3 is an nfet_01v8_lvt with its body on RFOUT, which frees about 0.1 V of the stack. In 0.2
+       M3's gate is AC-coupled and RFOUT sits higher (RV1, RV10).
      - A transistor two-tone of the core at ss_cold and ss_hot (0.2). Row iip3 on the model (0.3).
 
 Cases from a second review of the plan
