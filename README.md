@@ -34,7 +34,7 @@ M3's gate is AC-coupled from node X, so the stack of M1 under the load and the s
 
 ## Results
 
-Every figure is from the schematic with the wiring budget of doc/layout.md, simulated in ngspice by one `signoff run signoff/jarnic.toml` on this machine (6 of its 8 cores, 5.4 minutes of wall time and 31 minutes of CPU time), and read from that run's spec/table.md. The worst corner is the worst of the five locked corners, ss_hot_rlow, and the temperature sweeps.
+Every figure is from the schematic with the wiring budget of doc/layout.md, simulated in ngspice by the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone on this machine, and read from that run's spec/table.md. The whole CI run took 6.3 minutes of wall time on 8 cores (40 minutes of CPU time), of which the spec check of jarnic.toml took 5.1 minutes and the whole sign-off of jarnic_core 1.3 minutes. The worst corner is the worst of the five locked corners, ss_hot_rlow, and the temperature sweeps.
 
 | Figure | Bench | Typical | Worst | Limit | From |
 | --- | --- | --- | --- | --- | --- |
@@ -52,6 +52,7 @@ Every figure is from the schematic with the wiring budget of doc/layout.md, simu
 | abs(Delta), greatest from 10 MHz to 10 GHz | sparam | | 0.74 (ff_cold) | below 1 | schematic |
 | X servo phase margin | servo | 68.9 deg | 65.1 deg (ss_cold), 63.7 deg in 20 samples | 45 deg or more | schematic |
 | Start-up: iref 20 us after PD falls | startup | 0.99999 | 0.99984 (20 samples, ss_cold) | 0.95 or more | schematic |
+| RFOUT 30 us after a start from the old latched state | latch | | 0.0008 mV (20 samples, ss_hot_rlow) | 10 mV (own row) | schematic |
 | Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.56, 0.58 dB | 1.08 dB (ss_cold, -30 dBm) | 2 dB or less | schematic |
 | VREP on TEST against RFIN | startup | 0.66 mV | 2.6 mV (ss_cold) | 15 mV (own row) | schematic |
 | Test bus resistance into the tester | startup | 202 ohm | 3.3 kohm (ss_cold) | | schematic |
