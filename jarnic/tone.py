@@ -13,6 +13,21 @@ from jarnic.errors import MeasurementError
 MIN_RECORD_POINTS_PER_CYCLE = 8
 
 
+def checked_record(time, signal, least: int) -> tuple[np.ndarray, np.ndarray]:
+    """Time and signal as float arrays, refused unless they form a clean record of `least` points or more."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasurementError(f"time {time.shape} and signal {signal.shape} do not match")
+    if time.size < least:
+        raise MeasurementError(f"record holds {time.size} points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("record holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("record time is not strictly increasing")
+    return time, signal
+
+
 def phasor(
     time,
     signal,
@@ -27,16 +42,7 @@ def phasor(
     are interpolated onto a uniform grid and a single DFT bin is taken, so DC
     and harmonics fall out. The phase is referred to t = 0, not to the window.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise MeasurementError(f"time {time.shape} and signal {signal.shape} do not match")
-    if time.size < 2:
-        raise MeasurementError(f"record holds {time.size} points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("record holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("record time is not strictly increasing")
+    time, signal = checked_record(time, signal, 2)
     if not frequency > 0:
         raise MeasurementError(f"frequency must be positive, not {frequency}")
     if int(cycles) != cycles or cycles < 1:

@@ -13,6 +13,7 @@ from scipy.interpolate import CubicSpline
 from jarnic import figure_lines, input_path
 from jarnic.errors import MeasurementError
 from jarnic.raw import find_plot, read_raw
+from jarnic.tone import checked_record
 
 # Extrapolation to the intercept holds only where the IM3 grows at 3 dB per dB
 SLOPE_NOMINAL = 3.0
@@ -46,14 +47,7 @@ def spectrum(time, signal, period: float, points: int, highest: float) -> np.nda
     The record is resampled uniformly over exactly one period, so every tone
     falls on a bin, and no window is applied.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise MeasurementError(f"time {time.shape} and signal {signal.shape} do not match")
-    if time.size < 4:
-        raise MeasurementError(f"record holds {time.size} points")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("record time is not strictly increasing")
+    time, signal = checked_record(time, signal, 4)
 
     end = time[-1]
     start = end - period
