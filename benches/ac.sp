@@ -12,11 +12,11 @@ op
 * operating point of the core
 let rfout_op_v = v(rfout)
 let rfin_op_v = v(rfin)
-let x_op_v = v(xdut.xcore.xlna.x)
-let m1_vds_v = v(xdut.xcore.xlna.d1)
-let m2_vds_v = v(xdut.xcore.xlna.d2)
-let m2c_vds_v = v(rfout) - v(xdut.xcore.xlna.d2)
-let load_vsd_v = v(vdd) - v(xdut.xcore.xlna.x)
+let x_op_v = v(xdut.xcore.x)
+let m1_vds_v = v(xdut.xcore.d1)
+let m2_vds_v = v(xdut.xcore.d2)
+let m2c_vds_v = v(rfout) - v(xdut.xcore.d2)
+let load_vsd_v = v(vdd) - v(xdut.xcore.x)
 let servo_v = v(xdut.servo)
 let idd_op_ma = -i(vdd) * 1000
 print rfout_op_v rfin_op_v x_op_v m1_vds_v m2_vds_v m2c_vds_v load_vsd_v servo_v idd_op_ma

@@ -10,7 +10,7 @@ vtsel0 tsel0_drive 0 0
 * one M2 finger beside the IP, at the gate and drain voltages that M2 has, for gamma
 vgamma_d gd 0 0
 egamma_g gg 0 xdut.xcore.g2 0 1
-egamma_d gdx 0 xdut.xcore.xlna.d2 0 1
+egamma_d gdx 0 xdut.xcore.d2 0 1
 vsense gdx gds 0
 xgamma gds gg 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 hsense gout 0 vsense 1

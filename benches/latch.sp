@@ -8,18 +8,18 @@ vtsel1 tsel1_drive 0 0
 vtsel0 tsel0_drive 0 0
 
 * X at ground, RFOUT high, servo output at VDD, every other node where uic leaves it
-.ic v(xdut.xcore.xlna.x)=0 v(rfout)={vdd} v(xdut.servo)={vdd}
+.ic v(xdut.xcore.x)=0 v(rfout)={vdd} v(xdut.servo)={vdd}
 
 .control
 op
 let rfout_op_v = v(rfout)
-let x_op_v = v(xdut.xcore.xlna.x)
+let x_op_v = v(xdut.xcore.x)
 print rfout_op_v x_op_v
 
 tran 10n 30u uic
 meas tran rfout_start_v find v(rfout) at=10n
 meas tran rfout_end_v avg v(rfout) from=29u to=30u
-meas tran x_end_v avg v(xdut.xcore.xlna.x) from=29u to=30u
+meas tran x_end_v avg v(xdut.xcore.x) from=29u to=30u
 let latch_rfout_error_mv = 1000 * abs(rfout_end_v - op1.rfout_op_v)
 let latch_x_error_mv = 1000 * abs(x_end_v - op1.x_op_v)
 print latch_rfout_error_mv latch_x_error_mv

@@ -8,17 +8,17 @@ vtsel1 tsel1_drive 0 0
 vtsel0 tsel0_drive 0 0
 
 * test current into node X, off until the cancellation check
-ix 0 xdut.xcore.xlna.x dc 0 ac 0
+ix 0 xdut.xcore.x dc 0 ac 0
 
 .control
 * transfer from the source EMF, for the 290 K reference
 ac lin 1 0.9e9 0.9e9
 let h_out = mag(v(rfout))
-let h_x = mag(v(xdut.xcore.xlna.x))
+let h_x = mag(v(xdut.xcore.x))
 
 * the source's own share is scaled to 290 K, whatever the corner's temperature
 noise v(rfout) vs lin 1 0.9e9 0.9e9 1
-noise v(xdut.xcore.xlna.x) vs lin 1 0.9e9 0.9e9 1
+noise v(xdut.xcore.x) vs lin 1 0.9e9 0.9e9 1
 let kb = 1.380649e-23
 let rs_ohm = 50
 let n_290 = 4 * kb * 290 * rs_ohm * ac1.h_out^2
@@ -33,7 +33,7 @@ print nf_900_db nf_x_900_db source_temp_k
 alter vs acmag = 0
 alter ix acmag = 1
 ac lin 1 0.9e9 0.9e9
-let cancel_residual = mag(v(rfout)) / mag(v(xdut.xcore.xlna.x))
+let cancel_residual = mag(v(rfout)) / mag(v(xdut.xcore.x))
 print cancel_residual
 .endc
 .end

@@ -12,20 +12,20 @@ vs src 0 dc 0
 itest 0 test dc 0 ac 1u
 
 * live state of the beta multiplier at tt, for the reference .op
-.nodeset v(xdut.xcore.xbias.pbias)=0.86 v(xdut.xcore.xbias.core_gate)=0.86 v(xdut.xcore.xbias.core_b_source)=0.075
+.nodeset v(xdut.xcore.pbias)=0.86 v(xdut.xcore.core_gate)=0.86 v(xdut.xcore.core_b_source)=0.075
 
 .control
 * reference: DC sources, PD low, live state
 op
-let iref_op_v = v(xdut.xcore.xbias.core_b_source)
+let iref_op_v = v(xdut.xcore.core_b_source)
 let rfin_op_v = v(rfin)
 let rfout_op_v = v(rfout)
 print iref_op_v rfin_op_v rfout_op_v
 
 * the reference current is read as the voltage across the beta multiplier's resistor
 tran 10n 40u
-meas tran iref_dead_max_v max v(xdut.xcore.xbias.core_b_source) from=0 to=14.9u
-meas tran iref_v find v(xdut.xcore.xbias.core_b_source) at=35u
+meas tran iref_dead_max_v max v(xdut.xcore.core_b_source) from=0 to=14.9u
+meas tran iref_v find v(xdut.xcore.core_b_source) at=35u
 meas tran rfin_v find v(rfin) at=35u
 meas tran rfout_v find v(rfout) at=35u
 meas tran test_vrep_v find v(test) at=40u

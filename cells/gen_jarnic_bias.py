@@ -12,6 +12,8 @@ PINS = [
     ("VC1", "opin", "out"), ("VC2", "opin", "out"),
     ("VBP", "opin", "out"), ("VREF", "opin", "out"), ("VREP", "opin", "out"),
     ("ISRV", "iopin", "inout"), ("IDET", "iopin", "inout"),
+    # inner nets brought out so that benches find them under the same name in the extracted core
+    ("pbias", "opin", "out"), ("core_gate", "opin", "out"), ("core_b_source", "opin", "out"),
 ]
 
 # (name, model, pins, W, L, nf, reason); MOS pins D G S B, W is the total width, resistor pins P M B

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 280 -100 280 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 340 -100 340 -100 -20 {}
 L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=VDD dir=inout}
 T {VDD} -95 4 0 0 0.2 0.2 {}
@@ -47,5 +47,14 @@ T {ISRV} 95 144 0 1 0.2 0.2 {}
 L 4 120 170 100 170 {}
 B 5 117.5 167.5 122.5 172.5 {name=IDET dir=inout}
 T {IDET} 95 164 0 1 0.2 0.2 {}
+L 4 120 190 100 190 {}
+B 5 117.5 187.5 122.5 192.5 {name=pbias dir=out}
+T {pbias} 95 184 0 1 0.2 0.2 {}
+L 4 120 210 100 210 {}
+B 5 117.5 207.5 122.5 212.5 {name=core_gate dir=out}
+T {core_gate} 95 204 0 1 0.2 0.2 {}
+L 4 120 230 100 230 {}
+B 5 117.5 227.5 122.5 232.5 {name=core_b_source dir=out}
+T {core_b_source} 95 224 0 1 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
 T {@name} 60 -45 0 0 0.2 0.2 {}

@@ -35,6 +35,10 @@ C {devices/iopin.sym} -200 -520 0 0 {name=p10 lab=ISRV}
 C {devices/iopin.sym} -200 -500 0 0 {name=p11 lab=EN}
 C {devices/iopin.sym} -200 -480 0 0 {name=p12 lab=SOUT}
 C {devices/iopin.sym} -200 -460 0 0 {name=p13 lab=LG}
+C {devices/iopin.sym} -200 -440 0 0 {name=p14 lab=X}
+C {devices/iopin.sym} -200 -420 0 0 {name=p15 lab=G3}
+C {devices/iopin.sym} -200 -400 0 0 {name=p16 lab=D1}
+C {devices/iopin.sym} -200 -380 0 0 {name=p17 lab=D2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=D1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=RFIN}

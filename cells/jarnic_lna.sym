@@ -37,6 +37,14 @@ B 5 147.5 37.5 152.5 42.5 {name=SOUT dir=inout}
 L 7 130 40 150 40 {}
 B 5 147.5 77.5 152.5 82.5 {name=LG dir=inout}
 L 7 130 80 150 80 {}
+B 5 147.5 -82.5 152.5 -77.5 {name=X dir=inout}
+L 7 130 -80 150 -80 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=G3 dir=inout}
+L 7 130 -40 150 -40 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=D1 dir=inout}
+L 7 -80 150 -80 170 {}
+B 5 -42.5 167.5 -37.5 172.5 {name=D2 dir=inout}
+L 7 -40 150 -40 170 {}
 T {@symname} -50 -10 0 0 0.3 0.3 {}
 T {@name} 135 -170 0 0 0.2 0.2 {}
 T {VDD} 5 -145 0 0 0.2 0.2 {}
@@ -52,3 +60,7 @@ T {ISRV} -125 113 0 0 0.2 0.2 {}
 T {EN} 105 -7 0 0 0.2 0.2 {}
 T {SOUT} 95 33 0 0 0.2 0.2 {}
 T {LG} 105 73 0 0 0.2 0.2 {}
+T {X} 110 -87 0 0 0.2 0.2 {}
+T {G3} 105 -47 0 0 0.2 0.2 {}
+T {D1} -85 130 0 0 0.2 0.2 {}
+T {D2} -45 130 0 0 0.2 0.2 {}

@@ -37,9 +37,9 @@ set drawnlist {}
 set rfnets {RFIN RFOUT X G2 G3 XF}
 set backgates {VC1 VC2 VBP LG}
 read_netlist $root/build/jarnic_lna.spice lna \
-    {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG}
+    {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG X G3 D1 D2}
 read_netlist $root/build/jarnic_bias.spice bias \
-    {VDD VSS EN ENB RFIN G2 VC1 VC2 VBP VREF VREP ISRV IDET}
+    {VDD VSS EN ENB RFIN G2 VC1 VC2 VBP VREF VREP ISRV IDET pbias core_gate core_b_source}
 
 proc param {name key} {global dev; return [dict get $dev($name) $key]}
 proc drawn {name} {
@@ -676,6 +676,16 @@ foreach net $ports {
     box values [expr {$x-0.1}]um [expr {$ty-0.1}]um [expr {$x+0.1}]um [expr {$ty+0.1}]um
     label $net c m2
     port make [incr index]
+}
+# Inner nets that the benches probe, labelled on their first track so that they
+# keep their names in the extracted core and under a layout fault. D1 and D2
+# stay inside their cascode rows and have no track: the extraction names them
+# from the schematic.
+foreach net {X G3 pbias core_gate core_b_source} {
+    if {![dict exists $labelat $net]} {error "inner net $net has no track to carry its label"}
+    lassign [dict get $labelat $net] x ty
+    box values [expr {$x-0.1}]um [expr {$ty-0.1}]um [expr {$x+0.1}]um [expr {$ty+0.1}]um
+    label $net c m2
 }
 
 cd $out
