@@ -39,7 +39,7 @@ sim: netlists $(VENV)/.done
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout $(VENV)/.done
+signoff: netlists extracted $(VENV)/.done
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: netlists test signoff
@@ -67,3 +67,10 @@ layout: netlists
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jarnic_core.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null
 	@test -f $(BUILD)/layout/jarnic_core.gds || { tail -20 $(BUILD)/layout/magic.log >&2; exit 1; }
 	GDS=$(BUILD)/layout/jarnic_core.gds PNG=doc/layout_jarnic_core.png klayout -zz -r layout/render.py
+
+# The whole IP simulates the extracted core with its parallel fingers merged: the same devices,
+# nets and capacitors as Magic's netlist, in a tenth of the instances (doc/layout.md)
+.PHONY: extracted
+extracted: layout $(VENV)/.done
+	signoff extract signoff/jarnic_core.toml jarnic_core
+	$(PYTHON) -m jarnic.fingers $(BUILD)/extracted/jarnic_core.spice $(BUILD)/extracted/jarnic_core.merged.spice

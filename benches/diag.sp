@@ -1,5 +1,6 @@
 Jarnic diagnostic bench: device operating points, the noise formula and gamma, schematic only
 .include benches/env.sp
+.include benches/wires.sp
 
 vdd vdd 0 {vdd}
 vs src 0 dc 0 ac 1

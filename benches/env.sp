@@ -2,14 +2,6 @@
 .include cells/jarnic.spice
 xdut vdd 0 rfin rfout test pd tsel1 tsel0 jarnic
 
-* Wiring budget of the drawn core, which its extraction must meet (doc/layout.md). It stands in
-* for the layout while the schematic core is simulated, and goes once the core's layout key is set.
-cw_rfin rfin 0 80f
-cw_rfout rfout 0 150f
-cw_x xdut.xcore.xlna.x 0 100f
-cw_g2 xdut.xcore.g2 0 100f
-cw_g3 xdut.xcore.xlna.g3 0 50f
-
 * 50 ohm source, off-chip DC block, pad estimate
 rs src blk 50
 cblk blk rfin 100p
