@@ -1,10 +1,29 @@
 # Layout of jarnic_core
 
-The core is drawn by layout/jarnic_core.tcl from the kit's device generators in Magic, with sizes read from the netlists of jarnic_lna and jarnic_bias, and built by `make layout` into build/layout/jarnic_core.gds. signoff/jarnic_core.toml judges it alone: DRC in KLayout and Magic, LVS by netgen, and the core bench on the extracted netlist at the five corners.
+The core is drawn by layout/jarnic_core.tcl from the kit's device generators in Magic, with sizes read from the netlists of jarnic_lna and jarnic_bias, and built by `make layout` into build/layout/jarnic_core.gds. signoff/jarnic_core.toml judges it alone: DRC in KLayout and Magic, LVS by netgen, the core bench on the extracted netlist at the five corners, and a planted layout fault (tests/faults/layout_gates_swapped.patch, two gates swapped in the M2 row) that LVS must catch.
 
-## Wiring budget
+![jarnic_core](layout_jarnic_core.png)
 
-The match and the gain depend on the capacitance of a few nets far more than on the rest (doc/failures/18-match-and-node-x.md). The schematic is simulated with the budget below in benches/env.sp, and the drawn core must come in under it. The figures are the extracted wiring capacitance of each net to every other net, less the fringe of its own MIM capacitors, which the kit's capacitor model already holds.
+## The whole IP on the extracted core
+
+signoff/jarnic.toml gives the core its layout, so every row of the whole IP simulates the extracted core with the detector, the test bus and the control logic as schematics. The nets that the benches probe inside the core (X, G3, D1, D2, pbias, core_gate, core_b_source) are named at jarnic_core's own level, so they keep their names in the extracted netlist, and those with a track carry a label in the layout's top cell.
+
+Magic's netlist has one instance per finger, 1274 in all, and a whole run on it was stopped unfinished after about 30 minutes on 8 cores, with the start-up bench taking about a minute a sample (doc/failures/21-extracted-run-time.md). `make extracted` therefore runs `signoff extract` and then jarnic/fingers.py, which merges the fingers that share model, size and nets into one instance with m and mult (mult keeps the kit's mismatch on the whole area). That leaves 166 instances and every capacitor, and the whole run takes about 6 minutes. The merge costs nothing in accuracy:
+
+| Corner | Figure | Magic's netlist | Merged |
+| --- | --- | --- | --- |
+| tt | gain_min_db | 17.827 dB | 17.839 dB |
+| tt | s11_max_db | -12.215 dB | -12.218 dB |
+| tt | nf_900_db | 3.2700 dB | 3.2699 dB |
+| ss_hot | gain_min_db | 16.910 dB | 16.927 dB |
+| ss_hot | s11_max_db | -9.842 dB | -9.848 dB |
+| ss_hot | nf_900_db | 4.4624 dB | 4.4621 dB |
+
+Both columns are from `signoff sim CONFIG ac` and `noise --samples 0` at each corner, extracted, with CONFIG signoff/jarnic.toml and a copy of it without its `extracted` key.
+
+## Wiring
+
+The schematic was sized against the wiring budget below, which benches/wires.sp still puts on the schematic core for the device figures of benches/diag.sp. The figures are the extracted wiring capacitance of each net to every other net, less the fringe between the two plates of its own MIM capacitors, which the kit's capacitor model already holds.
 
 | Net | Budget | First cut | Second cut |
 | --- | --- | --- | --- |
@@ -14,6 +33,6 @@ The match and the gain depend on the capacitance of a few nets far more than on 
 | G2 | 100 fF | 400 fF | 351 fF |
 | G3 | 50 fF | 188 fF | 76 fF |
 
-Both cuts were extracted by `signoff extract signoff/jarnic_core.toml jarnic_core` on the present netlists (doc/failures/20-core-layout-gain.md has the parts of each figure). The second cut is clean in both DRC decks and matches its schematic, and `signoff run signoff/jarnic_core.toml` passes, with core_gain_band between 16.91 dB (ss_hot) and 18.05 dB (ff_cold) on the extracted core alone.
+The second cut stays over the budget at RFIN, G2 and RFOUT (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: the whole IP on this cut gives NF 4.46 dB and S11 -9.85 dB at ss_hot against 4.28 dB and -10.36 dB on the schematic with the budget. The noise figure at ss_hot is the row with the least margin, 0.04 dB.
 
-The whole IP is not yet simulated with the extracted core. With the second cut's wiring put on the schematic in place of the budget, S11 at ss_hot reads -9.05 dB and NF at ss_hot 4.52 dB, against -9 dB and 4.5 dB (`signoff sim signoff/jarnic.toml ac` and `noise --corner ss_hot`, schematic with those loads), so RFIN, G2 and RFOUT have to come down before the core's layout key is set in signoff/jarnic.toml. The row benches also probe inner nets of the core (X, D1, D2), which the extracted netlist names differently, so those nets must be labelled in the layout's top cell first.
+Most of G2 is fixed by the design. The six 30 by 30 um bottom plates of CC2 put about 70 fF on it, and the 210 gate fingers of M2 another 160 fF or so, in their poly heads and the metal1 risers to the gate lanes (2 mm of edge each). Turning CF over, so that its bottom plate sits on XF instead of RFIN, took RFIN from 169 to 114 fF but moved NF at ss_hot by only 0.01 dB and made S11 0.06 dB worse (`signoff sim signoff/jarnic.toml noise` and `ac --corner ss_hot`, extracted, with CF's plates swapped in the schematic and so in the layout), so the plates stay as drawn.
