@@ -174,9 +174,9 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
    * - RV6
      - jarnic_lna.sch joins its symbols by labels only.
      - minor
-     - Not done. The schematic was edited for RV1 with labels, and its redraw with wires stays on
-       the pending list.
-     - None yet (signoff/pending, lna_schematic_wires).
+     - Redrawn in signal flow with wires, RFIN on the left and RFOUT on the right, typed out by
+       cells/gen_jarnic_lna.py. Labels remain for the rails and the bias nets from the ports.
+     - Its netlist equals the one before, device for device; LVS of jarnic_core matches it.
    * - RV7
      - The crossings of the specification's ranges were never run outside CI.
      - serious
@@ -188,8 +188,8 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
      - serious
      - The servo now senses X, not RFOUT, so the latch of doc/failures/03 (RFOUT high, M3 off) no
        longer holds X low. Own rows with 20 samples at every corner.
-     - Rows servo_pm_mismatch and startup_mismatch. The start from the latched state is not built
-       yet (signoff/pending, latch_start).
+     - Rows servo_pm_mismatch and startup_mismatch, and row latch_start with bench latch, which
+       starts the whole IP from the latched state.
    * - RV9
      - On a quiet machine every chain and testmode run hit its time limit.
      - serious
@@ -206,8 +206,9 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
      - The noise bench probed devices by name, which fails on an extracted netlist.
      - serious
      - Row benches use nets only. The cancellation is read as RFOUT over X for a current injected
-       at X. Device figures moved to benches/diag.sp.
-     - Rows nf_900, nf_mismatch and cancel_mismatch.
+       at X. Device figures moved to benches/diag.sp. The inner nets that benches probe are named
+       at jarnic_core's level, so the extracted netlist keeps them.
+     - Every row of signoff/jarnic.toml now runs on the extracted core (doc/layout.md).
    * - RV12
      - The testmode row stood 0.03 dB from its limit at ss_cold.
      - serious
