@@ -54,7 +54,7 @@ group("PMOS mirror", "pfet_01v8_lvt 2/4 unit of about 3.2 uA, long for matching.
 mirror("MP1", "core_gate", 30, "30 units: core leg A")
 mirror("MP2", "pbias", 8, "8 units: core leg B, 25 uA")
 mirror("MP3", "VREP", 60, "60 units: two M1 fingers, VREP drops 0.6 mV per uA")
-mirror("MP4", "vb2_replica", 8 * VB2_FINGERS, f"8 units 5 % wide per M2 finger, {VB2_FINGERS} fingers at 26.5 uA", 1.05)
+mirror("MP4", "vb2_replica", 10 * VB2_FINGERS, f"10 units 0.8 % wide per M2 finger, {VB2_FINGERS} fingers at 31.8 uA", 1.008)
 mirror("MP5", "VC1", 3, "3 units into MN9")
 mirror("MP6", "VC2", 2, "2 units into MN10")
 mirror("MP7", "VREF", 2, "2 units into R14")
@@ -96,7 +96,7 @@ group("Cascode gates", "VC = VGS + I R. I R scales with the overdrive under cons
 mos("MN9", "nfet_01v8", "VC1", "VC1", "vc1_source", "VSS", 4, 0.15, 1, "cascode finger at 9.5 uA")
 res("R12", "res_high_po_0p35", "vc1_source", "VSS", 59.3, "60 kohm: VC1 1.30 V, M1 VDS 0.41 V")
 mos("MN10", "nfet_01v8_lvt", "VC2", "VC2", "vc2_source", "VSS", 4, 0.15, 1, "lvt cascode finger at 6 uA")
-res("R13", "res_high_po_0p35", "vc2_source", "VSS", 46, "46 kohm: M2 and M2C each 0.07 V or more above Vdsat")
+res("R13", "res_high_po_0p35", "vc2_source", "VSS", 48, "48 kohm: M2 and M2C each 0.07 V or more above Vdsat")
 
 group("Servo reference")
 res("R14", "res_high_po_0p69", "VREF", "VSS", 122, "58 kohm: VREF 0.37 V, tracks M2 Vdsat")
@@ -104,8 +104,8 @@ res("R14", "res_high_po_0p69", "VREF", "VSS", 122, "58 kohm: VREF 0.37 V, tracks
 group("NMOS sink line")
 mos("MN11", "nfet_01v8", "sink_gate", "sink_gate", "VSS", "VSS", 10, 2, 10, "10 units of 1/2")
 mos("MN12", "nfet_01v8", "ISRV", "sink_gate", "VSS", "VSS", 3, 2, 3, "3 units: ISRV 2 uA")
-mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 15 * BLEED_FINGERS, 2, 15 * BLEED_FINGERS,
-    f"15 units per bleed finger, {BLEED_FINGERS} fingers at 9.6 uA, 0.77 of M2")
+mos("MN13", "nfet_01v8", "VBP", "sink_gate", "VSS", "VSS", 19 * BLEED_FINGERS, 2, 19 * BLEED_FINGERS,
+    f"19 units per bleed finger, {BLEED_FINGERS} fingers at 12.2 uA, 0.81 of M2")
 
 group("Bleed replica", f"{BLEED_FINGERS} of the 440 bleed fingers with 440/{BLEED_FINGERS} times their degeneration.")
 mos("MP10", "pfet_01v8_lvt", "VBP", "VBP", "bleed_source", "VDD", 2 * BLEED_FINGERS, 1, BLEED_FINGERS, "bleed fingers, lvt 2/1")

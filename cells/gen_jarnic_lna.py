@@ -167,7 +167,7 @@ s.text("auxiliary path", 460, -1110, 0.3)
 m2c = s.mos("M2C", "nfet_01v8_lvt", 600, -700, W=840, nf=210)
 m2 = s.mos("M2", "nfet_01v8_lvt", 600, -450, W=840, nf=210)
 s.text("cascode keeps the Miller capacitance of M2 small", 660, -750)
-s.text("gm2 near 86 mS at 5.5 mA: gamma is 1.7 here, so the auxiliary term needs it", 660, -400)
+s.text("gm2 near 107 mS at 6.6 mA: gamma is 1.7 here, so the auxiliary term needs it", 660, -400)
 s.wire("G2", (540, -450), m2["G"])
 s.label("VC2", m2c["G"], "left")
 s.label("VSS", m2c["B"], "right")
@@ -178,7 +178,7 @@ s.stub("VSS", m2["S"], "down")
 # follower, its gate AC-coupled from X and biased from the RFOUT servo
 VB3_RISER = 960
 SERVO = 100
-m3 = s.mos("M3", "nfet_01v8_lvt", 1100, -900, W=28, nf=14)
+m3 = s.mos("M3", "nfet_01v8_lvt", 1100, -900, W=36, nf=18)
 c3 = s.cap("C3", 500, -900, 30, 30, 2, rot=1)
 r3 = s.res("R3", "res_high_po_0p35", VB3_RISER, -850, 16, rot=2, flip=1)
 s.wire("X", (20, -900), (200, -900), (300, -900), c3["c1"])
@@ -191,6 +191,7 @@ s.text("3.6 pF against 10 fF at the M3 gate", 400, -990)
 s.text("50 kohm: the G3 pole sits near 0.9 MHz, outside the RFOUT servo crossing", 640, -1040)
 s.text("gm3 near gm2/(1 + Rf/Rs); lvt like M2, so the two interleave and track", 1140, -770)
 s.text("gate AC-coupled from X, so VGS3 no longer sits in the M1 stack", 1140, -750)
+s.text("wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow", 1140, -730)
 
 mcb3 = s.mos("MCB3", "nfet_01v8", VB3_RISER + 40, -300, L=10, W=60)
 s.wire("VB3", r3["P"], (VB3_RISER, -300), (VB3_RISER, SERVO + 40))
@@ -213,7 +214,7 @@ s.wire("SB", (1420, -940), mb["S"])
 s.name("SB", (1460, -940))
 s.label("VBP", mb["G"], "left")
 s.label("VDD", mb["B"], "right")
-s.text("about 77 % of I2, so M3 carries 1.3 mA at tt; degeneration halves its noise current", 1560, -870)
+s.text("about 81 % of I2, so M3 carries 1.25 mA at tt; degeneration halves its noise current", 1560, -870)
 
 # output and rail
 RFOUT_DROP = 1840
