@@ -129,7 +129,7 @@ s.text("Jarnic noise-cancelling LNA: matching stage, auxiliary path, bleed and R
 # matching stage
 VDD_RAIL = -1150
 s.text("matching stage", -300, -1110, 0.3)
-ml = s.mos("ML", "pfet_01v8", 0, -1000, L=0.5, W=240, nf=120)
+ml = s.mos("ML", "pfet_01v8", 0, -1000, L=0.5, W=120, nf=60)
 m1c = s.mos("M1C", "nfet_01v8", 0, -700, W=96, nf=24)
 m1 = s.mos("M1", "nfet_01v8", 0, -450, W=96, nf=24)
 s.text("servo-driven load; X at VDD/2 leaves it 0.8 V, so it is narrow and long for little capacitance at X",
@@ -179,15 +179,15 @@ s.stub("VSS", m2["S"], "down")
 VB3_RISER = 960
 SERVO = 100
 m3 = s.mos("M3", "nfet_01v8_lvt", 1100, -900, W=36, nf=18)
-c3 = s.cap("C3", 500, -900, 30, 30, 2, rot=1)
+c3 = s.cap("C3", 500, -900, 30, 30, 2, rot=3)
 r3 = s.res("R3", "res_high_po_0p35", VB3_RISER, -850, 16, rot=2, flip=1)
-s.wire("X", (20, -900), (200, -900), (300, -900), c3["c1"])
-s.wire("G3", c3["c0"], (700, -900), (VB3_RISER, -900), m3["G"])
+s.wire("X", (20, -900), (200, -900), (300, -900), c3["c0"])
+s.wire("G3", c3["c1"], (700, -900), (VB3_RISER, -900), m3["G"])
 s.wire("G3", (VB3_RISER, -900), r3["M"])
 s.label("VSS", r3["B"], "left")
 s.wire("VDD", m3["D"], over(m3["D"], VDD_RAIL))
 s.label("VSS", m3["B"], "right")
-s.text("3.6 pF against 10 fF at the M3 gate", 400, -990)
+s.text("3.6 pF against 10 fF at the M3 gate; top plate on X, so the bottom plate loads G3", 400, -990)
 s.text("50 kohm: the G3 pole sits near 0.9 MHz, outside the RFOUT servo crossing", 640, -1040)
 s.text("gm3 near gm2/(1 + Rf/Rs); lvt like M2, so the two interleave and track", 1140, -770)
 s.text("gate AC-coupled from X, so VGS3 no longer sits in the M1 stack", 1140, -750)

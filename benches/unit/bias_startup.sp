@@ -13,7 +13,7 @@ Vbias_meter vdd vdd_bias 0
 Venable enable_source 0 DC {supply} PWL(0 0 12u 0 12.001u {supply})
 Renable enable_source en 1k
 Xinverter en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
-Xbias vdd_bias 0 en enb rfin vb2 vc1 vc2 vbp vref vrep isrv idet jarnic_bias
+Xbias vdd_bias 0 en enb rfin vb2 vc1 vc2 vbp vref vrep isrv idet pbias core_gate core_b_source jarnic_bias
 
 * 50 ohm source, 100 pF block, pad
 Vsource source 0 0
@@ -50,7 +50,7 @@ XMtest_p vrep 0 test vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16
 Rtester test 0 1Meg
 Ctester test 0 10.5p
 
-.nodeset v(xbias.pbias)={supply-0.8} v(xbias.core_gate)=0.86 v(vc1)=1.3
+.nodeset v(pbias)={supply-0.8} v(core_gate)=0.86 v(vc1)=1.3
 
 .control
 set num_threads=1

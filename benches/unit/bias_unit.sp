@@ -12,7 +12,7 @@ Vbias_meter vdd vdd_bias 0
 Venable enable_source 0 {supply}
 Renable enable_source en 1k
 Xinverter en 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
-Xbias vdd_bias 0 en enb rfin vb2 vc1 vc2 vbp vref vrep isrv idet jarnic_bias
+Xbias vdd_bias 0 en enb rfin vb2 vc1 vc2 vbp vref vrep isrv idet pbias core_gate core_b_source jarnic_bias
 
 * M1 and its cascode, node X held where the servo puts it
 XM1 m1_drain rfin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24
@@ -20,8 +20,8 @@ XM1C x vc1 m1_drain 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 Ex x 0 vdd 0 0.72
 
 * M2 and its cascode, RFOUT held at VREF as the servo does
-XM2 m2_drain vb2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=140
-XM2C rfout vc2 m2_drain 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=140
+XM2 m2_drain vb2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=210
+XM2C rfout vc2 m2_drain 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=210
 Erfout rfout 0 vref 0 1
 
 * bleed with its degeneration
@@ -47,7 +47,7 @@ Vrf_probe rf_probe 0 1
 XRb_copy rb_probe 0 0 sky130_fd_pr__res_high_po_0p69 L=13.5
 Vrb_probe rb_probe 0 1
 
-.nodeset v(xbias.pbias)={supply-0.8} v(xbias.core_gate)=0.86 v(vc1)=1.3
+.nodeset v(pbias)={supply-0.8} v(core_gate)=0.86 v(vc1)=1.3
 
 .control
 set num_threads=1
@@ -66,18 +66,18 @@ let idet_ua = 1e6*@m.xbias.xmp8.msky130_fd_pr__pfet_01v8_lvt[id]
 let iref_ua = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let idd_ua = 1e6*i(vbias_meter)
 let i_m1_ma = 1e3*@m.xm1.msky130_fd_pr__nfet_01v8[id]
-let i_m2_ma = 1e3*@m.xm2.msky130_fd_pr__nfet_01v8[id]
+let i_m2_ma = 1e3*@m.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let i_bleed_ma = 1e3*@m.xmbleed.msky130_fd_pr__pfet_01v8_lvt[id]
 let bleed_over_m2 = i_bleed_ma/i_m2_ma
 let rf_ohm = -1/i(vrf_probe)
 let gm1_rf = @m.xm1.msky130_fd_pr__nfet_01v8[gm]*rf_ohm
-let gm2_rf = @m.xm2.msky130_fd_pr__nfet_01v8[gm]*rf_ohm
+let gm2_rf = @m.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]*rf_ohm
 let m1_vds = v(m1_drain)
 let m1_vds_ratio = v(m1_drain)/@m.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2_vds = v(m2_drain)
-let m2_vds_ratio = v(m2_drain)/@m.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let m2c_vds_ratio = (v(rfout)-v(m2_drain))/@m.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_vdsat_sum = @m.xm2.msky130_fd_pr__nfet_01v8[vdsat]+@m.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
+let m2_vds_ratio = v(m2_drain)/@m.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2c_vds_ratio = (v(rfout)-v(m2_drain))/@m.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2_vdsat_sum = @m.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]+@m.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let rb_kohm = -1e-3/i(vrb_probe)
 let startup_na = 1e9*@m.xbias.xmp14.msky130_fd_pr__pfet_01v8[id]
 let startup_device_na = 1e9*@m.xbias.xmn22.msky130_fd_pr__nfet_01v8[id]
@@ -97,8 +97,8 @@ alter rtester = 1e6
 alter venable dc = 0
 op
 let idd_en_low_ua = 1e6*i(vbias_meter)
-let off_pbias = v(xbias.pbias)
-let off_core_gate = v(xbias.core_gate)
+let off_pbias = v(pbias)
+let off_core_gate = v(core_gate)
 let off_vb1 = v(rfin)
 let off_vb2 = v(vb2)
 let off_vc1 = v(vc1)
