@@ -74,3 +74,47 @@ layout: netlists
 extracted: layout $(VENV)/.done
 	signoff extract signoff/jarnic_core.toml jarnic_core
 	$(PYTHON) -m jarnic.fingers $(BUILD)/extracted/jarnic_core.spice $(BUILD)/extracted/jarnic_core.merged.spice
+
+# One-point calibration of the test mode at tt, -35 dBm, 27 C, outside CI. It writes
+# benches/calibration.sp, which is committed. COMMIT names the tree that was run.
+COMMIT ?= $(shell git log -1 --format=%h 2>/dev/null)
+JOBS ?= 2
+CALIBRATE_SIM := signoff sim signoff/jarnic.toml testmode --corner tt --samples 0 --at temp=27 --at pin_dbm=-35
+BUDGET_SIM := signoff sim signoff/jarnic.toml testmode --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 --at pin_dbm=-40,-30
+.PHONY: calibrate testmode-budget
+calibrate: netlists extracted $(VENV)/.done
+	@test -n "$(COMMIT)" || { echo "error: no commit to record: run in a clone or give COMMIT=" >&2; exit 2; }
+	$(CALIBRATE_SIM) -j 1 --out $(BUILD)/calibrate
+	$(PYTHON) -m jarnic.calibrate $(BUILD)/calibrate benches/calibration.sp --pin-dbm -35 \
+	  --command "$(CALIBRATE_SIM)" --commit $(COMMIT)
+
+# Error terms of the test mode at each corner and level (doc/testmode_budget.md), outside CI.
+# tee drops the exit status of signoff sim on purpose, because a missed row still belongs in the
+# budget. The table fails on any run that printed no terms.
+testmode-budget: netlists extracted $(VENV)/.done
+	$(BUDGET_SIM) -j $(JOBS) --out $(BUILD)/testmode_budget | tee $(BUILD)/testmode_budget.txt
+	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_budget --nominal | tee $(BUILD)/testmode_budget_nominal.md
+	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_budget | tee $(BUILD)/testmode_budget.md
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+# (doc/crossings.md). Every run goes ahead, and the target fails if any of them gave no figures.
+# signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.
+CROSSINGS := crossings/jarnic_crossings.toml
+CROSSING_BENCHES := ac servo
+CROSSING_JOBS ?= 2
+.PHONY: crossings
+crossings: netlists extracted $(VENV)/.done
+	@failed=0; \
+	for corner in $$($(PYTHON) crossings/units.py $(CROSSINGS) --list); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    mkdir -p $(BUILD)/crossings/$$bench; \
+	    log=$(BUILD)/crossings/$$bench/$$corner.txt; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$bench/$$corner > $$log 2>&1; \
+	    status=$$?; \
+	    if grep "^$$bench $$corner: " $$log && { [ $$status -eq 0 ] || grep -q '^row .*, missed' $$log; }; then \
+	      grep '^row ' $$log; \
+	    else echo "FAILED $$bench $$corner (exit $$status, $$log)" >&2; failed=$$((failed + 1)); fi; \
+	  done; \
+	done; \
+	$(PYTHON) crossings/units.py $(CROSSINGS) --jobs $(CROSSING_JOBS) --out $(BUILD)/crossings/unit || failed=$$((failed + 1)); \
+	test $$failed -eq 0

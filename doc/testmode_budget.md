@@ -1,0 +1,69 @@
+# Test-mode error budget
+
+In test mode the tester reads the gain as G = sqrt(dV / k) / A. Here dV is the change of DUM minus DET on TEST between RF off and RF on, A = sqrt(2 P Rs) is the pin amplitude of a matched source at the available power P, and k is the detector constant. The testmode row holds G within 2 dB of the .ac gain from RFIN to RFOUT at 900 MHz, at tt, ss_cold and ff_hot, 27 C, at -40 and -30 dBm.
+
+Every assumption in that formula costs some error. We split the error, in dB and signed as test-mode gain over .ac gain, into factors that multiply back to it exactly:
+
+| Term | Definition | What moves it |
+| --- | --- | --- |
+| (a) detector | 10 log(k_run / k), where k_run = dV at the detector over the RFOUT amplitude squared, at -40 dBm | R_D times beta of the detector, IDET |
+| (b) pin | 20 log(A_pin / A), with A_pin the tone at RFIN in the transient | the input match, the DC block |
+| (c) match | 20 log abs(1 + Gamma) at 900 MHz from .ac, pad included | Rin, which moves with the bias |
+| (d) square law | 10 log(k_run at -30 dBm / k_run at -40 dBm), zero at -40 dBm | the detector's overdrive |
+| (e) bus | 10 log(dV on TEST / dV at the detector), the same four readings | bus resistance and settling into the tester |
+| (f) LNA gain | RFOUT over RFIN in the transient, less the .ac gain | the detector's load on RFOUT, compression |
+
+The match (c) is the small-signal part of the pin term (b), so it is shown but not added. The sum is a + b + d + e + f, and b - c is what the DC block and the large signal add to the match. Because every term comes from the same run, the sum reproduces the error up to rounding, and the residual column shows exactly that.
+
+## How the terms are made
+
+The testmode deck prints every term of its own run as a figure (term_detector_db, term_pin_db, term_match_db, term_gain_db, term_bus_db, and term_detector_nominal_db against the typical design constant). No row reads them. The tone amplitudes come from one DFT bin by meas integ over 19 to 20 us, which is 900 cycles. On the simulator's own steps this leaves about 0.4 % in each amplitude, so (a), (b) and (f) carry about 0.05 dB each, while their sum does not. On one run (ss_cold, -40 dBm), jarnic.tone's cubic-spline DFT of the same waveform put (f) at -0.01 dB and b - c at -0.03 dB.
+
+`make testmode-budget` runs the bench at the three corners and both levels and prints the two tables below through `python3 -m jarnic.testmode`. The detector term of a corner is taken at -40 dBm, and the square-law term is what it gains at -30 dBm.
+
+## Before calibration
+
+With the typical design constant of the detector's unit bench (k = 15.7 /V), the terms are as follows. All values are in dB.
+
+| Corner | Pin | (a) detector | (b) pin | (c) match | (d) square law | (e) bus | (f) LNA gain | Sum | Row | Residual |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 dBm | -0.612 | +0.646 | +0.655 | +0.000 | -0.003 | -0.066 | -0.036 | 0.036 | 0.000 |
+| tt | -30 dBm | -0.612 | +0.630 | +0.655 | +0.106 | -0.007 | -0.045 | +0.072 | 0.072 | 0.000 |
+| ss_cold | -40 dBm | -0.766 | +1.282 | +1.291 | +0.000 | +0.003 | -0.076 | +0.443 | 0.443 | 0.000 |
+| ss_cold | -30 dBm | -0.766 | +1.269 | +1.291 | +0.425 | +0.002 | -0.068 | +0.862 | 0.862 | 0.000 |
+| ff_hot | -40 dBm | -0.921 | +0.042 | +0.078 | +0.000 | -0.007 | -0.030 | -0.916 | 0.916 | 0.000 |
+| ff_hot | -30 dBm | -0.921 | +0.045 | +0.078 | +0.051 | -0.006 | -0.027 | -0.858 | 0.858 | 0.000 |
+
+The 2.80 dB that the row read at ss_cold, -40 dBm on commit 0036e08 is not in this table. Of it, 2.60 dB was term (f), which was an artefact of the bench. At the default reltol the tone got 7 points a cycle on the extracted core, and the detector's change came out 10 % high. The bench now runs at reltol=1e-5 (doc/failures/23-testmode-time-step.md), where the transient gain agrees with .ac within 0.08 dB at every corner.
+
+What is left is dominated by two terms. The detector reads 0.6 to 0.9 dB low in the whole IP against its unit bench, at every corner. The match lifts the pin amplitude by 0.08 dB at ff_hot and by 1.29 dB at ss_cold, where S11 at 900 MHz is -11.4 dB. The bus costs under 0.01 dB at 27 C.
+
+## One-point calibration
+
+`make calibrate` runs the same bench at tt, 27 C, -35 dBm and writes benches/calibration.sp with the k that makes the test-mode gain equal the .ac gain there. That run gave a dV of 32.581 mV with an .ac gain of 18.0506 dB, so k_cal = 16.14 /V. The include is generated, and its first lines name the command, the commit and the netlist of the run. The bench uses k_cal at every corner, and the row's figure gain_err_db is taken with it.
+
+A calibration at typical takes out every systematic term that tt shares with the other corners, such as the detector's in-situ offset from its unit bench and the match at tt. It cannot take out how the terms move between corners.
+
+## After calibration
+
+| Corner | Pin | (a) detector | (b) pin | (c) match | (d) square law | (e) bus | (f) LNA gain | Sum | Row | Residual |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 dBm | -0.732 | +0.646 | +0.655 | +0.000 | -0.003 | -0.066 | -0.156 | 0.156 | 0.000 |
+| tt | -30 dBm | -0.732 | +0.630 | +0.655 | +0.106 | -0.007 | -0.045 | -0.048 | 0.048 | 0.000 |
+| ss_cold | -40 dBm | -0.886 | +1.282 | +1.291 | +0.000 | +0.003 | -0.076 | +0.323 | 0.323 | 0.000 |
+| ss_cold | -30 dBm | -0.886 | +1.269 | +1.291 | +0.425 | +0.002 | -0.068 | +0.742 | 0.742 | 0.000 |
+| ff_hot | -40 dBm | -1.041 | +0.042 | +0.078 | +0.000 | -0.007 | -0.030 | -1.036 | 1.036 | 0.000 |
+| ff_hot | -30 dBm | -1.041 | +0.045 | +0.078 | +0.051 | -0.006 | -0.027 | -0.978 | 0.978 | 0.000 |
+
+The row's six values run from 0.048 to 1.036 dB, and the worst is ff_hot at -40 dBm, so the row is met with 0.96 dB to spare. Against tt, the largest term is now the match. It moves the reading by -0.58 dB at ff_hot and by +0.64 dB at ss_cold, which is the ±0.6 dB that the architecture's budget gave it. The detector constant follows with -0.31 dB at ff_hot, and the square law at ss_cold, -30 dBm adds 0.43 dB, over the ±0.2 dB of its budget. Because the calibration is taken at tt, ff_hot and ss_cold sit on either side with a spread of 1.78 dB, so no single constant could bring the worst under 0.89 dB.
+
+## Where the figures come from
+
+Every figure comes from a copy of the tree at commit 0036e08, built with `make all extracted` and run inside it. The whole IP simulates jarnic_core extracted from its layout (build/extracted/jarnic_core.merged.spice), with the detector, the test bus and the control logic as schematics.
+
+| Figures | Command |
+| --- | --- |
+| the calibration run | `make calibrate COMMIT=0036e08`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt --samples 0 --at temp=27 --at pin_dbm=-35 -j 1` |
+| both tables and the row's six values | `make testmode-budget`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 --at pin_dbm=-40,-30 -j 2` |
+
+A testmode run at reltol=1e-5 took 380 to 420 s of wall time at -40 dBm and 510 to 550 s at -30 dBm, one run to a core. Before, at the default reltol, a run took 60 to 150 s.
