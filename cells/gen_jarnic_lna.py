@@ -129,10 +129,10 @@ s.text("Jarnic noise-cancelling LNA: matching stage, auxiliary path, bleed and R
 # matching stage
 VDD_RAIL = -1150
 s.text("matching stage", -300, -1110, 0.3)
-ml = s.mos("ML", "pfet_01v8", 0, -1000, L=0.5, W=120, nf=60)
+ml = s.mos("ML", "pfet_01v8", 0, -1000, L=0.35, W=168, nf=84)
 m1c = s.mos("M1C", "nfet_01v8", 0, -700, W=96, nf=24)
 m1 = s.mos("M1", "nfet_01v8", 0, -450, W=96, nf=24)
-s.text("servo-driven load; X at VDD/2 leaves it 0.8 V, so it is narrow and long for little capacitance at X",
+s.text("servo-driven load: short, so that the least width carries M1 at ss_hot_rlow with little capacitance at X",
        60, -1080)
 s.text("cascode lifts R_X for the gain spread", 60, -750)
 s.text("gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 24 mS at 2.4 mA", 60, -400)
