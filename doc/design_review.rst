@@ -180,8 +180,10 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
    * - RV7
      - The crossings of the specification's ranges were never run outside CI.
      - serious
-     - Not done yet. ss_hot_rlow stays a corner of every row.
-     - None yet (signoff/pending, crossings).
+     - `make crossings` runs the core and the servo on the extracted core and every unit bench at
+       fifteen corners (doc/crossings.md). S11 at ff, 125 C, 1.62 V with high resistors misses by
+       0.26 dB after five attempts (doc/failures/22-crossing-match.md) and stays a listed miss.
+     - make crossings, outside CI (signoff/pending, crossing_s11_fast).
    * - RV8
      - In mismatch at ss_cold the servo margin fell to 41 degrees and four samples missed start-up.
        From the latched state one sample cycled for good.
@@ -212,6 +214,7 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
    * - RV12
      - The testmode row stood 0.03 dB from its limit at ss_cold.
      - serious
-     - Not split into its terms yet. The match moved with RV1, and the row now reads well inside
-       its limit, but the budget and the calibration stay on the pending list.
-     - Row testmode (signoff/pending, testmode_budget).
+     - The error is split into six terms at each corner and level (doc/testmode_budget.md). On the
+       extracted core the bench had taken too few steps a cycle (doc/failures/23-testmode-time-step.md).
+       The one-point calibration at typical came forward (make calibrate, benches/calibration.sp).
+     - Row testmode; make testmode-budget.

@@ -15,8 +15,19 @@ Nothing saturates at this corner. The least saturation margin is 0.126 V, on M2.
 
 The input conductance is (1 - Av) / Rf, with Av the gain from RFIN to X. At this corner Av was only -5.2 at 300 MHz, with 20 degrees of phase lag, against the -7.8 that gm1 Rf allows. The load at X was 0.69 mS in parallel with 0.57 pF (schematic, from Av and the operating point), so the capacitance at X, not its resistance, held the gain down across the band. Longer cascode and load devices (M1C at L = 0.3, ML at L = 1) raised the output resistance at X but left Av and S11 as they were, since their larger drains added capacitance. Those two attempts read -8.65 and -7.54 dB at the crossing on the schematic with the wiring budget, against -9.30 dB before (the ac bench with the input impedance printed, `--schematic`).
 
-## Fix
+## Attempts
 
-The load ML went from W = 240 to 120 um at L = 0.5 (60 fingers). It has 0.8 V across it, so the higher Vdsat costs nothing. C3 was turned over, so that its bottom plate sits on G3 instead of X. The extracted wiring at X fell from 105 to 63 fF. On the extracted core S11 at ff_hot_rhigh_1v62 now reads -9.04 dB, from -8.72 dB with the bias of doc/failures/24-noise-in-mismatch-at-ss-hot.md just before, and at ss_hot -10.12 dB, where it was -9.63 dB. ff_hot_rhigh_1v62 is now a corner of signoff/jarnic.toml, with its own row s11_crossing_fast, so CI keeps it.
+| Attempt | Schematic, wiring budget | Extracted | What else it did |
+| --- | --- | --- | --- |
+| Before (ML 240/0.5, M1C 96/0.15) | -9.30 dB | -8.72 dB | |
+| M1C at L = 0.3, W = 192 | -8.65 dB | | larger drain at X |
+| M1C as above, ML at L = 1, W = 480 | -7.54 dB | | larger drains at X |
+| ML 120/0.5, C3 turned over | -9.69 dB | -9.04 dB | X fell to 0.27 V at ss_hot_rlow: the load could no longer carry M1's current with the X servo at its rail, S11 there -5.1 dB |
+| ML pfet_01v8_lvt, 120 to 160 um | -8.71 to -8.92 dB | | |
+| ML 168/0.35, C3 turned over (kept) | -9.40 dB | -8.74 dB | X held at ss_hot_rlow, servo output 0.30 V |
+
+The load has to carry M1's largest current, at ss_hot_rlow, with 1.62 V and slow hot PMOS, so it cannot shrink enough to matter at X. The short load was kept because it holds X at ss_hot_rlow with more room than the old one (the X servo's output at 0.30 V against 0.28 V) and reads 0.1 dB better at the crossing on the schematic. C3 turned over moves its bottom plate from X to G3, which C3 joins to X again, so it makes no difference that the extraction can show.
+
+The crossing stays open, as the listed miss crossing_s11_fast in signoff/pending, with -8.74 dB as its best extracted figure. What would mend it is less capacitance at RFIN and X in the drawn core (RFIN 169 fF and G2 355 fF against budgets of 80 and 100 fF) or a match that does not lean on the gain at X.
 
 The extracted figures are from `make crossings` (`signoff sim crossings/jarnic_crossings.toml ac --corner CORNER --samples 0`). The schematic S11 is from the same command with `--schematic`, and gm1 and Rf are from the schematic's diag bench (`signoff sim crossings/jarnic_crossings.toml diag --schematic --corner CORNER --samples 0`).
