@@ -50,18 +50,9 @@ def kit_header(corner):
     return lines + [f".include {KIT_LIB / name}" for name in files]
 
 
-def subckt_ports(path):
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            return words[1].lower(), words[2:]
-    return None, []
-
-
 def corner_deck(deck, corner):
     """The unit deck with its library, temperature and supply set to the corner."""
     out, notes = [], []
-    ports = {}
     supply_set = False
     for line in (ROOT / deck).read_text().splitlines():
         words = line.split()
@@ -82,22 +73,9 @@ def corner_deck(deck, corner):
 
         # includes are made absolute, because the deck runs from its own folder
         if head == ".include" and not os.path.isabs(words[1]):
-            path = ROOT / words[1]
-            name, port_list = subckt_ports(path)
-            if name:
-                ports[name] = port_list
-            out.append(f".include {path}")
+            out.append(f".include {ROOT / words[1]}")
             continue
 
-        # Inner nets that a cell has since made ports are tied to nets of their old hierarchical
-        # name, so the deck's nodesets and probes still find them.
-        if head.startswith("x") and len(words) > 2 and words[-1].lower() in ports:
-            nodes = [word for word in words[1:-1] if "=" not in word]
-            missing = ports[words[-1].lower()][len(nodes):]
-            if missing and len(nodes) == len(words) - 2:
-                added = [f"{head}.{port.lower()}" for port in missing]
-                line = " ".join(words[:-1] + added + words[-1:])
-                notes.append(f"note: {words[0]} lacks ports {' '.join(missing)} of {words[-1]}; tied to {' '.join(added)}")
         out.append(line)
 
     if not supply_set:

@@ -2,7 +2,7 @@
 
 Jarnic is a wideband noise-cancelling low-noise amplifier for the 433, 868 and 915 MHz bands, built as a SKY130 hard macro on one supply of 1.62 to 1.98 V for -40 to 125 C. A common-source stage with resistive shunt feedback sets the 50 ohm input. An auxiliary common-source stage and a source follower sense the input and the matching stage's drain and add them at RFOUT, so the channel noise of the matching transistor cancels while the signal adds. A constant-gm bias holds the transconductances over temperature, and a square-law detector with a matched dummy lets a tester read the gain as a DC level on one pin.
 
-This is release 0.2 in progress. Every row of the specification that the schematic can meet is met at all five corners, at the crossing ss_hot_rlow and in 20 mismatch samples, with the transistor intercept among them. The core is drawn and passes its own sign-off extracted, but its wiring is still over the budget that the schematic is simulated with (doc/layout.md), so every whole-IP figure below is from the schematic. What is missed or not built stands in `signoff/pending`.
+This is release 0.2. Every binding row of the specification that the transistors can be judged on is met with the core drawn and extracted, at the five locked corners, at the crossing ss_hot_rlow and in 20 mismatch samples at each of them. The crossings of the specification's ranges were run outside CI, and one of them misses S11 by 0.26 dB. That miss, and every part of release 0.3 (the Verilog-A model, the logic's RTL and flow, the test procedure and the datasheet), stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -66,7 +66,7 @@ Each bench's `minutes` in signoff/jarnic.toml is at least three times its CPU ti
 
 ## Layout
 
-jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md), with M2, M2C and M3 interleaved in one row and the bias resistors in one row with Rf. `signoff run signoff/jarnic_core.toml` passes: zero DRC errors in KLayout and Magic, an LVS match, and a least gain of 16.91 dB (ss_hot) from the core bench on the extracted core alone. Its wiring at RFIN, G2 and RFOUT is still over the budget, so the whole IP is not yet simulated with it.
+jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md), with M2, M2C and M3 interleaved in one row and the bias resistors in one row with Rf. `signoff run signoff/jarnic_core.toml` judges the core alone: zero DRC errors in KLayout and Magic, an LVS match, the core bench on Magic's extracted netlist at the five corners, and a planted layout fault that LVS catches. In signoff/jarnic.toml the core has its layout too, so every whole-IP row simulates the extracted core. `make extracted` takes Magic's netlist from `signoff extract` and merges its parallel fingers (jarnic/fingers.py), which changes no figure by more than 0.02 dB and makes the whole run about five times faster (doc/failures/21-extracted-run-time.md).
 
 ![jarnic_core](doc/layout_jarnic_core.png)
 
@@ -79,7 +79,11 @@ The project needs the open flow of this machine kind (ngspice, xschem, the sky13
 | `make sim` | sets up the Python environment, netlists the schematics and runs the main job: the whole chain at typical from power-up with -30 dBm at 900 MHz |
 | `make check` | the same set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws jarnic_core in Magic into build/layout/jarnic_core.gds and redraws doc/layout_jarnic_core.png |
+| `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/jarnic_core.merged.spice |
 | `make diagnostics` | device figures of the schematic at every corner and in 20 samples (outside CI), recorded in doc/diagnostics.md |
+| `make calibrate` | the one-point test-mode calibration at tt, -35 dBm (outside CI), written to benches/calibration.sp |
+| `make testmode-budget` | the test-mode error split into its terms at tt, ss_cold and ff_hot (outside CI), recorded in doc/testmode_budget.md |
+| `make crossings` | each block's shortest bench at fifteen crossings of the specification's ranges (outside CI), recorded in doc/crossings.md |
 
 `bash .ci/run` installs what the machine lacks, prints the pending list and calls `make check`.
 
@@ -87,9 +91,10 @@ The project needs the open flow of this machine kind (ngspice, xschem, the sky13
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice, jarnic.spice (the top) and jarnic_ctrl.spice; cells/gen_jarnic_bias.py types out jarnic_bias.sch from its device table |
-| benches/ | the signoff benches (ngspice decks sharing benches/env.sp), the diagnostic deck benches/diag.sp, the core bench benches/core.sp, and benches/unit/ with each block's own decks |
-| jarnic/ | the measurement package (Touchstone and raw readers, Rollett factor, tone gain, two-tone intercept, log check), tests in tests/ |
+| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice, jarnic.spice (the top) and jarnic_ctrl.spice; cells/gen_jarnic_lna.py and cells/gen_jarnic_bias.py type out jarnic_lna.sch and jarnic_bias.sch |
+| benches/ | the signoff benches (ngspice decks sharing benches/env.sp), the diagnostic deck benches/diag.sp with the wiring budget of benches/wires.sp, the core bench benches/core.sp, the generated calibration benches/calibration.sp, and benches/unit/ with each block's own decks |
+| jarnic/ | the measurement package (Touchstone and raw readers, Rollett factor, tone gain, two-tone intercept, log check, test-mode terms and calibration, the finger merge of the extracted netlist), tests in tests/ |
 | layout/ | the Magic script that draws jarnic_core, and the script of its picture |
+| crossings/ | the crossing corners (a configuration that includes signoff/jarnic.toml) and the runner of the unit benches |
 | signoff/ | jarnic.toml and jarnic_core.toml, the locked limits they include, and the pending list |
-| doc/ | design_review.rst, layout.md, diagnostics.md and the design failures in doc/failures/ |
+| doc/ | design_review.rst, layout.md, diagnostics.md, crossings.md, testmode_budget.md and the design failures in doc/failures/ |

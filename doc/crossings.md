@@ -2,7 +2,7 @@
 
 The five locked corners pair slow transistors with high passives and low supply, and fast transistors with low passives and high supply. The specification's ranges allow every other pairing too, so before the corners count as closed we run each block's shortest bench once at the crossings of those ranges. `make crossings` does this outside CI. It is not a sign-off. It keeps the record below, and any crossing that breaks a row has to become a corner of signoff/jarnic.toml or a listed miss.
 
-Every figure here comes from one `make crossings` in a copy of the tree at commit 0036e08. The commits up to 0cc0079 change documents only, so the figures hold for that state too.
+Every figure here comes from one `make crossings` (`make crossings CROSSING_JOBS=4`) in the tree of commit 37957da.
 
 ## Corners
 
@@ -43,7 +43,7 @@ The unit benches in benches/unit/ are plain ngspice decks with the library corne
 python3 crossings/units.py crossings/jarnic_crossings.toml --jobs 2 --out build/crossings/unit
 ```
 
-Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 22 minutes of wall time on two cores, most of it the detector bench.
+Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 26 minutes of wall time on four cores, most of it the detector bench.
 
 ## Core
 
@@ -51,25 +51,25 @@ Figures are from the ac bench on the extracted core. The least gain and S11 are 
 
 | Crossing | Least gain (dB) | Gain at 900 MHz (dB) | Greatest S11 (dB) | Supply current (mA) | X (V) | RFOUT (V) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 17.84 | 18.05 | -12.22 | 8.97 | 0.906 | 0.505 | met |
-| ss_cold | 16.95 | 17.21 | -10.34 | 6.04 | 0.814 | 0.373 | met |
-| ss_hot | 16.93 | 17.23 | -9.85 | 9.01 | 0.816 | 0.572 | met |
-| ff_cold | 18.06 | 18.20 | -12.99 | 9.38 | 0.992 | 0.452 | met |
-| ff_hot | 17.94 | 18.09 | -12.27 | 13.67 | 0.991 | 0.696 | met |
-| ss_hot_rlow | 17.55 | 17.77 | -12.01 | 13.40 | 0.805 | 0.547 | met |
-| ss_cold_1v98 | 17.56 | 17.82 | -11.06 | 6.41 | 0.990 | 0.398 | met |
-| ff_hot_1v62 | 17.11 | 17.27 | -11.35 | 12.95 | 0.803 | 0.641 | met |
-| ss_cold_rlow | 17.84 | 18.02 | -13.21 | 8.89 | 0.817 | 0.412 | met |
-| ff_cold_rhigh | 17.42 | 17.63 | -10.58 | 6.41 | 0.991 | 0.415 | met |
-| ff_hot_rhigh | 16.97 | 17.20 | -9.60 | 9.04 | 0.992 | 0.619 | met |
-| ff_cold_rhigh_1v62 | 16.73 | 16.94 | -9.77 | 6.04 | 0.811 | 0.390 | met |
-| ff_hot_rhigh_1v62 | 16.36 | 16.60 | -8.91 | 8.63 | 0.804 | 0.590 | missed (S11) |
-| sf_cold | 17.42 | 17.61 | -11.45 | 7.11 | 0.815 | 0.395 | met |
-| fs_cold | 17.24 | 17.46 | -11.76 | 7.21 | 0.813 | 0.401 | met |
+| tt | 17.95 | 18.12 | -11.70 | 10.18 | 0.907 | 0.506 | met |
+| ss_cold | 17.20 | 17.42 | -10.23 | 6.85 | 0.814 | 0.374 | met |
+| ss_hot | 17.12 | 17.36 | -9.75 | 10.22 | 0.819 | 0.582 | met |
+| ff_cold | 18.11 | 18.22 | -12.23 | 10.64 | 0.994 | 0.452 | met |
+| ff_hot | 17.78 | 17.91 | -11.55 | 15.51 | 0.996 | 0.697 | met |
+| ss_hot_rlow | 17.32 | 17.50 | -11.34 | 15.21 | 0.813 | 0.559 | met |
+| ss_cold_1v98 | 17.86 | 18.07 | -10.90 | 7.27 | 0.991 | 0.398 | met |
+| ff_hot_1v62 | 16.54 | 16.67 | -10.78 | 14.71 | 0.809 | 0.651 | met |
+| ss_cold_rlow | 17.81 | 17.96 | -12.49 | 10.08 | 0.818 | 0.413 | met |
+| ff_cold_rhigh | 17.73 | 17.92 | -10.31 | 7.27 | 0.993 | 0.416 | met |
+| ff_hot_rhigh | 17.16 | 17.36 | -9.39 | 10.26 | 0.998 | 0.620 | met |
+| ff_cold_rhigh_1v62 | 16.98 | 17.16 | -9.55 | 6.85 | 0.812 | 0.390 | met |
+| ff_hot_rhigh_1v62 | 16.45 | 16.65 | -8.74 | 9.80 | 0.808 | 0.591 | missed (S11) |
+| sf_cold | 17.50 | 17.65 | -11.03 | 8.07 | 0.815 | 0.395 | met |
+| fs_cold | 17.41 | 17.59 | -11.34 | 8.19 | 0.814 | 0.401 | met |
 
-The gain at 900 MHz over every corner and the temperature sweeps of the ac bench runs from 16.60 dB (ff_cold_rhigh_1v62 at 125 C) to 18.26 dB (ff_hot at 27 C). That is a spread of 1.66 dB against the 3 dB limit, so the crossings leave the spread met.
+The gain at 900 MHz over every corner and the temperature sweeps of the ac bench runs from 16.65 dB (ff_cold_rhigh_1v62 at 125 C) to 18.22 dB (ff_hot at -40 C). That is a spread of 1.57 dB against the 3 dB limit, so the crossings leave the spread met.
 
-S11 misses at ff_hot_rhigh_1v62 with -8.91 dB at 0.96 GHz. This crossing is open. Nothing saturates there. On the schematic at the same crossing every device keeps at least 0.126 V of saturation margin (M2), and X and RFOUT sit where the servos put them. The miss is the match itself. The constant-gm bias holds gm1 Rf at 8.8 at every corner, so at high resistors and 125 C Rf grows to 449 ohm and gm1 falls to 19.6 mS, below the 1/Rs that the match needs before R_X is counted. ss_hot has the same gm1 and Rf and reads -9.85 dB, and ff_hot_rhigh at 1.98 V reads -9.60 dB, so the fast devices at 1.62 V cost the last 0.7 to 0.9 dB, most likely through a lower R_X at node X. The schematic with the wiring budget reads -11.07 dB at this crossing, so 2.2 dB of it comes with the drawn wiring at RFIN, which is still over its budget (doc/layout.md). The device figures come from `signoff sim crossings/jarnic_crossings.toml diag --schematic --corner CORNER --samples 0` and the schematic S11 from the same command with the ac bench.
+S11 misses at ff_hot_rhigh_1v62 with -8.74 dB at 0.96 GHz. This crossing is open. Nothing saturates there. The constant-gm bias holds gm1 Rf near 8.8 at every corner, so at high resistors and 125 C Rf grows to 449 ohm and gm1 falls to 19.6 mS, below the 1/Rs that the match needs. On top of that, the gain from RFIN to X rolls off across the band through the capacitance at X, and the input conductance falls with it. ss_hot reads -9.75 dB and ff_hot_rhigh at 1.98 V -9.39 dB, so the fast devices at 1.62 V cost the last 0.6 to 1.0 dB. The schematic with the wiring budget reads -9.40 dB here, so the drawn wiring at RFIN, G2 and X, still over its budget, takes 0.7 dB. Five attempts on the load, the cascode and C3 are recorded in doc/failures/22-crossing-match.md. One of them (a load of half the width) met the crossing at -9.04 dB extracted, but left X at 0.27 V at ss_hot_rlow, where the load could no longer carry M1's current. The schematic figures come from `signoff sim crossings/jarnic_crossings.toml ac --schematic --corner CORNER --samples 0` with the wiring budget of benches/wires.sp included, and gm1 and Rf from the diag bench on the schematic.
 
 ## Servo
 
@@ -77,21 +77,21 @@ Figures are from the servo bench on the extracted core. The limit is the specifi
 
 | Crossing | Phase margin (deg) | Crossover (kHz) | DC loop gain (dB) | Verdict |
 | --- | --- | --- | --- | --- |
-| tt | 67.6 | 430 | 55.5 | met |
-| ss_cold | 64.1 | 346 | 62.5 | met |
-| ss_hot | 66.6 | 325 | 50.2 | met |
-| ff_cold | 67.8 | 445 | 52.3 | met |
-| ff_hot | 67.9 | 343 | 43.9 | met |
-| ss_hot_rlow | 73.2 | 519 | 35.9 | met |
-| ss_cold_1v98 | 59.4 | 250 | 57.4 | met |
-| ff_hot_1v62 | 73.1 | 504 | 39.8 | met |
-| ss_cold_rlow | 67.0 | 524 | 56.5 | met |
-| ff_cold_rhigh | 59.8 | 214 | 51.8 | met |
-| ff_hot_rhigh | 60.0 | 173 | 44.7 | met |
-| ff_cold_rhigh_1v62 | 67.1 | 362 | 58.0 | met |
-| ff_hot_rhigh_1v62 | 67.8 | 293 | 46.6 | met |
-| sf_cold | 64.1 | 360 | 59.0 | met |
-| fs_cold | 68.2 | 492 | 59.3 | met |
+| tt | 68.4 | 414 | 53.1 | met |
+| ss_cold | 64.8 | 332 | 59.8 | met |
+| ss_hot | 67.4 | 313 | 48.7 | met |
+| ff_cold | 68.7 | 431 | 50.2 | met |
+| ff_hot | 69.1 | 332 | 42.3 | met |
+| ss_hot_rlow | 73.5 | 501 | 36.4 | met |
+| ss_cold_1v98 | 60.3 | 242 | 54.1 | met |
+| ff_hot_1v62 | 73.7 | 488 | 40.4 | met |
+| ss_cold_rlow | 67.8 | 499 | 54.6 | met |
+| ff_cold_rhigh | 61.1 | 208 | 49.6 | met |
+| ff_hot_rhigh | 61.6 | 168 | 42.9 | met |
+| ff_cold_rhigh_1v62 | 67.8 | 350 | 56.5 | met |
+| ff_hot_rhigh_1v62 | 68.8 | 285 | 45.6 | met |
+| sf_cold | 65.0 | 345 | 57.0 | met |
+| fs_cold | 68.9 | 473 | 57.2 | met |
 
 ## Bias
 
@@ -99,45 +99,43 @@ Figures are from the schematic of jarnic_bias alone (benches/unit/bias_startup.s
 
 | Crossing | iref ratio 20 us after EN | Greatest iref ratio with EN low | Settling to 5 % (us) | iref (uA) | Bias current (uA) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.99999 | 2.3e-07 | 0.72 | 94.8 | 1180 | met |
-| ss_cold | 0.99950 | 4.0e-09 | 0.12 | 64.7 | 808 | met |
-| ss_hot | 0.99999 | 1.3e-05 | 1.23 | 94.9 | 1180 | met |
-| ff_cold | 0.99952 | 3.3e-09 | 0.03 | 99.6 | 1240 | met |
-| ff_hot | 0.99997 | 2.3e-04 | 1.00 | 141.4 | 1759 | met |
-| ss_hot_rlow | 1.00000 | 8.4e-06 | 1.29 | 142.2 | 1759 | met |
-| ss_cold_1v98 | 0.99971 | 4.0e-09 | 0.77 | 68.3 | 853 | met |
-| ff_hot_1v62 | 0.99999 | 2.4e-04 | 1.36 | 135.6 | 1682 | met |
-| ss_cold_rlow | 0.99994 | 2.7e-09 | 0.71 | 95.1 | 1183 | met |
-| ff_cold_rhigh | 0.99979 | 4.8e-09 | 0.72 | 68.1 | 850 | met |
-| ff_hot_rhigh | 1.00000 | 3.4e-04 | 0.65 | 93.4 | 1164 | met |
-| ff_cold_rhigh_1v62 | 0.99977 | 4.8e-09 | 0.62 | 64.8 | 808 | met |
-| ff_hot_rhigh_1v62 | 0.99997 | 3.6e-04 | 1.34 | 90.0 | 1120 | met |
-| sf_cold | 0.99994 | 2.2e-08 | 0.76 | 76.2 | 950 | met |
-| fs_cold | 0.99996 | 6.5e-10 | 0.37 | 77.4 | 963 | met |
+| tt | 0.99997 | 2.3e-07 | 0.83 | 94.8 | 1272 | met |
+| ss_cold | 0.99993 | 4e-09 | 0.27 | 64.7 | 870 | met |
+| ss_hot | 0.99998 | 1.3e-05 | 1.36 | 94.9 | 1270 | met |
+| ff_cold | 0.99981 | 3.3e-09 | 0.06 | 99.6 | 1337 | met |
+| ff_hot | 0.99998 | 0.00023 | 1.09 | 141.4 | 1897 | met |
+| ss_hot_rlow | 0.99999 | 8.4e-06 | 1.40 | 142.2 | 1889 | met |
+| ss_cold_1v98 | 0.99999 | 4e-09 | 0.80 | 68.3 | 919 | met |
+| ff_hot_1v62 | 0.99999 | 0.00024 | 1.47 | 135.6 | 1811 | met |
+| ss_cold_rlow | 0.99986 | 2.7e-09 | 0.82 | 95.1 | 1272 | met |
+| ff_cold_rhigh | 0.99962 | 4.8e-09 | 0.74 | 68.1 | 917 | met |
+| ff_hot_rhigh | 0.99995 | 0.00034 | 0.75 | 93.4 | 1256 | met |
+| ff_cold_rhigh_1v62 | 0.99976 | 4.8e-09 | 0.71 | 64.8 | 871 | met |
+| ff_hot_rhigh_1v62 | 0.99999 | 0.00036 | 1.48 | 90.0 | 1208 | met |
+| sf_cold | 0.99960 | 2.2e-08 | 0.94 | 76.2 | 1022 | met |
+| fs_cold | 0.99989 | 6.5e-10 | 0.56 | 77.4 | 1038 | met |
 
 The operating point is held to these budgets: VREP within 15 mV of the M1 gate bias (the vrep_on_test row), M1 saturated, the start-up branch off once the loop runs (below 1 uA), at most 1 uA with EN low, and every gate in its dead state with EN low (NMOS gates within 0.1 V of VSS, PMOS gates within 0.1 V of VDD).
 
 | Crossing | VREP less VB1 (mV) | gm1 Rf | M1 VDS over Vdsat | Start-up current (nA) | Current with EN low (uA) | VB1 with EN low (V) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | -0.51 | 8.88 | 3.25 | 0.019 | 0.00042 | 1.2e-07 | met |
+| tt | -0.51 | 8.88 | 3.25 | 0.019 | 0.00045 | 1.2e-07 | met |
 | ss_cold | 0.35 | 8.44 | 3.60 | 3.2e-07 | 2.2e-05 | 1.6e-09 | met |
-| ss_hot | 0.30 | 8.38 | 2.43 | 0.031 | 0.024 | 1.1e-05 | met |
-| ff_cold | -1.23 | 9.08 | 4.22 | 0.16 | 3.7e-05 | 3.2e-09 | met |
-| ff_hot | -1.39 | 9.12 | 3.00 | 8.1 | 0.59 | 1.9e-04 | met |
-| ss_hot_rlow | 0.36 | 7.92 | 1.87 | 0.021 | 0.024 | 1.1e-05 | met |
+| ss_hot | 0.30 | 8.38 | 2.43 | 0.031 | 0.025 | 1.1e-05 | met |
+| ff_cold | -1.23 | 9.08 | 4.22 | 0.16 | 3.8e-05 | 3.2e-09 | met |
+| ff_hot | -1.39 | 9.12 | 3.00 | 8.1 | 0.63 | 0.00019 | met |
+| ss_hot_rlow | 0.36 | 7.92 | 1.87 | 0.021 | 0.025 | 1.1e-05 | met |
 | ss_cold_1v98 | 0.30 | 8.81 | 3.96 | 0.033 | 2.8e-05 | 1.7e-09 | met |
-| ff_hot_1v62 | -1.43 | 8.70 | 2.20 | 0.17 | 0.57 | 2.2e-04 | met |
+| ff_hot_1v62 | -1.43 | 8.70 | 2.20 | 0.17 | 0.61 | 0.00022 | met |
 | ss_cold_rlow | 0.44 | 8.00 | 3.05 | 1.1e-07 | 2.2e-05 | 1.6e-09 | met |
-| ff_cold_rhigh | -1.31 | 9.67 | 4.63 | 0.4 | 3.7e-05 | 3.2e-09 | met |
-| ff_hot_rhigh | -1.46 | 9.16 | 3.40 | 25 | 0.59 | 1.9e-04 | met |
-| ff_cold_rhigh_1v62 | -1.32 | 9.20 | 4.23 | 1.9e-05 | 3.1e-05 | 3.3e-09 | met |
-| ff_hot_rhigh_1v62 | -1.48 | 8.80 | 2.80 | 0.3 | 0.57 | 2.2e-04 | met |
+| ff_cold_rhigh | -1.31 | 9.67 | 4.63 | 0.4 | 3.8e-05 | 3.2e-09 | met |
+| ff_hot_rhigh | -1.46 | 9.16 | 3.40 | 25 | 0.63 | 0.00019 | met |
+| ff_cold_rhigh_1v62 | -1.32 | 9.20 | 4.23 | 1.9e-05 | 3.2e-05 | 3.3e-09 | met |
+| ff_hot_rhigh_1v62 | -1.48 | 8.80 | 2.80 | 0.3 | 0.61 | 0.00022 | met |
 | sf_cold | -1.98 | 8.82 | 3.67 | 2e-07 | 2.2e-05 | 1.4e-09 | met |
-| fs_cold | 1.08 | 8.20 | 3.31 | 7.8e-06 | 9.7e-05 | 2.1e-08 | met |
+| fs_cold | 1.08 | 8.20 | 3.31 | 7.8e-06 | 0.0001 | 2.1e-08 | met |
 
-Every bias figure holds at every crossing. The bias block draws 0.8 to 1.8 mA, above the 0.5 mA that the budget gives the bias and servo at typical, and it does so at tt too (1.18 mA), so this is not a crossing effect.
-
-Note that the M2 in bias_unit.sp is still a plain nfet_01v8 of 560 um, while the M2 of the LNA is an nfet_01v8_lvt of 840 um. The M2 figures of that bench are therefore not judged here.
+Every bias figure holds at every crossing. The bias block draws 0.87 to 1.90 mA, above the 0.5 mA that the budget gives the bias and servo at typical, and it does so at tt too (1.27 mA), so this is not a crossing effect.
 
 ## Detector
 
@@ -215,7 +213,5 @@ The decode holds at every crossing. With PD high and TSEL at mid-rail the input 
 
 | Crossing | Row | Figure | Limit | State |
 | --- | --- | --- | --- | --- |
-| ff_hot_rhigh_1v62 | s11_band | -8.91 dB, extracted | -9 dB or less | open, not yet a corner of signoff/jarnic.toml |
+| ff_hot_rhigh_1v62 | s11_band | -8.74 dB, extracted | -9 dB or less | open, listed as crossing_s11_fast in signoff/pending |
 | every hot and cold crossing | detector constant share of the testmode budget | up to 2.05 dB from tt, schematic | 1.0 dB at 27 C | no row away from 27 C, listed |
-
-benches/unit/bias_unit.sp and bias_startup.sp instantiate jarnic_bias with 13 nodes, while the cell has had 16 ports since pbias, core_gate and core_b_source were named at the level of jarnic_core. ngspice refuses both decks as they stand. crossings/units.py ties the three missing ports to nets named xbias.pbias, xbias.core_gate and xbias.core_b_source, which are the names the decks probe, and prints a note for each deck it changes this way. The benches themselves still need the three nodes.

@@ -27,20 +27,20 @@ With the typical design constant of the detector's unit bench (k = 15.7 /V), the
 
 | Corner | Pin | (a) detector | (b) pin | (c) match | (d) square law | (e) bus | (f) LNA gain | Sum | Row | Residual |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 dBm | -0.612 | +0.646 | +0.655 | +0.000 | -0.003 | -0.066 | -0.036 | 0.036 | 0.000 |
-| tt | -30 dBm | -0.612 | +0.630 | +0.655 | +0.106 | -0.007 | -0.045 | +0.072 | 0.072 | 0.000 |
-| ss_cold | -40 dBm | -0.766 | +1.282 | +1.291 | +0.000 | +0.003 | -0.076 | +0.443 | 0.443 | 0.000 |
-| ss_cold | -30 dBm | -0.766 | +1.269 | +1.291 | +0.425 | +0.002 | -0.068 | +0.862 | 0.862 | 0.000 |
-| ff_hot | -40 dBm | -0.921 | +0.042 | +0.078 | +0.000 | -0.007 | -0.030 | -0.916 | 0.916 | 0.000 |
-| ff_hot | -30 dBm | -0.921 | +0.045 | +0.078 | +0.051 | -0.006 | -0.027 | -0.858 | 0.858 | 0.000 |
+| tt | -40 dBm | -0.606 | +0.532 | +0.551 | +0.000 | -0.004 | -0.057 | -0.136 | 0.136 | 0.000 |
+| tt | -30 dBm | -0.606 | +0.518 | +0.551 | +0.103 | -0.007 | -0.031 | -0.024 | 0.024 | 0.000 |
+| ff_hot | -40 dBm | -0.924 | -0.013 | +0.029 | +0.000 | -0.007 | -0.028 | -0.972 | 0.972 | 0.000 |
+| ff_hot | -30 dBm | -0.924 | -0.012 | +0.029 | +0.057 | -0.006 | -0.012 | -0.897 | 0.897 | 0.000 |
+| ss_cold | -40 dBm | -0.686 | +1.129 | +1.145 | +0.000 | +0.004 | -0.071 | +0.377 | 0.377 | 0.000 |
+| ss_cold | -30 dBm | -0.686 | +1.114 | +1.145 | +0.352 | +0.002 | -0.056 | +0.726 | 0.726 | 0.000 |
 
 The 2.80 dB that the row read at ss_cold, -40 dBm on commit 0036e08 is not in this table. Of it, 2.60 dB was term (f), which was an artefact of the bench. At the default reltol the tone got 7 points a cycle on the extracted core, and the detector's change came out 10 % high. The bench now runs at reltol=1e-5 (doc/failures/23-testmode-time-step.md), where the transient gain agrees with .ac within 0.08 dB at every corner.
 
-What is left is dominated by two terms. The detector reads 0.6 to 0.9 dB low in the whole IP against its unit bench, at every corner. The match lifts the pin amplitude by 0.08 dB at ff_hot and by 1.29 dB at ss_cold, where S11 at 900 MHz is -11.4 dB. The bus costs under 0.01 dB at 27 C.
+What is left is dominated by two terms. The detector reads 0.6 to 0.9 dB low in the whole IP against its unit bench, at every corner. The match lifts the pin amplitude by 0.03 dB at ff_hot and by 1.15 dB at ss_cold. The bus costs under 0.01 dB at 27 C.
 
 ## One-point calibration
 
-`make calibrate` runs the same bench at tt, 27 C, -35 dBm and writes benches/calibration.sp with the k that makes the test-mode gain equal the .ac gain there. That run gave a dV of 32.581 mV with an .ac gain of 18.0506 dB, so k_cal = 16.14 /V. The include is generated, and its first lines name the command, the commit and the netlist of the run. The bench uses k_cal at every corner, and the row's figure gain_err_db is taken with it.
+`make calibrate` runs the same bench at tt, 27 C, -35 dBm and writes benches/calibration.sp with the k that makes the test-mode gain equal the .ac gain there. That run gave a dV of 32.358 mV with an .ac gain of 18.1218 dB, so k_cal = 15.769 /V. The include is generated, and its first lines name the command, the commit and the netlist of the run. The bench uses k_cal at every corner, and the row's figure gain_err_db is taken with it.
 
 A calibration at typical takes out every systematic term that tt shares with the other corners, such as the detector's in-situ offset from its unit bench and the match at tt. It cannot take out how the terms move between corners.
 
@@ -48,22 +48,22 @@ A calibration at typical takes out every systematic term that tt shares with the
 
 | Corner | Pin | (a) detector | (b) pin | (c) match | (d) square law | (e) bus | (f) LNA gain | Sum | Row | Residual |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 dBm | -0.732 | +0.646 | +0.655 | +0.000 | -0.003 | -0.066 | -0.156 | 0.156 | 0.000 |
-| tt | -30 dBm | -0.732 | +0.630 | +0.655 | +0.106 | -0.007 | -0.045 | -0.048 | 0.048 | 0.000 |
-| ss_cold | -40 dBm | -0.886 | +1.282 | +1.291 | +0.000 | +0.003 | -0.076 | +0.323 | 0.323 | 0.000 |
-| ss_cold | -30 dBm | -0.886 | +1.269 | +1.291 | +0.425 | +0.002 | -0.068 | +0.742 | 0.742 | 0.000 |
-| ff_hot | -40 dBm | -1.041 | +0.042 | +0.078 | +0.000 | -0.007 | -0.030 | -1.036 | 1.036 | 0.000 |
-| ff_hot | -30 dBm | -1.041 | +0.045 | +0.078 | +0.051 | -0.006 | -0.027 | -0.978 | 0.978 | 0.000 |
+| tt | -40 dBm | -0.625 | +0.532 | +0.551 | +0.000 | -0.004 | -0.057 | -0.155 | 0.155 | 0.000 |
+| tt | -30 dBm | -0.625 | +0.518 | +0.551 | +0.103 | -0.007 | -0.031 | -0.043 | 0.043 | 0.000 |
+| ff_hot | -40 dBm | -0.943 | -0.013 | +0.029 | +0.000 | -0.007 | -0.028 | -0.991 | 0.991 | 0.000 |
+| ff_hot | -30 dBm | -0.943 | -0.012 | +0.029 | +0.057 | -0.006 | -0.012 | -0.916 | 0.916 | 0.000 |
+| ss_cold | -40 dBm | -0.705 | +1.129 | +1.145 | +0.000 | +0.004 | -0.071 | +0.358 | 0.358 | 0.000 |
+| ss_cold | -30 dBm | -0.705 | +1.114 | +1.145 | +0.352 | +0.002 | -0.056 | +0.707 | 0.707 | 0.000 |
 
-The row's six values run from 0.048 to 1.036 dB, and the worst is ff_hot at -40 dBm, so the row is met with 0.96 dB to spare. Against tt, the largest term is now the match. It moves the reading by -0.58 dB at ff_hot and by +0.64 dB at ss_cold, which is the ±0.6 dB that the architecture's budget gave it. The detector constant follows with -0.31 dB at ff_hot, and the square law at ss_cold, -30 dBm adds 0.43 dB, over the ±0.2 dB of its budget. Because the calibration is taken at tt, ff_hot and ss_cold sit on either side with a spread of 1.78 dB, so no single constant could bring the worst under 0.89 dB.
+The row's six values run from 0.043 to 0.991 dB, and the worst is ff_hot at -40 dBm, so the row is met with 1.0 dB to spare. Against tt, the largest term is the match. It moves the reading by -0.52 dB at ff_hot and by +0.59 dB at ss_cold, about the ±0.6 dB that the architecture's budget gave it. The detector constant follows with -0.32 dB at ff_hot, and the square law at ss_cold, -30 dBm adds 0.35 dB, over the ±0.2 dB of its budget. Because the calibration is taken at tt, ff_hot and ss_cold sit on either side with a spread of 1.70 dB, so no single constant could bring the worst under 0.85 dB.
 
 ## Where the figures come from
 
-Every figure comes from a copy of the tree at commit 0036e08, built with `make all extracted` and run inside it. The whole IP simulates jarnic_core extracted from its layout (build/extracted/jarnic_core.merged.spice), with the detector, the test bus and the control logic as schematics.
+Every figure comes from commit 367eea4 (the calibration) and 37957da (the budget), which differ only in documents and the calibration include. The whole IP simulates jarnic_core extracted from its layout (build/extracted/jarnic_core.merged.spice), with the detector, the test bus and the control logic as schematics.
 
 | Figures | Command |
 | --- | --- |
-| the calibration run | `make calibrate COMMIT=0036e08`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt --samples 0 --at temp=27 --at pin_dbm=-35 -j 1` |
-| both tables and the row's six values | `make testmode-budget`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 --at pin_dbm=-40,-30 -j 2` |
+| the calibration run | `make calibrate`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt --samples 0 --at temp=27 --at pin_dbm=-35 -j 1` |
+| both tables and the row's six values | `make testmode-budget`, which runs `signoff sim signoff/jarnic.toml testmode --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 --at pin_dbm=-40,-30 -j 4` (`make testmode-budget JOBS=4`) |
 
 A testmode run at reltol=1e-5 took 380 to 420 s of wall time at -40 dBm and 510 to 550 s at -30 dBm, one run to a core. Before, at the default reltol, a run took 60 to 150 s.

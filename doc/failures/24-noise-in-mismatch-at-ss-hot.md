@@ -14,7 +14,7 @@ M2's share falls with gm2, and M2 sits in moderate inversion, so more current bu
 
 M3 went from 28 to 36 um, so it needs less VGS, and the bleed went to 19 units a finger (0.81 of I2), so M3 carries about 1.25 mA as before. The servo holds RFOUT at ss_hot_rlow again, and gm2/gm3 stays near 1 + Rf/Rs. The supply current rises from 8.97 to 10.18 mA at tt, against 11 mA.
 
-| Figure (extracted, `signoff run signoff/jarnic.toml`) | Before | After |
+| Figure (extracted, `signoff run signoff/jarnic.toml` before and after this change) | Before | After |
 | --- | --- | --- |
 | NF at 900 MHz, ss_hot | 4.46 dB | 4.33 dB |
 | NF in 20 samples, worst corner (ss_hot) | 4.56 dB | 4.40 dB |
