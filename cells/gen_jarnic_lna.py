@@ -252,17 +252,23 @@ s.pin(15, "G3", s.wire("G3", (700, -900), (700, -960)), "up")
 s.pin(16, "D1", s.wire("D1", (20, -575), (120, -575)), "right")
 s.pin(17, "D2", s.wire("D2", (620, -575), (720, -575)), "right")
 
+def sense_divider(upper, lower, cap, net, x, y, upper_l, lower_l):
+    """A servo's sense divider to VSS with its filter capacitor beside the lower leg."""
+    top = s.res(upper, "res_high_po_0p35", x, y, upper_l)
+    bottom = s.res(lower, "res_high_po_0p35", x, 500, lower_l)
+    filt = s.cap(cap, x + 120, 500, 14, 14, 1)
+    s.label("VSS", top["B"], "left")
+    s.label("VSS", bottom["B"], "left")
+    s.wire(net, top["M"], (x, 400), bottom["P"])
+    s.stub("VSS", bottom["M"], "down")
+    s.wire(net, (x, 400), (x + 120, 400), filt["c0"])
+    s.stub("VSS", filt["c1"], "down")
+    return top, bottom, filt
+
+
 # X servo, drawn with its input on the right, as its loop runs back to the load gate
 with s.block(600, SERVO, mirror=True):
-    rlp = s.res("RLP", "res_high_po_0p35", 300, 250, 60)
-    rlp2 = s.res("RLP2", "res_high_po_0p35", 300, 500, 60)
-    clp = s.cap("CLP", 420, 500, 14, 14, 1)
-    s.label("VSS", rlp["B"], "left")
-    s.label("VSS", rlp2["B"], "left")
-    s.wire("SLP", rlp["M"], (300, 400), rlp2["P"])
-    s.stub("VSS", rlp2["M"], "down")
-    s.wire("SLP", (300, 400), (420, 400), clp["c0"])
-    s.stub("VSS", clp["c1"], "down")
+    rlp, rlp2, clp = sense_divider("RLP", "RLP2", "CLP", "SLP", 300, 250, 60, 60)
 
     msd = s.mos("MSD", "pfet_01v8", 600, 160, L=2, W=2)
     msta = s.mos("MSTA", "pfet_01v8", 800, 160, L=2, W=2, mult=2)
@@ -337,15 +343,7 @@ with s.block(600, SERVO, mirror=True):
 
 # RFOUT servo, also drawn right to left; its output rises to R3
 with s.block(VB3_RISER + 2780, SERVO, mirror=True):
-    rlq = s.res("RLQ", "res_high_po_0p35", 1900, 200, 10)
-    rlq2 = s.res("RLQ2", "res_high_po_0p35", 1900, 500, 30)
-    clq = s.cap("CLQ", 2020, 500, 14, 14, 1)
-    s.label("VSS", rlq["B"], "left")
-    s.label("VSS", rlq2["B"], "left")
-    s.wire("SLQ", rlq["M"], (1900, 400), rlq2["P"])
-    s.stub("VSS", rlq2["M"], "down")
-    s.wire("SLQ", (1900, 400), (2020, 400), clq["c0"])
-    s.stub("VSS", clq["c1"], "down")
+    rlq, rlq2, clq = sense_divider("RLQ", "RLQ2", "CLQ", "SLQ", 1900, 200, 10, 30)
 
     mstc = s.mos("MSTC", "pfet_01v8", 2300, 160, L=2, W=2, mult=2)
     mstd = s.mos("MSTD", "pfet_01v8", 2600, 160, L=2, W=2, mult=2)

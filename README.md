@@ -34,35 +34,43 @@ M3's gate is AC-coupled from node X, so the stack of M1 under the load and the s
 
 ## Results
 
-Every figure is from the schematic with the wiring budget of doc/layout.md, simulated in ngspice by the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone on this machine, and read from that run's spec/table.md. The whole CI run took 6.3 minutes of wall time on 8 cores (40 minutes of CPU time), of which the spec check of jarnic.toml took 5.1 minutes and the whole sign-off of jarnic_core 1.3 minutes. The worst corner is the worst of the five locked corners, ss_hot_rlow, and the temperature sweeps.
+The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 78861be on this machine, read from that run's spec/table.md and values.csv. The commits after it change documents, and the source of the jarnic_lna schematic's generator with its output unchanged. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus and the control logic are schematics, so "extracted core" below means the whole IP on that netlist. The worst corner is the worst of the five locked corners, ss_hot_rlow and the temperature sweeps.
 
 | Figure | Bench | Typical | Worst | Limit | From |
 | --- | --- | --- | --- | --- | --- |
-| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 18.1 dB | 17.3 dB (ss_hot) | 14 dB or more | schematic |
-| Gain at 900 MHz from power-up, -30 dBm in | chain | 18.3 dB | 17.5 dB (ss_cold) | 14 dB or more | schematic |
-| S11, greatest over the band, 0.5 pF pad | ac | -13.6 dB | -10.4 dB (ss_hot) | -9 dB or less | schematic |
-| NF at 900 MHz | noise | 3.17 dB | 4.28 dB (ss_hot) | 4.5 dB or less | schematic |
-| NF at node X, without the auxiliary path | noise | 8.30 dB | | | schematic |
-| NF in 20 mismatch samples | noise | 3.13 to 3.29 dB | | 4.5 dB or less | schematic |
-| Cancellation residual, RFOUT over X for a current at X | noise | 0.32 | 0.33 (20 samples) | 0.45 (own row) | schematic |
-| Input intercept, two tones at 900 and 910 MHz | twotone | -6.1 dBm | -9.4 dBm (ss_cold) | -10 dBm (own row) | schematic |
-| Supply current, normal mode | supply | 8.99 mA | | 11 mA or less at tt | schematic |
-| Supply current spread, sigma over mean in 20 samples | ac | 2.0 % | | 5 % (own row) | schematic |
-| Rollett K, least from 10 MHz to 10 GHz | sparam | | 2.92 (ff_hot) | above 1 | schematic |
-| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | | 0.74 (ff_cold) | below 1 | schematic |
-| X servo phase margin | servo | 68.9 deg | 65.1 deg (ss_cold), 63.7 deg in 20 samples | 45 deg or more | schematic |
-| Start-up: iref 20 us after PD falls | startup | 0.99999 | 0.99984 (20 samples, ss_cold) | 0.95 or more | schematic |
-| RFOUT 30 us after a start from the old latched state | latch | | 0.0008 mV (20 samples, ss_hot_rlow) | 10 mV (own row) | schematic |
-| Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.56, 0.58 dB | 1.08 dB (ss_cold, -30 dBm) | 2 dB or less | schematic |
-| VREP on TEST against RFIN | startup | 0.66 mV | 2.6 mV (ss_cold) | 15 mV (own row) | schematic |
-| Test bus resistance into the tester | startup | 202 ohm | 3.3 kohm (ss_cold) | | schematic |
-| Gain spread at 900 MHz, every corner and temperature | ac | 0.79 dB | | 3 dB or less | schematic |
+| Gain from RFIN, least over 0.3 to 0.96 GHz | ac | 17.95 dB | 17.12 dB (ss_hot) | 14 dB or more | extracted core |
+| Gain at 900 MHz from power-up, -30 dBm in | chain | 18.07 dB | 17.23 dB (ss_hot) | 14 dB or more | extracted core |
+| S11, greatest over the band, 0.5 pF pad | ac | -11.70 dB | -9.75 dB (ss_hot) | -9 dB or less | extracted core |
+| NF at 900 MHz | noise | 3.12 dB | 4.33 dB (ss_hot) | 4.5 dB or less | extracted core |
+| NF at node X, without the auxiliary path | noise | 8.48 dB | 10.04 dB (ss_hot) | | extracted core |
+| NF in 20 mismatch samples at every corner | noise | 3.06 to 3.20 dB | 4.40 dB (ss_hot) | 4.5 dB or less | extracted core |
+| Band gain in 20 mismatch samples at every corner | ac | 17.58 to 18.29 dB | 16.71 dB (ss_cold) | 14 dB or more | extracted core |
+| Cancellation residual, RFOUT over X for a current at X | noise | 0.30 to 0.36 (20 samples) | | 0.45 (own row) | extracted core |
+| Input intercept, two tones at 900 and 910 MHz | twotone | -5.4 dBm | -8.5 dBm (ss_cold) | -10 dBm (own row) | extracted core |
+| Supply current, normal mode | supply | 10.18 mA | | 11 mA or less at tt | extracted core |
+| Supply current spread, sigma over mean in 20 samples | ac | 1.7 % | | 5 % (own row) | extracted core |
+| Rollett K, least from 10 MHz to 10 GHz | sparam | 2.31 | 2.13 (ff_cold) | above 1 | extracted core |
+| abs(Delta), greatest from 10 MHz to 10 GHz | sparam | 0.86 | 0.88 (ss_hot) | below 1 | extracted core |
+| X servo phase margin | servo | 68.4 deg | 64.8 deg (ss_cold), 64.0 deg in 20 samples | 45 deg or more | extracted core |
+| Start-up: iref 20 us after PD falls | startup | 0.99999 | 0.99997 (ff_cold, also in 20 samples) | 0.95 or more | extracted core |
+| RFOUT 30 us after a start from the old latched state | latch | | 0.0009 mV (20 samples, ss_hot) | 10 mV (own row) | extracted core |
+| Test-mode gain against .ac gain, -40 and -30 dBm | testmode | 0.15, 0.04 dB | 0.99 dB (ff_hot, -40 dBm) | 2 dB or less | extracted core |
+| VREP on TEST against RFIN | startup | 0.64 mV | 3.5 mV (ss_cold) | 15 mV (own row) | extracted core |
+| Test bus resistance into the tester | startup | 200 ohm | 3.3 kohm (ss_cold) | | extracted core |
+| Gain spread at 900 MHz, every corner and temperature | ac | 0.86 dB | | 3 dB or less | extracted core |
+| S11 at ss_hot_rlow | ac | | -11.34 dB | -9 dB (own row) | extracted core |
 
-The noise figure with the auxiliary path is 5.1 dB below that of the matching stage alone, which is the noise cancellation at work. The device figures behind these rows (saturation margins, gm2/gm3 against 1 + Rf/Rs, gamma at M2's bias, the formula's F) come from `make diagnostics` and stand in doc/diagnostics.md. The test-mode figures still use the typical design value of the detector constant; the one-point calibration is pending.
+The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone at tt, which is the noise cancellation at work. The device figures behind these rows (saturation margins, gm2/gm3 against 1 + Rf/Rs, gamma at M2's bias, the formula's F) come from `make diagnostics` on the schematic and stand in doc/diagnostics.md. The test mode uses the one-point calibration at typical of benches/calibration.sp (`make calibrate`), and doc/testmode_budget.md splits its error into terms. The stretch rows stay missed: NF at tt 3.12 dB against 3 dB, S11 at tt -11.70 dB against -12 dB.
 
-The intercept is extrapolated only where the IM3 slope is 3: the bench refuses a slope outside 3 +/- 0.3. The crossings of the specification's ranges have not been run outside CI yet, so only ss_hot_rlow is covered.
+The intercept is extrapolated only where the IM3 slope is 3: the bench refuses a slope outside 3 +/- 0.3.
 
-Each bench's `minutes` in signoff/jarnic.toml is at least three times its CPU time for one run at tt on this machine: ac 3.3 s (its four temperatures), noise 1.9 s, sparam 1.8 s, servo 1.7 s, supply 3.8 s, startup 4.6 s, latch 3.7 s, chain 17 s, twotone 36 s and testmode 252 s.
+## Crossings
+
+`make crossings` ran the core and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). Everything holds but S11 at ff, 125 C, 1.62 V with high resistors, which reads -8.74 dB against -9 dB after five recorded attempts (doc/failures/22-crossing-match.md) and stands in signoff/pending as crossing_s11_fast. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
+
+## Run time
+
+The whole CI run took 11.6 minutes of wall time on 8 cores (73.5 minutes of CPU time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.0 s a temperature, noise 1.3 s, sparam 0.7 s, servo 0.9 s, supply 3.8 s, startup 4.4 s, chain 23 s, twotone 50 s and testmode 458 s (up to 550 s at -30 dBm in other runs, so 28 minutes). Summed over their runs in the whole spec check, the benches took: testmode 41 min, startup 10.1 min, latch 6.9 min, twotone 4.7 min, chain 2.3 min, noise 2.1 min, servo 2.0 min, ac 1.8 min, sparam and supply under 0.1 min each.
 
 ## Layout
 

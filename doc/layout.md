@@ -19,20 +19,22 @@ Magic's netlist has one instance per finger, 1274 in all, and a whole run on it 
 | ss_hot | s11_max_db | -9.842 dB | -9.848 dB |
 | ss_hot | nf_900_db | 4.4624 dB | 4.4621 dB |
 
-Both columns are from `signoff sim CONFIG ac` and `noise --samples 0` at each corner, extracted, with CONFIG signoff/jarnic.toml and a copy of it without its `extracted` key.
+Both columns are from `signoff sim CONFIG ac` and `noise --samples 0` at each corner, extracted, with CONFIG signoff/jarnic.toml and a copy of it without its `extracted` key, on the sizes of commit 0036e08 (before the bias and load changes of doc/failures/22 and 24).
 
 ## Wiring
 
 The schematic was sized against the wiring budget below, which benches/wires.sp still puts on the schematic core for the device figures of benches/diag.sp. The figures are the extracted wiring capacitance of each net to every other net, less the fringe between the two plates of its own MIM capacitors, which the kit's capacitor model already holds.
 
-| Net | Budget | First cut | Second cut |
-| --- | --- | --- | --- |
-| RFIN | 80 fF | 200 fF | 169 fF |
-| RFOUT | 150 fF | 609 fF | 211 fF |
-| X | 100 fF | 232 fF | 105 fF |
-| G2 | 100 fF | 400 fF | 351 fF |
-| G3 | 50 fF | 188 fF | 76 fF |
+| Net | Budget | First cut | Second cut | Present |
+| --- | --- | --- | --- | --- |
+| RFIN | 80 fF | 200 fF | 169 fF | 169 fF |
+| RFOUT | 150 fF | 609 fF | 211 fF | 214 fF |
+| X | 100 fF | 232 fF | 105 fF | 68 fF |
+| G2 | 100 fF | 400 fF | 351 fF | 355 fF |
+| G3 | 50 fF | 188 fF | 76 fF | 111 fF |
 
-The second cut stays over the budget at RFIN, G2 and RFOUT (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: the whole IP on this cut gives NF 4.46 dB and S11 -9.85 dB at ss_hot against 4.28 dB and -10.36 dB on the schematic with the budget. The noise figure at ss_hot is the row with the least margin, 0.04 dB.
+The present layout is the second cut's script on today's sizes: the load ML is shorter and narrower (168/0.35), and C3 has its bottom plate on G3 instead of X (doc/failures/22-crossing-match.md).
+
+The layout stays over the budget at RFIN, G2, RFOUT and G3 (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: in the CI run of the README the whole IP on the extracted core gives NF 4.33 dB and S11 -9.75 dB at ss_hot, with 4.40 dB in the worst of 20 samples. The wiring does cost the match at the crossing of fast transistors with high resistors at 1.62 V and 125 C, which misses S11 by 0.26 dB outside CI (doc/crossings.md).
 
 Most of G2 is fixed by the design. The six 30 by 30 um bottom plates of CC2 put about 70 fF on it, and the 210 gate fingers of M2 another 160 fF or so, in their poly heads and the metal1 risers to the gate lanes (2 mm of edge each). Turning CF over, so that its bottom plate sits on XF instead of RFIN, took RFIN from 169 to 114 fF but moved NF at ss_hot by only 0.01 dB and made S11 0.06 dB worse (`signoff sim signoff/jarnic.toml noise` and `ac --corner ss_hot`, extracted, with CF's plates swapped in the schematic and so in the layout), so the plates stay as drawn.
