@@ -182,7 +182,7 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
      - serious
      - `make crossings` runs the core and the servo on the extracted core and every unit bench at
        fifteen corners (doc/crossings.md). S11 at ff, 125 C, 1.62 V with high resistors misses by
-       0.26 dB after five attempts (doc/failures/22-crossing-match.md) and stays a listed miss.
+       0.26 dB (extracted) after five attempts (doc/failures/22-crossing-match.md) and stays a listed miss.
      - make crossings, outside CI (signoff/pending, crossing_s11_fast).
    * - RV8
      - In mismatch at ss_cold the servo margin fell to 41 degrees and four samples missed start-up.

@@ -33,7 +33,7 @@ The schematic was sized against the wiring budget below, which benches/wires.sp 
 | G2 | 100 fF | 400 fF | 351 fF | 355 fF |
 | G3 | 50 fF | 188 fF | 76 fF | 111 fF |
 
-The present layout is the second cut's script on today's sizes: the load ML is shorter and narrower (168/0.35), and C3 has its bottom plate on G3 instead of X (doc/failures/22-crossing-match.md).
+The present column sums the capacitors of build/extracted/jarnic_core.spice from `make extracted` at commit 78861be, net by net, as for the cuts before it. The present layout is the second cut's script on today's sizes: the load ML is shorter and narrower (168/0.35), and C3 has its bottom plate on G3 instead of X (doc/failures/22-crossing-match.md).
 
 The layout stays over the budget at RFIN, G2, RFOUT and G3 (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: in the CI run of the README the whole IP on the extracted core gives NF 4.33 dB and S11 -9.75 dB at ss_hot, with 4.40 dB in the worst of 20 samples. The wiring does cost the match at the crossing of fast transistors with high resistors at 1.62 V and 125 C, which misses S11 by 0.26 dB outside CI (doc/crossings.md).
 

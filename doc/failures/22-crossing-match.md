@@ -30,4 +30,4 @@ The load has to carry M1's largest current, at ss_hot_rlow, with 1.62 V and slow
 
 The crossing stays open, as the listed miss crossing_s11_fast in signoff/pending, with -8.74 dB as its best extracted figure. What would mend it is less capacitance at RFIN and X in the drawn core (RFIN 169 fF and G2 355 fF against budgets of 80 and 100 fF) or a match that does not lean on the gain at X.
 
-The extracted figures are from `make crossings` (`signoff sim crossings/jarnic_crossings.toml ac --corner CORNER --samples 0`). The schematic S11 is from the same command with `--schematic`, and gm1 and Rf are from the schematic's diag bench (`signoff sim crossings/jarnic_crossings.toml diag --schematic --corner CORNER --samples 0`).
+The first extracted figure (-8.91 dB) is from `make crossings` at commit 0036e08. The extracted figures of the attempts are from `signoff sim crossings/jarnic_crossings.toml ac --corner ff_hot_rhigh_1v62 --samples 0` on each trial drawn and extracted by `make extracted`. Their schematic figures are from the same bench with the wiring budget of benches/wires.sp included and the input impedance printed, run with `--schematic` on each trial netlist. gm1, Rf and the device conductances are from the diag bench on the schematic at the same corner.
