@@ -34,7 +34,7 @@ M3's gate is AC-coupled from node X, so the stack of M1 under the load and the s
 
 ## Results
 
-The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 78861be on this machine, read from that run's spec/table.md and values.csv. The commits after it change documents, and the source of the jarnic_lna schematic's generator with its output unchanged. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus and the control logic are schematics, so "extracted core" below means the whole IP on that netlist. The worst corner is the worst of the five locked corners, ss_hot_rlow and the temperature sweeps.
+The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 2d4cd9f on this machine, with nothing else running, read from that run's spec/table.md and values.csv. A run of 78861be gave the same figures. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus and the control logic are schematics, so "extracted core" below means the whole IP on that netlist. The worst corner is the worst of the five locked corners, ss_hot_rlow and the temperature sweeps.
 
 | Figure | Bench | Typical | Worst | Limit | From |
 | --- | --- | --- | --- | --- | --- |
@@ -70,7 +70,7 @@ The intercept is extrapolated only where the IM3 slope is 3: the bench refuses a
 
 ## Run time
 
-The whole CI run took 11.6 minutes of wall time on 8 cores (73.5 minutes of CPU time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.0 s a temperature, noise 1.3 s, sparam 0.7 s, servo 0.9 s, supply 3.8 s, startup 4.4 s, chain 23 s, twotone 50 s and testmode 458 s (up to 550 s at -30 dBm in other runs, so 28 minutes). Summed over their runs in the whole spec check, the benches took: testmode 41 min, startup 10.1 min, latch 6.9 min, twotone 4.7 min, chain 2.3 min, noise 2.1 min, servo 2.0 min, ac 1.8 min, sparam and supply under 0.1 min each.
+The whole CI run of 2d4cd9f took 11.7 minutes of wall time on 8 cores (74 minutes of CPU time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in the CI run of 78861be: ac 1.0 s a temperature, noise 1.3 s, sparam 0.7 s, servo 0.9 s, supply 3.8 s, startup 4.4 s, chain 23 s, twotone 50 s and testmode 458 s (up to 550 s at -30 dBm in other runs, so 28 minutes). Summed over their runs in the whole spec check, the benches took: testmode 41 min, startup 10.1 min, latch 6.9 min, twotone 4.7 min, chain 2.3 min, noise 2.1 min, servo 2.0 min, ac 1.8 min, sparam and supply under 0.1 min each.
 
 ## Layout
 

@@ -29,6 +29,6 @@ The least margin is M2's at ss_cold, 71 mV. The RFOUT servo's output has the lea
 | ff_hot | 26.0 mS | 122.3 mS | 13.5 mS | 9.07 | 7.80 | 0.34 V | 1.89 | 1.93 dB |
 | ss_hot_rlow | 23.4 mS | 116.9 mS | 12.8 mS | 9.12 | 7.75 | 0.41 V | 1.98 | 2.06 dB |
 
-In 20 samples at tt, gm2/gm3 runs from 7.81 to 9.05 (sigma 0.39) against 1 + Rf/Rs of 8.64 to 9.04. gamma is measured on one M2 finger beside the IP, at M2's gate and drain voltages and the same temperature, and the formula 1 + Rs/Rf + gamma/(gm3 Rf) takes it at each corner. The formula leaves out the load, M3, the bleed, the bias resistors and the phase of the cancellation at 900 MHz, so the noise bench lies 1.4 dB above it at tt (3.12 dB on the extracted core in the CI run of the README, against 1.68 dB from the formula on the schematic).
+In 20 samples at tt, gm2/gm3 runs from 7.81 to 9.05 (sigma 0.39) against 1 + Rf/Rs of 8.64 to 9.04. gamma is measured on one M2 finger beside the IP, at M2's gate and drain voltages and the same temperature, and the formula 1 + Rs/Rf + gamma/(gm3 Rf) takes it at each corner. The formula leaves out the load, M3, the bleed, the bias resistors and the phase of the cancellation at 900 MHz, so the noise bench lies 1.4 dB above it at tt (3.12 dB on the extracted core in the CI run of the README (commit 2d4cd9f), against 1.68 dB from the formula on the schematic).
 
 gm2/gm3 misses 1 + Rf/Rs by up to a quarter at the process corners, because Rf follows the resistor corner while the gm ratio follows the transistors. The net-level residual of the noise bench (RFOUT over X for a current injected at X) stays between 0.28 and 0.38 over the corners (extracted core, the same CI run), so the miss costs little noise.

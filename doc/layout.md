@@ -35,6 +35,6 @@ The schematic was sized against the wiring budget below, which benches/wires.sp 
 
 The present column sums the capacitors of build/extracted/jarnic_core.spice from `make extracted` at commit 78861be, net by net, as for the cuts before it. The present layout is the second cut's script on today's sizes: the load ML is shorter and narrower (168/0.35), and C3 has its bottom plate on G3 instead of X (doc/failures/22-crossing-match.md).
 
-The layout stays over the budget at RFIN, G2, RFOUT and G3 (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: in the CI run of the README the whole IP on the extracted core gives NF 4.33 dB and S11 -9.75 dB at ss_hot, with 4.40 dB in the worst of 20 samples. The wiring does cost the match at the crossing of fast transistors with high resistors at 1.62 V and 125 C, which misses S11 by 0.26 dB outside CI (doc/crossings.md).
+The layout stays over the budget at RFIN, G2, RFOUT and G3 (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: in the CI run of the README (commit 2d4cd9f) the whole IP on the extracted core gives NF 4.33 dB and S11 -9.75 dB at ss_hot, with 4.40 dB in the worst of 20 samples. The wiring does cost the match at the crossing of fast transistors with high resistors at 1.62 V and 125 C, which misses S11 by 0.26 dB outside CI (doc/crossings.md).
 
 Most of G2 is fixed by the design. The six 30 by 30 um bottom plates of CC2 put about 70 fF on it, and the 210 gate fingers of M2 another 160 fF or so, in their poly heads and the metal1 risers to the gate lanes (2 mm of edge each). Turning CF over, so that its bottom plate sits on XF instead of RFIN, took RFIN from 169 to 114 fF but moved NF at ss_hot by only 0.01 dB and made S11 0.06 dB worse (`signoff sim signoff/jarnic.toml noise` and `ac --corner ss_hot`, extracted, with CF's plates swapped in the schematic and so in the layout), so the plates stay as drawn.
