@@ -17,7 +17,7 @@ all: netlists $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf pytest
+	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf spicelib pytest
 	touch $@
 
 kit:

@@ -157,7 +157,7 @@ def test_chain_garbled_file(tmp_path):
     path = tmp_path / "garbled.raw"
     content = (GENERATED / "rc_binary.raw").read_bytes()
     path.write_bytes(content[: len(content) // 2])
-    failed(chain(path), f"{path}: plot 'Transient Analysis' is truncated")
+    failed(chain(path), f"{path}: unreadable raw file")
 
 
 def test_chain_missing_vector():

@@ -191,14 +191,14 @@ def test_truncated_record_fails(capsys):
                  "--input", "rfin", "--output", "rfout"]) == 1
     output = capsys.readouterr()
     assert output.out == ""
-    assert "is truncated" in output.err
+    assert "Not enough data" in output.err
 
 
 def test_garbled_record_fails():
     low, high = records("garbled", cubic(GAIN, cubic_for(-10.0)))
     content = low.read_bytes()
     low.write_bytes(content.replace(b"No. Points:", b"No Points", 1))
-    with pytest.raises(MeasurementError, match="garbled header"):
+    with pytest.raises(MeasurementError, match="unreadable raw file"):
         run([low, high])
 
 
