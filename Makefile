@@ -17,14 +17,14 @@ all: netlists $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf spicelib pytest
+	$(VENV)/bin/pip install --quiet numpy scipy scikit-rf spicelib matplotlib pytest
 	touch $@
 
 kit:
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "error: kit '$(KIT)' not found under $(PDK_ROOT); Jarnic is built on sky130A" >&2; exit 2; }
 	@test -f "$(XSCHEMRC)" || { echo "error: kit '$(KIT)' has no xschemrc at $(XSCHEMRC)" >&2; exit 2; }
 
-netlists: kit $(NETLISTS)
+netlists: kit $(NETLISTS) $(BUILD)/jarnic_ctrl.spice
 
 # xschem wants a writable HOME with a .xschem folder, so it gets one of its own
 $(BUILD)/%.spice: cells/%.sch cells/%.sym | kit
@@ -96,6 +96,15 @@ testmode-budget: netlists extracted $(VENV)/.done
 	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_budget --nominal | tee $(BUILD)/testmode_budget_nominal.md
 	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_budget | tee $(BUILD)/testmode_budget.md
 
+# The testmode bench in fixed-seed mismatch samples at tt, both levels, outside CI, because one
+# run takes about eight minutes (doc/testmode_budget.md). tee keeps the runs that miss the row.
+MISMATCH_SAMPLES ?= 20
+MISMATCH_SIM := signoff sim signoff/jarnic.toml testmode --corner tt --samples $(MISMATCH_SAMPLES) --at temp=27 --at pin_dbm=-40,-30
+.PHONY: testmode-mismatch
+testmode-mismatch: netlists extracted $(VENV)/.done
+	$(MISMATCH_SIM) -j $(JOBS) --out $(BUILD)/testmode_mismatch | tee $(BUILD)/testmode_mismatch.txt
+	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_mismatch --samples | tee $(BUILD)/testmode_mismatch.md
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (doc/crossings.md). Every run goes ahead, and the target fails if any of them gave no figures.
 # signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.
@@ -118,3 +127,18 @@ crossings: netlists extracted $(VENV)/.done
 	done; \
 	$(PYTHON) crossings/units.py $(CROSSINGS) --jobs $(CROSSING_JOBS) --out $(BUILD)/crossings/unit || failed=$$((failed + 1)); \
 	test $$failed -eq 0
+
+# jarnic_ctrl: Yosys maps rtl/jarnic_ctrl.sv to kit cells at typical, and rtl/verilog_to_spice.py
+# types the gate-level Verilog out as the subcircuit that every bench simulates
+CTRL_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_PORTS := PD TSEL1 TSEL0 EN ENB DET_EN DET_ENB S_DET S_DETB S_DUM S_DUMB S_VREP S_VREPB
+$(BUILD)/jarnic_ctrl.v: rtl/jarnic_ctrl.sv rtl/synth.tcl | kit
+	@mkdir -p $(BUILD)
+	rm -f $@
+	TMPDIR=/tmp TERM=xterm LIBERTY=$(CTRL_LIBERTY) OUTPUT=$@.partial \
+	  yosys -q -l $(BUILD)/jarnic_ctrl.yosys.log -c rtl/synth.tcl
+	mv $@.partial $@
+
+$(BUILD)/jarnic_ctrl.spice: $(BUILD)/jarnic_ctrl.v rtl/verilog_to_spice.py
+	python3 rtl/verilog_to_spice.py $< $@ --ports "$(CTRL_PORTS)" --source rtl/jarnic_ctrl.sv \
+	  --kit-spice $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -28,5 +28,8 @@ meas ac gain_min_db min gain
 meas ac gain_900_db find gain at=0.9e9
 meas ac s11_max_db max s11
 meas ac gain_300_db find gain at=0.3e9
+
+* curves for the datasheet
+write ac.raw v(rfout) v(rfin) v(blk) v(src)
 .endc
 .end

@@ -28,6 +28,14 @@ let nx_290 = 4 * kb * 290 * rs_ohm * ac1.h_x^2
 let nf_x_900_db = 10 * log10((noise2.onoise_spectrum^2 - noise2.onoise_rs^2 + nx_290) / nx_290)
 print nf_900_db nf_x_900_db source_temp_k
 
+* noise figure over the band, for the datasheet
+ac lin 34 0.3e9 0.96e9
+noise v(rfout) vs lin 34 0.3e9 0.96e9 1
+setplot noise3
+let n_band_290 = 4 * 1.380649e-23 * 290 * 50 * mag(ac2.v(rfout))^2
+let nf_band_db = 10 * log10((onoise_spectrum^2 - onoise_rs^2 + n_band_290) / n_band_290)
+write noise_band.raw nf_band_db
+
 * Cancellation: a current injected at X reaches RFOUT only as far as gm2/gm3 misses 1 + Rf/Rs.
 * The residual is RFOUT over X for that current, about 0.8 with the auxiliary path gone.
 alter vs acmag = 0

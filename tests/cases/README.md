@@ -9,3 +9,5 @@ These inputs are written by the project for the tests of the measurement package
 | shunt_100.s2p | by hand | 100 ohm from the line to ground, S11 = -1/3 and S21 = 2/3 |
 | pad_6db.s2p | by hand | matched 6 dB attenuator, S11 = 0 and S21 = 1/2 |
 | cubic_twotone.sp | by hand | a deck that tests/test_twotone.py runs into build/test_cases/twotone, writing cubic_low.raw and cubic_high.raw: a cubic source y = 10 x - 1333.333 x^3 behind a matched 50 ohm source, two tones at 900 and 910 MHz at -45 and -40 dBm, input intercept -10 dBm |
+| datasheet_rows.toml | by hand | three rows for the datasheet table: a least and a greatest bound, and a model figure |
+| datasheet_values.csv | by hand | values of those rows in the form of signoff's values.csv, with temperatures, samples and a missed row |

@@ -1,0 +1,82 @@
+# Production test procedure
+
+The tester checks Jarnic's gain at 900 MHz with DC readings only. It applies a tone of known power at RFIN and reads, on the TEST pin, the change that the tone makes in the output of a square-law detector on RFOUT. A matched dummy detector with no tone gives the reference, so the offset of the pair drops out when the tester subtracts the readings taken with the tone off from those taken with it on. One constant, taken once at typical, turns the reading into gain.
+
+## Set-up
+
+| Item | Value |
+| --- | --- |
+| Supply | VDD 1.8 V, 27 C |
+| Source | 50 ohm, 900 MHz, through the application's 100 pF DC block into RFIN |
+| Levels | -40 dBm and -30 dBm available power, one at a time |
+| TEST load | the tester's DC meter, 1 Mohm and up to 10.5 pF, resolution 0.1 mV or better |
+| RFOUT | left on chip (the mixer input, 150 fF); no probe on RFOUT |
+| PD, TSEL1, TSEL0 | static logic levels, 0 V or VDD |
+
+## Modes
+
+| PD | TSEL1 | TSEL0 | Mode | TEST carries |
+| --- | --- | --- | --- | --- |
+| 1 | x | x | power-down | high impedance |
+| 0 | 0 | 0 | normal | high impedance |
+| 0 | 0 | 1 | detector | DET, the detector on RFOUT |
+| 0 | 1 | 0 | dummy | DUM, the matched dummy |
+| 0 | 1 | 1 | replica | VREP, a replica of the RFIN bias |
+
+The detector and its dummy are powered only in the detector and dummy modes.
+
+## Steps
+
+The waits below are those of the testmode bench (benches/testmode.sp), which runs this procedure on the whole IP. Each reading is taken 4 us or more after the last change of TSEL or of the tone, because the test bus and the detector's output resistance charge the tester's 10.5 pF to within 0.1 mV in about 4.5 us at the slowest corner. Averaging the meter over the last 0.3 us of each wait is what the bench does.
+
+1. Apply VDD with PD = 0 and TSEL = 10, RF off. Wait 12 us for the bias and the servos to settle (the start-up and latch rows show settling well within that).
+2. Read DUM_off on TEST.
+3. Set TSEL = 01. Wait 4 us and read DET_off.
+4. Turn the tone on at the test level P. Wait 4 us and read DET_on.
+5. Set TSEL = 10. Wait 4 us and read DUM_on.
+6. Repeat steps 2 to 5 at the second level.
+7. Optionally, set TSEL = 11 and read VREP on TEST. It lies within 15 mV of the DC level on RFIN (the vrep_on_test row), 0.83 to 0.91 V over the corners, and flags a bias fault without RF.
+
+## Formula
+
+The change of DUM minus DET between the two states is
+
+    dV = (DUM_on - DET_on) - (DUM_off - DET_off)
+
+and the gain from RFIN to RFOUT follows as
+
+    G = sqrt(dV / k) / A,    A = sqrt(2 P Rs),    Rs = 50 ohm
+
+where A is the pin amplitude of a matched source at available power P. In decibels, G_dB = 20 log10(G). The calibration constant is
+
+    k = 15.769 /V
+
+from benches/calibration.sp, written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm on commit 367eea4, with the whole IP on the extracted core. A tester that has its own golden parts can take k again in the same way, from one part at -35 dBm against a gain measured on a network analyser.
+
+## Example
+
+At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 6ffe412 read DUM_off 1.129709 V, DET_off 1.129378 V, DET_on 1.119085 V and DUM_on 1.129290 V. So dV = 9.874 mV and G = sqrt(9.874e-3 / 15.769) / 3.162e-3 = 7.913, or 17.97 dB, against the .ac gain of 18.12 dB. The change at -40 dBm is about 10 mV, so the 0.1 mV resolution of the meter costs at most 0.2 dB over the four readings.
+
+## Pass band
+
+A part passes when G_dB lies between 16.0 and 20.2 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.22 dB at ff_hot and -40 C, plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
+
+## Error budget
+
+The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 27 C, at both levels. doc/testmode_budget.md splits the error into its terms. In the CI run of 6ffe412, with the whole IP on the extracted core and the calibration above, the row read:
+
+| Corner | -40 dBm | -30 dBm |
+| --- | --- | --- |
+| tt | 0.15 dB | 0.04 dB |
+| ss_cold | 0.36 dB | 0.71 dB |
+| ff_hot | 0.99 dB | 0.92 dB |
+
+| Term | Budget of the architecture | Seen against tt |
+| --- | --- | --- |
+| input match | ±0.6 dB | -0.52 dB (ff_hot) to +0.59 dB (ss_cold) |
+| detector constant k | ±1.0 dB | -0.32 dB (ff_hot) |
+| square law, -40 to -30 dBm | ±0.2 dB | +0.35 dB (ss_cold) |
+| readings, 0.1 mV each | ±0.2 dB | not simulated (the bench reads exact averages) |
+| test bus | | under 0.01 dB at 27 C |
+
+The square-law term runs over its share at ss_cold, while the others stay under theirs, and the worst total is 0.99 dB.
