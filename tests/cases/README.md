@@ -11,3 +11,11 @@ These inputs are written by the project for the tests of the measurement package
 | cubic_twotone.sp | by hand | a deck that tests/test_twotone.py runs into build/test_cases/twotone, writing cubic_low.raw and cubic_high.raw: a cubic source y = 10 x - 1333.333 x^3 behind a matched 50 ohm source, two tones at 900 and 910 MHz at -45 and -40 dBm, input intercept -10 dBm |
 | datasheet_rows.toml | by hand | three rows for the datasheet table: a least and a greatest bound, and a model figure |
 | datasheet_values.csv | by hand | values of those rows in the form of signoff's values.csv, with temperatures, samples and a missed row |
+| model_admittance.sp | by hand | a deck that tests/test_model.py runs into build/test_cases/model, writing forward.raw and reverse.raw as the model bench does: 50 ohm and 1 pF at the input, 50 fF of feedback, a 0.1 S transfer admittance with one pole at 2 GHz, 100 ohm and 0.5 pF at the output |
+| ctrl_gates.v | by hand | gate-level Verilog in Yosys's form for tests/test_ctrl_netlist.py: a nor3b_1 with its connections out of the kit's pin order and an inv_1 whose output reaches a port through an assign |
+| ctrl_tie.v | by hand | a conb_1 with only its HI output connected |
+| ctrl_unknown_cell.v | by hand | a cell that the kit does not have, which must fail |
+| ctrl_unknown_pin.v | by hand | an inv_1 with a pin Z, which must fail |
+| ctrl_open_input.v | by hand | a nor2_1 with input B left open, which must fail |
+| ctrl_ports_joined.v | by hand | an output port assigned straight from an input port, which must fail |
+| ctrl_bus.v | by hand | a two-bit input port, which must fail |
