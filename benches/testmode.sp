@@ -47,9 +47,10 @@ meas tran det_off_v avg v(test) from=15.7u to=16u
 meas tran det_on_v avg v(test) from=19.7u to=20u
 meas tran dum_on_v avg v(test) from=23.7u to=24u
 let dv_mv = 1000 * ((dum_on_v - det_on_v) - (dum_off_v - det_off_v))
-let gain_test_db = 20 * log10(sqrt(abs(dv_mv) / 1000 / k_cal) / amp_pin)
+* No abs on dV: DET and DUM swapped on the bus give a negative dV, whose complex gain voids the run
+let gain_test_db = 20 * log10(sqrt(dv_mv / 1000 / k_cal) / amp_pin)
 let gain_err_db = abs(gain_test_db - ac1.gain_ac_db)
-let gain_nominal_db = 20 * log10(sqrt(abs(dv_mv) / 1000 / k_nominal) / amp_pin)
+let gain_nominal_db = 20 * log10(sqrt(dv_mv / 1000 / k_nominal) / amp_pin)
 let gain_err_nominal_db = abs(gain_nominal_db - ac1.gain_ac_db)
 print pin_dbm amp_pin k_cal k_nominal dv_mv gain_test_db gain_err_db gain_err_nominal_db
 

@@ -47,7 +47,7 @@ and the gain from RFIN to RFOUT follows as
 
     G = sqrt(dV / k) / A,    A = sqrt(2 P Rs),    Rs = 50 ohm
 
-where A is the pin amplitude of a matched source at available power P. In decibels, G_dB = 20 log10(G). The calibration constant is
+where A is the pin amplitude of a matched source at available power P. dV must come out positive, because the tone pulls DET down. A negative dV shows DET and DUM swapped on the bus, and fails the part. In decibels, G_dB = 20 log10(G). The calibration constant is
 
     k = 15.769 /V
 
