@@ -20,7 +20,8 @@ op
 let iref_op_v = v(xdut.xcore.core_b_source)
 let rfin_op_v = v(rfin)
 let rfout_op_v = v(rfout)
-print iref_op_v rfin_op_v rfout_op_v
+let x_op_v = v(xdut.xcore.x)
+print iref_op_v rfin_op_v rfout_op_v x_op_v
 
 * the reference current is read as the voltage across the beta multiplier's resistor
 tran 10n 40u
@@ -52,6 +53,14 @@ if rfout_error_mv > 10
   let iref_ratio = 0
 end
 print iref_dead_ratio settled_ratio rfin_error_mv rfout_error_mv vrep_error_mv iref_ratio
+
+* wake-up: from PD falling until RFOUT and X last enter 10 mV of their operating points
+let rfout_dev = abs(v(rfout) - op1.rfout_op_v)
+let x_dev = abs(v(xdut.xcore.x) - op1.x_op_v)
+meas tran rfout_settle_t when rfout_dev=0.01 fall=last from=15u to=35u
+meas tran x_settle_t when x_dev=0.01 fall=last from=15u to=35u
+let wake_up_us = 1e6 * (max(rfout_settle_t, x_settle_t) - 15u)
+print wake_up_us
 
 * bus resistance into the tester with TSEL = 11 and the 1 Mohm load at its operating point.
 * It is taken from .ac at 1 Hz, because the DC drop across the gate (below 1 mV) is within the
