@@ -27,8 +27,9 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - With gm2/gm3 near 7 and one current, M3 needs an overdrive above 1 V, which puts X above VDD.
        ss_hot sets the stack, and the -30 dBm swing exceeds the margin.
      - serious
-     - A degenerated PMOS bleed carries about 77 % of I2 into RFOUT. M3 is an nfet_01v8_lvt with its
-       body on RFOUT, so VGS3 has no body effect.
+     - A degenerated PMOS bleed carries about 77 % of I2 into RFOUT. M3 is an nfet_01v8_lvt. Its
+       body went on RFOUT in the plan, but the drawn M3 shares the grounded p-well of the M2 row, so
+       VGS3 carries the body effect (RV13).
      - Chain and ac benches at ss_hot and ss_cold (CI from 0.1). The crossing runs before the
        corners close (0.2).
    * - DR3
@@ -89,8 +90,9 @@ covers it, with the release in which that test comes. Severity is the reviewers'
      - All of M2's signal current flows through M3, so IIP3 is about 0.3 Vov3, and -10 dBm needs
        more overdrive than the ss_hot stack allows.
      - serious
-     - M3 is an nfet_01v8_lvt with its body on RFOUT, which frees about 0.1 V of the stack. In 0.2
-       M3's gate is AC-coupled and RFOUT sits higher (RV1, RV10).
+     - M3 is an nfet_01v8_lvt, which frees about 0.1 V of the stack. Its body is on VSS, not on
+       RFOUT as the plan had it (RV13). In 0.2 M3's gate is AC-coupled and RFOUT sits higher (RV1,
+       RV10).
      - A transistor two-tone of the core at ss_cold and ss_hot (0.2). Row iip3 on the model (0.3).
 
 Cases from a second review of the plan
@@ -218,3 +220,89 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
        extracted core the bench had taken too few steps a cycle (doc/failures/23-testmode-time-step.md).
        The one-point calibration at typical came forward (make calibrate, benches/calibration.sp).
      - Row testmode; make testmode-budget.
+
+Review of the extracted release 0.2
+-----------------------------------
+
+Release 0.2 was read by a reviewer who had not designed or drawn it, with the CI run of 6ffe412 and
+runs of the project's benches on the extracted core (`signoff sim signoff/jarnic.toml BENCH --corner C
+--samples 0`) and on the schematic, plus throw-away decks built from those run folders: the operating
+points at the worst corners, the power-up waveforms of the chain and startup benches, the chain's
+spectrum at -30 dBm, the extracted net capacitances and the placement of the layout. The chain showed
+no clipping (H2 -34 to -51 dBc, H3 -41.5 to -46 dBc, peaks within 3.5 mV of each other), and the X
+servo's offset spread in 20 samples (sigma of X 15 to 51 mV) leaves every device in saturation. Not
+run in that review: sparam, supply, latch and noise benches of its own, DRC and LVS, and the RFOUT
+loop in mismatch. ESD is outside the IP, but the pad ring's protection must fit the 0.5 pF pad
+estimate, against which S11 at ss_hot has 0.75 dB of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, release
+   * - RV13
+     - The RFOUT servo runs out of range at the slow hot corners. With the loop broken at VB3 and
+       the X servo closed, the DC loop gain is 30.9 dB at tt, 33.1 dB at ss_cold, 4.2 dB at ss_hot
+       and -12.6 dB at ss_hot_rlow (extracted). VB3 sits 147 and 73 mV under VDD there, above the
+       VDD - 0.15 V that the OTA reaches, so RFOUT is 30 mV low at ss_hot and 128 mV low at
+       ss_hot_rlow (0.559 V against 0.688 V), which leaves M2C 0.109 V over saturation (schematic
+       diag). VGS3 is 0.98 V there, because M3's body is on VSS and not on RFOUT as DR2 and DR11
+       had it; the body tie costs 72 mV of the 128 mV (schematic).
+     - serious
+     - See below.
+     - Bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every
+       corner (0.3).
+   * - RV14
+     - The stability of the RFOUT servo was shown nowhere. benches/servo.sp called itself the RFOUT
+       servo's loop but breaks the X servo at SOUT-LG, and row servo_pm covers only that loop.
+       Measured at VB3 the RFOUT loop had 88 to 90 degrees at tt, ss_cold, ff_cold and ff_hot and
+       126 degrees at ss_hot.
+     - minor
+     - Bench servo_rfout breaks the RFOUT loop at VB3 in a copy of whatever netlist the run gives,
+       schematic or extracted, with Middlebrook's two injections. benches/servo.sp names the X servo.
+     - Own rows rfout_servo_pm and rfout_servo_pm_mismatch (0.3).
+   * - RV15
+     - After PD falls the LNA took 8.8 us at tt and up to 10.8 us at ss_cold and ss_hot to settle
+       within 10 mV, against the 5 us of the plan. XMPD holds SOUT at VDD in power-down, and the X
+       servo slews it down through CCOMP at about 0.19 V/us. The chain's tone started at 13 us
+       while RFOUT still rose by 4.3 mV/us at ss_hot, so "measured after the LNA has settled" did
+       not hold there.
+     - minor
+     - The wake-up time is a figure with an own row, and the datasheet states it. The chain's tone
+       now starts at 20 us, where RFOUT drifts by 0.06 mV at ss_cold. Parking SOUT near its
+       operating level in power-down would shorten the wake-up and is left for a later release.
+     - Own row wake_up (20 us, 20 samples at every corner); row function with rfout_drift_mv (0.3).
+   * - RV16
+     - The CI report labels every whole-IP figure "schematic" (spec/table.md and the netlist
+       column of values.csv), while every run includes jarnic_core as extracted by the project.
+     - minor
+     - The labels are signoff's, so the item stands in signoff/pending with a reason that starts
+       with 'tool:'. The README and the datasheet mark each figure as extracted core or model.
+     - Each run folder's cells.spice names the extracted core (0.3).
+   * - RV17
+     - The mirrors that set the LNA currents are not matched in the layout. MN7/MN8 (the replica
+       that sets I2) and MN23/MN24 (I1) sit 138 um below the M2 and M1 rows that they mirror, and
+       the PMOS mirror of pbias has no common centroid. The kit's mismatch model has no gradient,
+       so no row in samples can see it; with gm/ID of M2 near 13 /V, 1 mV across that distance
+       moves I2 by about 1.3 %.
+     - note
+     - Left for the next revision of the layout, which will place the replica fingers beside the
+       M1 and M2 rows and draw the PMOS mirror in common centroid with dummies. Recorded in
+       doc/layout.md.
+     - None yet.
+   * - RV18
+     - Row testmode did not run at ss_hot_rlow. There (27 C) the bench reads 1.19 dB at both
+       levels, above the 0.99 dB worst of the locked corners, with the detector term at -1.36 dB.
+     - note
+     - Own row testmode_crossing at ss_hot_rlow, 27 C, both levels.
+     - Row testmode_crossing (0.3).
+   * - RV19
+     - The detector is not wholly off in normal mode. IDET flows through its diode, 14.9 uA at
+       ss_hot_rlow with DET_EN low (schematic), while the plan's budget leaves it out.
+     - note
+     - Accepted. It is 0.15 % of the supply current, and the idd row measures the whole IP with it.
+     - Row idd.

@@ -38,3 +38,7 @@ The present column sums the capacitors of build/extracted/jarnic_core.spice from
 The layout stays over the budget at RFIN, G2, RFOUT and G3 (doc/failures/20-core-layout-gain.md has the parts of each figure), and the rows hold on it: in the CI run of the README (commit 2d4cd9f) the whole IP on the extracted core gives NF 4.33 dB and S11 -9.75 dB at ss_hot, with 4.40 dB in the worst of 20 samples. The wiring does cost the match at the crossing of fast transistors with high resistors at 1.62 V and 125 C, which misses S11 by 0.26 dB outside CI (doc/crossings.md).
 
 Most of G2 is fixed by the design. The six 30 by 30 um bottom plates of CC2 put about 70 fF on it, and the 210 gate fingers of M2 another 160 fF or so, in their poly heads and the metal1 risers to the gate lanes (2 mm of edge each). Turning CF over, so that its bottom plate sits on XF instead of RFIN, took RFIN from 169 to 114 fF but moved NF at ss_hot by only 0.01 dB and made S11 0.06 dB worse (`signoff sim signoff/jarnic.toml noise` and `ac --corner ss_hot`, extracted, with CF's plates swapped in the schematic and so in the layout), so the plates stay as drawn.
+
+## Matching of the current mirrors
+
+The mirrors that set the LNA's currents are not drawn for gradients. The replicas MN7/MN8 (I2) and MN23/MN24 (I1) sit in the bias NMOS row, about 138 um below the M2 and M1 rows that they mirror, and the PMOS mirror of pbias has its reference MP2 beside the two rows of MP4 rather than in common centroid. The kit's mismatch model has no gradient, so the rows in 20 samples cannot show what this costs. With gm/ID of M2 near 13 /V, a threshold step of 1 mV across that distance would move I2 by about 1.3 %. The next revision of the layout should put the replica fingers beside the M1 and M2 rows in the same orientation and draw the PMOS mirror in common centroid with dummies (RV17 in doc/design_review.rst).
