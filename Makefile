@@ -105,6 +105,14 @@ testmode-mismatch: netlists extracted $(VENV)/.done
 	$(MISMATCH_SIM) -j $(JOBS) --out $(BUILD)/testmode_mismatch | tee $(BUILD)/testmode_mismatch.txt
 	$(PYTHON) -m jarnic.testmode $(BUILD)/testmode_mismatch --samples | tee $(BUILD)/testmode_mismatch.md
 
+# Datasheet table and curves from the run folder of a whole signoff run (doc/datasheet.md).
+# RUN names that run in the datasheet, for example "the CI run of abc1234".
+DATASHEET_RUN ?= $(BUILD)/signoff/jarnic
+.PHONY: datasheet
+datasheet: $(VENV)/.done
+	@test -n "$(RUN)" || { echo "error: give RUN=\"the CI run of COMMIT\" to name the run in the datasheet" >&2; exit 2; }
+	$(PYTHON) -m jarnic.datasheet $(DATASHEET_RUN) --name "$(RUN)"
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (doc/crossings.md). Every run goes ahead, and the target fails if any of them gave no figures.
 # signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.

@@ -226,28 +226,31 @@ def two_tone_lines(low: Path, high: Path) -> dict[str, float]:
     return figures
 
 
-def plot_two_tone(spec: Path, out: Path, model: Path | None) -> Path:
-    """Tone and IM3 at RFOUT against the available power per tone, with their lines to the intercept."""
+def plot_two_tone(spec: Path, out: Path) -> Path:
+    """Tone and IM3 at RFOUT against the available power per tone, transistors and model,
+    with their lines to the intercept."""
     pyplot, figure, axes = _figure()
-    sources = [("transistors", spec / "twotone", "-")]
-    if model is not None:
-        sources.append(("model", model, ":"))
-    for label, bench, style in sources:
+    sources = (("transistors", spec / "twotone", "twotone", "-"), ("model", spec / "model", "model", ":"))
+    for label, bench, prefix, style in sources:
         for corner in ("tt", "ss_cold"):
             folder = bench / corner
             if not folder.is_dir():
                 raise MeasurementError(f"{folder}: no run folder for the two-tone curve")
-            figures = two_tone_lines(folder / "twotone_low.raw", folder / "twotone_high.raw")
+            figures = two_tone_lines(folder / f"{prefix}_low.raw", folder / f"{prefix}_high.raw")
             iip3 = figures["iip3_dbm"]
             gain = figures["gain_db"]
             levels = np.linspace(-50.0, iip3 + 3, 50)
-            tone = levels + gain
-            im3 = 3 * levels - 2 * iip3 + gain
             colour = COLOURS[corner]
-            axes.plot(levels, tone, style, color=colour, label=f"{label} {corner} tone")
-            axes.plot(levels, im3, style, color=colour, alpha=0.6, label=f"{label} {corner} IM3, IIP3 {iip3:.1f} dBm")
+            axes.plot(levels, levels + gain, style, color=colour, label=f"{corner} {label}, IIP3 {iip3:.1f} dBm")
+            axes.plot(levels, 3 * levels - 2 * iip3 + gain, style, color=colour)
+
+            # the two simulated levels, each IM3 point from its own level's intercept
+            simulated = np.array([TWO_TONE["low"], TWO_TONE["high"]])
+            axes.plot(simulated, simulated + gain, "o", color=colour, markersize=3)
+            intercepts = np.array([figures["iip3_low_dbm"], iip3])
+            axes.plot(simulated, 3 * simulated - 2 * intercepts + gain, "o", color=colour, markersize=3)
     axes.set_xlabel("Available power per tone (dBm)")
-    axes.set_ylabel("dB at RFOUT, relative to the pin level")
+    axes.set_ylabel("Tone and IM3 at RFOUT, pin level + gain (dB)", fontsize=8)
     path = out / "datasheet_two_tone.png"
     _save(pyplot, figure, axes, path, "Two tones at 900 and 910 MHz")
     return path
@@ -260,7 +263,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--document", default="doc/datasheet.md")
     parser.add_argument("--out", default="doc", help="folder for the PNG curves")
-    parser.add_argument("--model", help="folder of the model bench's corner runs, for its two-tone")
     args = parser.parse_args(argv)
 
     spec = Path(args.run) / "spec"
@@ -270,7 +272,7 @@ def main(argv: list[str] | None = None) -> int:
         fill(Path(args.document), table(rows, args.name))
         out = Path(args.out)
         paths = plot_ac(spec, out) + [plot_noise(spec, out)]
-        paths.append(plot_two_tone(spec, out, Path(args.model) if args.model else None))
+        paths.append(plot_two_tone(spec, out))
     except MeasurementError as error:
         print(f"jarnic.datasheet: error: {error}", file=sys.stderr)
         return 1
