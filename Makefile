@@ -136,6 +136,23 @@ crossings: netlists extracted $(VENV)/.done
 	$(PYTHON) crossings/units.py $(CROSSINGS) --jobs $(CROSSING_JOBS) --out $(BUILD)/crossings/unit || failed=$$((failed + 1)); \
 	test $$failed -eq 0
 
+# The model's intercept, and the transistors' beside it, at the cold crossings, where the
+# overdrive of M3 is least (doc/crossings.md), outside CI
+COLD_CROSSINGS := ss_cold_1v98 ss_cold_rlow ff_cold_rhigh ff_cold_rhigh_1v62 sf_cold fs_cold
+.PHONY: crossing-iip3
+crossing-iip3: netlists extracted $(VENV)/.done
+	@failed=0; \
+	for corner in $(COLD_CROSSINGS); do \
+	  mkdir -p $(BUILD)/crossings/model; \
+	  log=$(BUILD)/crossings/model/$$corner.txt; \
+	  signoff sim $(CROSSINGS) model --corner $$corner --samples 0 --out $(BUILD)/crossings/model/$$corner > $$log 2>&1; \
+	  status=$$?; \
+	  if grep "^model $$corner: " $$log | grep -o 'iip3_dbm=[^,]*, iip3_err_db=[^,]*' && { [ $$status -eq 0 ] || grep -q '^row .*, missed' $$log; }; then \
+	    grep '^row ' $$log; \
+	  else echo "FAILED model $$corner (exit $$status, $$log)" >&2; failed=$$((failed + 1)); fi; \
+	done; \
+	test $$failed -eq 0
+
 # jarnic_ctrl: Yosys maps rtl/jarnic_ctrl.sv to kit cells at typical, and rtl/verilog_to_spice.py
 # types the gate-level Verilog out as the subcircuit that every bench simulates
 CTRL_LIBERTY := $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

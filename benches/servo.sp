@@ -1,5 +1,5 @@
-Jarnic servo bench: loop gain of the RFOUT servo by Middlebrook's two injections
-* The servo output (SOUT) and the load gate (LG), joined in the top level, meet here at node
+Jarnic servo bench: loop gain of the X servo (SOUT drives the load gate LG) by Middlebrook's two injections
+* The X servo's output (SOUT) and the load gate (LG), joined in the top level, meet here at node
 * junction through a series voltage source and a 1 ohm sense resistor, so the loop stays closed
 * and each side keeps its real load. One .ac injects a voltage, the other a current.
 .include cells/jarnic.spice

@@ -19,3 +19,8 @@ These inputs are written by the project for the tests of the measurement package
 | ctrl_open_input.v | by hand | a nor2_1 with input B left open, which must fail |
 | ctrl_ports_joined.v | by hand | an output port assigned straight from an input port, which must fail |
 | ctrl_bus.v | by hand | a two-bit input port, which must fail |
+| loopbreak_schematic.spice | by hand | an OTA in xschem's form for tests/test_loopbreak.py: output devices XMPO and XMNO with drains on VB3 (one with a continuation line), beside a gate capacitor, a resistor and OTA devices that touch VB3, NE or ND without being output devices |
+| loopbreak_extracted.spice | by hand | the same OTA flattened with extraction's names (xota_vb3), one output drain written in the source position, with wire capacitors on VB3 |
+| loopbreak_one.spice | by hand | only one output device on VB3, which must fail |
+| loopbreak_three.spice | by hand | a third output device in parallel, which must fail |
+| loopbreak_none.spice | by hand | VB3 driven by resistors only, which must fail |
