@@ -12,7 +12,7 @@ M2's share falls with gm2, and M2 sits in moderate inversion, so more current bu
 
 ## Fix
 
-M3 went from 28 to 36 um, so it needs less VGS, and the bleed went to 19 units a finger (0.81 of I2), so M3 carries about 1.25 mA as before. The servo holds RFOUT at ss_hot_rlow again, and gm2/gm3 stays near 1 + Rf/Rs. The supply current rises from 8.97 to 10.18 mA at tt, against 11 mA.
+M3 went from 28 to 36 um, so it needs less VGS, and the bleed went to 19 units a finger (0.81 of I2), so M3 carries about 1.25 mA as before. RFOUT at ss_hot_rlow came back to about 0.55 V, and gm2/gm3 stays near 1 + Rf/Rs. The servo itself does not regulate there, though: its output still sits at the top of its range, 73 mV under VDD, and RFOUT is 128 mV under its set point (doc/failures/34-rfout-servo-headroom.md). The supply current rises from 8.97 to 10.18 mA at tt, against 11 mA.
 
 | Figure (extracted, `signoff run signoff/jarnic.toml` before and after this change) | Before | After |
 | --- | --- | --- |
