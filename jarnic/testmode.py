@@ -201,6 +201,36 @@ def table(rows: list[Budget]) -> str:
     return "\n".join(lines)
 
 
+SAMPLE_NAME = re.compile(r"_sample_(\d+)$")
+
+
+def sample_table(runs: list[Run]) -> str:
+    """Markdown table of the row's figure over the mismatch samples, one line a level."""
+    levels: dict[float, list[tuple[int, float]]] = {}
+    for run in runs:
+        match = SAMPLE_NAME.search(run.folder.name)
+        if not match:
+            continue
+        levels.setdefault(run.pin_dbm, []).append((int(match.group(1)), run.figures["gain_err_db"]))
+    if not levels:
+        raise MeasurementError("no run folder of a mismatch sample")
+
+    lines = [
+        "| Pin | Samples | Mean | Sigma | Worst | Worst sample |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for pin_dbm in sorted(levels):
+        samples = sorted(levels[pin_dbm])
+        values = [value for _, value in samples]
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
+        number, worst_value = max(samples, key=lambda sample: sample[1])
+        lines.append(
+            f"| {pin_dbm:g} dBm | {len(values)} | {mean:.3f} dB | {sigma:.3f} dB | {worst_value:.3f} dB | {number} |"
+        )
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m jarnic.testmode",
@@ -208,7 +238,16 @@ def main(argv: list[str] | None = None) -> int:
     )
     parser.add_argument("out", help="output folder of signoff sim with the testmode runs")
     parser.add_argument("--nominal", action="store_true", help="against the typical design constant, not the calibration")
+    parser.add_argument("--samples", action="store_true", help="the row's figure over mismatch samples, not the terms")
     args = parser.parse_args(argv)
+
+    if args.samples:
+        try:
+            print(sample_table(find_runs(args.out)))
+        except MeasurementError as error:
+            print(f"jarnic.testmode: error: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         rows = budgets(find_runs(args.out), nominal=args.nominal)

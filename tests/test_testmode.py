@@ -3,7 +3,7 @@ import math
 import pytest
 
 from jarnic.errors import MeasurementError
-from jarnic.testmode import budgets, find_runs, read_figures, table, worst
+from jarnic.testmode import budgets, find_runs, read_figures, sample_table, table, worst
 
 NETLIST = "* The cells of bench testmode\n* jarnic_core, extracted by the project\n"
 
@@ -163,3 +163,21 @@ def test_table_has_a_line_a_run(tmp_path):
     write_run(tmp_path / "a", **run_figures(-40, 0.30, -0.50, -0.45, -0.10, -0.02))
     text = table(budgets(find_runs(tmp_path)))
     assert text.splitlines()[2].startswith("| tt | -40 dBm | +0.300 | -0.500 | -0.450 | +0.000 | -0.020 | -0.100 | -0.320 | 0.320 |")
+
+
+def test_sample_table_gives_the_worst_sample_of_each_level(tmp_path):
+    for number, error in ((1, 0.2), (2, 0.6), (3, 0.4)):
+        for pin_dbm, scale in ((-40.0, 1.0), (-30.0, 0.5)):
+            folder = write_run(tmp_path, **run_figures(pin_dbm, error * scale, 0, 0, 0, 0))
+            folder.rename(folder.with_name(f"{folder.name}_sample_{number}"))
+    write_run(tmp_path, **run_figures(-40.0, 1.5, 0, 0, 0, 0))
+    text = sample_table(find_runs(tmp_path))
+
+    assert "| -40 dBm | 3 | 0.400 dB | 0.200 dB | 0.600 dB | 2 |" in text
+    assert "| -30 dBm | 3 | 0.200 dB | 0.100 dB | 0.300 dB | 2 |" in text
+
+
+def test_sample_table_without_samples_fails(tmp_path):
+    write_run(tmp_path, **run_figures(-40.0, 0.1, 0, 0, 0, 0))
+    with pytest.raises(MeasurementError, match="no run folder of a mismatch sample"):
+        sample_table(find_runs(tmp_path))
