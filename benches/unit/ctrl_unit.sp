@@ -1,7 +1,7 @@
 * jarnic_ctrl unit bench: static decode of PD and TSEL, supply current per state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/jarnic_ctrl.spice
+.include build/jarnic_ctrl.spice
 .options num_threads=1
 .param vsup=1.8
 .temp 27
