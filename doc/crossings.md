@@ -209,9 +209,25 @@ Figures are from jarnic_ctrl in kit standard cells (benches/unit/ctrl_unit.sp). 
 
 The decode holds at every crossing. With PD high and TSEL at mid-rail the input gates draw up to 74 uA at ff and 1.98 V. This is a floating-pin case with no row, and it goes away when the pins are driven to a rail.
 
+## The intercept at the cold crossings
+
+The intercept is least where M3's overdrive is least, and the constant-gm bias scales every overdrive as 1/(mu Cox R). So the cold crossings, where the mobility is highest, are where the model's row iip3 could fail. `make crossing-iip3` runs the model bench (the Verilog-A model fitted at the corner, beside the whole IP's own two-tone) at the six cold crossings, on the extracted core. The figures below come from the target's command, `signoff sim crossings/jarnic_crossings.toml model --corner C --samples 0`, at each corner in the tree of commit 9b484ee.
+
+| Crossing | Model IIP3 | Transistor IIP3 | Model gain less transistor gain | Supply current (ac bench of make crossings above, same circuits) |
+| --- | --- | --- | --- | --- |
+| ss_cold_1v98 | -9.21 dBm | -9.18 dBm | -0.055 dB | 7.27 mA |
+| ss_cold_rlow | -5.86 dBm | -5.85 dBm | -0.044 dB | 10.08 mA |
+| ff_cold_rhigh | -10.48 dBm | -10.48 dBm | -0.057 dB | 7.27 mA |
+| ff_cold_rhigh_1v62 | -9.04 dBm | -9.03 dBm | -0.058 dB | 6.85 mA |
+| sf_cold | -7.21 dBm | -7.19 dBm | -0.058 dB | 8.07 mA |
+| fs_cold | -7.80 dBm | -7.78 dBm | -0.047 dB | 8.19 mA |
+
+The locked corners read -8.49 dBm at ss_cold (high resistors) and -7.78 dBm at ff_cold (low resistors) in the CI run. Fast transistors with high resistors at 1.98 V and -40 C miss the specification's -10 dBm by 0.48 dB. High resistors cut the bias currents by a third there (7.27 against 10.64 mA at ff_cold), and M3's overdrive with them. The model follows the transistors within 0.03 dB at every crossing, so the miss is the circuit's. The attempts to recover it are in doc/failures/38-intercept-fast-cold.md, and the crossing stands in signoff/pending as crossing_iip3_fast_cold.
+
 ## Open
 
 | Crossing | Row | Figure | Limit | State |
 | --- | --- | --- | --- | --- |
 | ff_hot_rhigh_1v62 | s11_band | -8.74 dB, extracted | -9 dB or less | open, listed as crossing_s11_fast in signoff/pending |
+| ff_cold_rhigh | iip3 | -10.48 dBm, model on the extracted core | -10 dBm or more | open, listed as crossing_iip3_fast_cold in signoff/pending |
 | every hot and cold crossing | detector constant share of the testmode budget | up to 2.05 dB from tt, schematic | 1.0 dB at 27 C | no row away from 27 C, listed |
