@@ -253,7 +253,13 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        diag). VGS3 is 0.98 V there, because M3's body is on VSS and not on RFOUT as DR2 and DR11
        had it; the body tie costs 72 mV of the 128 mV (schematic).
      - serious
-     - See below.
+     - Not mended in this release. At ss_hot_rlow VB3 would have to sit 60 mV above VDD (with the
+       body on RFOUT, at VDD), so no output stage of the OTA can reach it, and with RFOUT at its set
+       point the bleed would keep 26 mV over saturation. Three attempts (M3's body on RFOUT, a wider
+       OTA output mirror, a larger bleed share) are in doc/failures/37-rfout-servo-range.md; the
+       first and third cost the intercept at ss_cold, and none regulates at ss_hot_rlow. Every row
+       holds there in 20 samples. DR2 and DR11 now say where M3's body is. Listed as
+       rfout_servo_range in signoff/pending.
      - Bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every
        corner (0.3).
    * - RV14
