@@ -46,7 +46,7 @@ model/jarnic_lna.va models the LNA from RFIN to RFOUT as a two-port with input c
 
 jarnic_ctrl is written in SystemVerilog (rtl/jarnic_ctrl.sv). `make netlists` synthesises it with Yosys to sky130_fd_sc_hd cells on the typical Liberty (rtl/synth.tcl) and types the gate netlist out as build/jarnic_ctrl.spice (rtl/verilog_to_spice.py), which every bench of the whole IP simulates at transistor level. PD is ANDed into every select, so a high PD holds the selects and EN low even while a TSEL pin floats. The `logic` bench (tb/run_logic.py) runs two Icarus testbenches on the RTL and on the gate netlist with the kit's Verilog models. The first checks every input vector and PD rising and falling under each TSEL code. The second holds PD high from start-up while TSEL is undriven, x or z, and counts unknown outputs.
 
-flow/run_flow.py places and routes that same gate netlist with the stock OpenROAD flow on sky130hd, with CORNERS = slow fast, then times the routed block with its parasitics at ss_100C_1v60 (the kit has no 125 C library) and at ff_n40C_1v95, one library at a time, with a 5 % derate. PD and TSEL are static pins, set by the tester or the system's power control and then held for microseconds while the bias starts and the test bus settles. So we time the decode against a virtual clock of 10 ns with 2 ns of input and 2 ns of output delay, 1 ns input edges and 50 fF on each output. Every path must then settle within 6 ns at the slow corner, about a thousand times inside the test procedure's 4 us waits, while a bad mapping or placement still shows as negative slack.
+flow/run_flow.py places and routes that same gate netlist with the stock OpenROAD flow on sky130hd, with CORNERS = slow fast, then times the routed block with its parasitics at ss_100C_1v60 (the kit has no 125 C library) and at ff_n40C_1v95, one library at a time, with a 5 % derate. PD and TSEL are static pins, set by the tester or the system's power control and then held for microseconds while the bias starts and the test bus settles. So we time the decode against a virtual clock of 10 ns with 2 ns of input and 2 ns of output delay, 1 ns input edges and 50 fF on each output. Every path must then settle within 6 ns at the slow corner, a thousand times inside the test procedure's 6 us waits, while a bad mapping or placement still shows as negative slack.
 
 ## Test mode
 

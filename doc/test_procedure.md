@@ -27,15 +27,17 @@ The detector and its dummy are powered only in the detector and dummy modes.
 
 ## Steps
 
-The waits below are those of the testmode bench (benches/testmode.sp), which runs this procedure on the whole IP. Each reading is taken 4 us or more after the last change of TSEL or of the tone, because the test bus and the detector's output resistance charge the tester's 10.5 pF to within 0.1 mV in about 4.5 us at the slowest corner. Averaging the meter over the last 0.3 us of each wait is what the bench does.
+The waits below are those of the testmode bench (benches/testmode.sp), which runs this procedure on the whole IP. A newly selected output falls by about 70 mV into the tester's load, and it takes 6 us to come within 0.04 mV of its final value (doc/failures/39-testmode-settling.md). So each reading after a change of TSEL is taken 6 us after the change, and the procedure changes TSEL only twice. The bench averages the meter over the last 0.3 us of each wait.
 
-1. Apply VDD with PD = 0 and TSEL = 10, RF off. Wait 12 us for the bias and the servos to settle (the start-up and latch rows show settling well within that).
-2. Read DUM_off on TEST.
-3. Set TSEL = 01. Wait 4 us and read DET_off.
-4. Turn the tone on at the test level P. Wait 4 us and read DET_on.
-5. Set TSEL = 10. Wait 4 us and read DUM_on.
-6. Repeat steps 2 to 5 at the second level.
+1. Apply VDD with PD = 0 and TSEL = 01, RF off. Wait 12 us for the bias and the servos to settle (the start-up and wake-up rows show settling within that).
+2. Read DET_off on TEST.
+3. Set TSEL = 10. Wait 6 us and read DUM_off.
+4. Turn the tone on at the test level P. Wait 2 us and read DUM_on. DUM takes no RF, so it needs only the time in which the tone starts.
+5. Set TSEL = 01. Wait 6 us and read DET_on.
+6. Turn the tone off and repeat steps 2 to 5 at the second level, after 6 us in DET with RF off.
 7. Optionally, set TSEL = 11 and read VREP on TEST. It lies within 15 mV of the DC level on RFIN (the vrep_on_test row), 0.83 to 0.91 V over the corners, and flags a bias fault without RF.
+
+The readings must be taken with the same waits as the calibration, because the tail of each settling belongs to the constant k.
 
 ## Formula
 
