@@ -21,11 +21,13 @@ PD, TSEL1 and TSEL0 are static pins. The control logic that decodes them is synt
 
 | PD | TSEL | Mode | Supply current | TEST |
 | --- | --- | --- | --- | --- |
-| 1 | xx | power-down | leakage | high impedance |
+| 1 | xx | power-down | 8.5 nA at tt, 27 C; 334 nA at ss, 1.62 V, 125 C | high impedance |
 | 0 | 00 | normal | 10.2 mA at tt, 1.8 V, 27 C | high impedance |
 | 0 | 01 | detector | normal plus the detector | DET |
 | 0 | 10 | dummy | normal plus the detector | DUM |
 | 0 | 11 | replica | normal | VREP |
+
+The supply currents come from the supply bench (benches/supply.sp) on the extracted core, in normal mode 20 us after the supply ramps and in power-down from the start: at tt in the CI run named under the table, and at ss_hot by `signoff sim signoff/jarnic.toml supply --corner ss_hot` on commit e4f0e13. In normal mode the detector's bias still draws about 15 uA through its diode, which the normal-mode figure includes. The LNA wakes within 11 us of PD falling (row wake_up).
 
 ## Electrical characteristics
 
