@@ -30,7 +30,40 @@ This is release 0.3. It adds a Verilog-A model of the LNA fitted from block runs
 
 ## Results
 
-RESULTS_TABLE
+The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 9952df9 on this machine, with nothing else running, read from that run's spec/values.csv; it ended in SIGNOFF PASS for jarnic and jarnic_core. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus and the control logic are schematics, so "extracted core" below means the whole IP on that netlist. "Model" is the Verilog-A model fitted at the corner from block runs of the extracted core. The worst corner is the worst of the five locked corners, ss_hot_rlow, the temperature sweeps and, where the row has them, 20 mismatch samples. doc/datasheet.md has every row at every corner.
+
+| Row | Figure | Typical | Worst | Limit | From |
+| --- | --- | --- | --- | --- | --- |
+| gain_band | gain from RFIN, least over 0.3 to 0.96 GHz | 17.95 dB | 17.12 dB (ss_hot) | 14 dB or more | extracted core |
+| gain_900 | gain at 900 MHz, -40, 27 and 125 C | 17.97 dB | 17.36 dB (ss_cold, 125 C) | 14 dB or more | extracted core |
+| gain_900_ceiling | the same, greatest | 18.12 dB | 18.22 dB (ff_hot, -40 C) | 60 dB or less | extracted core |
+| function_tt, function | gain at 900 MHz from power-up, -30 dBm in | 18.07 dB | 17.23 dB (ss_hot) | 14 dB or more | extracted core |
+| s11_band | S11, greatest over the band, 0.5 pF pad | -11.70 dB | -9.75 dB (ss_hot) | -9 dB or less | extracted core |
+| nf_900 | NF at 900 MHz | 3.12 dB | 4.33 dB (ss_hot) | 4.5 dB or less | extracted core |
+| nf_mismatch | NF at 900 MHz in 20 samples | 3.19 dB (tt) | 4.39 dB (ss_hot, own row at every corner) | 4.5 dB or less | extracted core |
+| gain_mismatch | band gain in 20 samples | 17.68 dB (tt) | 16.82 dB (ss_cold, own row at every corner) | 14 dB or more | extracted core |
+| iip3 | input intercept, two tones at 900 and 910 MHz | -5.42 dBm | -8.49 dBm (ss_cold) | -10 dBm or more | model |
+| iip3_transistors | the same, whole IP (own row) | -5.42 dBm | -8.46 dBm (ss_cold) | -10 dBm or more | extracted core |
+| iip3_model_agreement | model against transistors (own row) | 0.007 dB | 0.044 dB (ff_hot) | 1 dB or less | model |
+| model_gain | the model's gain at 900 MHz against the whole IP's | 0.052 dB | 0.055 dB (ss_cold) | 0.5 dB or less | model |
+| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 1.04 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
+| testmode_crossing | the same at ss_hot_rlow (own row) | | 1.29 dB (-30 dBm) | 2 dB or less | extracted core |
+| idd | supply current, normal mode | 10.18 mA | | 11 mA or less at tt | extracted core |
+| rollett_k | Rollett K, least from 10 MHz to 10 GHz | 2.31 | 2.13 (ff_cold) | 1 or more | extracted core |
+| rollett_delta | abs(Delta), greatest | 0.86 | 0.88 (ss_hot) | 1 or less | extracted core |
+| servo_pm | X servo phase margin | 68.4 deg | 64.8 deg (ss_cold), 63.5 deg in 20 samples | 45 deg or more | extracted core |
+| rfout_servo_pm | RFOUT servo phase margin (own row) | 88.8 deg | 88.4 deg (ss_cold), 88.4 deg in 20 samples | 45 deg or more, not at ss_hot_rlow | extracted core |
+| startup | iref 20 us after PD releases the dead state | 1.000 | 1.000 (every corner and sample) | 0.95 or more | extracted core |
+| wake_up | PD falling to RFOUT and X within 10 mV (own row) | 10.7 us | 12.4 us (ss_cold, 20 samples) | 20 us or less | extracted core |
+| logic_bench | failures of the decode, every vector and PD edge | 0 | | 0 | RTL and gate netlist |
+| logic_reset | unknown outputs with PD high and TSEL floating | 0 | | 0 | RTL and gate netlist |
+| flow_slack_slow | slack at ss_100C_1v60, 5 % derate | 3.17 ns | | 0 ns or more | routed jarnic_ctrl |
+| flow_slack_fast | slack at ff_n40C_1v95, 5 % derate | 4.50 ns | | 0 ns or more | routed jarnic_ctrl |
+| flow_violations | routing violations | 0 | | 0 | routed jarnic_ctrl |
+| nf_900_stretch | NF at 900 MHz, stretch | 3.12 dB | | 3 dB (missed, gates nothing) | extracted core |
+| s11_band_stretch | S11 over the band, stretch | -11.70 dB | | -12 dB (missed, gates nothing) | extracted core |
+
+The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread and the cancellation residual in samples, the start-up from the old latched state) are met too, and the datasheet lists them. The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone at tt (8.48 dB at node X), which is the noise cancellation at work. The intercept is extrapolated only where the IM3 slope is 3: the benches refuse a slope outside 3 +/- 0.3, and at tt it was 3.009 on the whole IP and 3.007 on the core alone. The four planted faults are caught: startup_removed fails spec:startup, rfout_sense_short fails spec:iip3, logic_det_dum_swapped fails spec:logic_bench, and layout_gates_swapped fails LVS in signoff/jarnic_core.toml.
 
 ## How the core holds its levels
 
@@ -50,7 +83,7 @@ flow/run_flow.py places and routes that same gate netlist with the stock OpenROA
 
 ## Test mode
 
-The tester reads DUM and DET on TEST with the tone off and on, and takes the gain as G = sqrt(dV / k) / A (doc/test_procedure.md). The calibration constant k = 15.769 /V in benches/calibration.sp was written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm, on commit 367eea4 with the whole IP on the extracted core. doc/testmode_budget.md splits the error into its terms at each corner.
+The tester reads DUM and DET on TEST with the tone off and on, and takes the gain as G = sqrt(dV / k) / A (doc/test_procedure.md). The first reading waits 20 us after power-up, the wake_up limit. The calibration constant k = 16.426 /V in benches/calibration.sp was written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm, on commit 73f695c with the whole IP on the extracted core. doc/testmode_budget.md splits the error into its terms at each corner.
 
 TESTMODE_MISMATCH
 
@@ -60,7 +93,7 @@ TESTMODE_MISMATCH
 
 ## Run time
 
-RUN_TIME
+The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded. Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, and testmode 379 s at -40 dBm and 515 s at -30 dBm (up to 531 s at ss_cold, so 28 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
 
 ## Layout
 

@@ -27,12 +27,12 @@ The detector and its dummy are powered only in the detector and dummy modes.
 
 ## Steps
 
-The waits below are those of the testmode bench (benches/testmode.sp), which runs this procedure on the whole IP. A newly selected output falls by about 70 mV into the tester's load, and it takes 6 us to come within 0.04 mV of its final value (doc/failures/39-testmode-settling.md). So each reading after a change of TSEL is taken 6 us after the change, and the procedure changes TSEL only twice. The bench averages the meter over the last 0.3 us of each wait.
+The waits below are those of the testmode bench (benches/testmode.sp), which runs this procedure on the whole IP. The first reading waits 20 us after the supply, the limit of the wake_up row, because at ss_cold the chain is still settling 12 us after the supply (doc/failures/40-testmode-first-reading.md). A newly selected output falls by about 70 mV into the tester's load, and it takes 6 us to come within 0.04 mV of its final value (doc/failures/39-testmode-settling.md). So each reading after a change of TSEL is taken 6 us after the change, and the procedure changes TSEL only twice. The bench averages the meter over the last 0.3 us of each wait.
 
-1. Apply VDD with PD = 0 and TSEL = 01, RF off. Wait 12 us for the bias and the servos to settle (the start-up and wake-up rows show settling within that).
+1. Apply VDD with PD = 0 and TSEL = 01, RF off. Wait 20 us for the bias and the servos to settle (the wake_up row holds the LNA within 20 us of PD falling).
 2. Read DET_off on TEST.
 3. Set TSEL = 10. Wait 6 us and read DUM_off.
-4. Turn the tone on at the test level P. Wait 2 us and read DUM_on. DUM takes no RF, so it needs only the time in which the tone starts.
+4. Turn the tone on at the test level P. Wait 2 us and read DUM_on. DUM takes no RF, but the tone moves it by -0.3 to -0.8 mV through the bias that it shares with DET, and 2 us brings DUM within 0.06 mV of that shift, which DET carries too.
 5. Set TSEL = 01. Wait 6 us and read DET_on.
 6. Turn the tone off and repeat steps 2 to 5 at the second level, after 6 us in DET with RF off.
 7. Optionally, set TSEL = 11 and read VREP on TEST. It lies within 15 mV of the DC level on RFIN (the vrep_on_test row), 0.83 to 0.91 V over the corners, and flags a bias fault without RF.
@@ -51,13 +51,13 @@ and the gain from RFIN to RFOUT follows as
 
 where A is the pin amplitude of a matched source at available power P. dV must come out positive, because the tone pulls DET down. A negative dV shows DET and DUM swapped on the bus, and fails the part. In decibels, G_dB = 20 log10(G). The calibration constant is
 
-    k = 15.769 /V
+    k = 16.426 /V
 
-from benches/calibration.sp, written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm on commit 367eea4, with the whole IP on the extracted core. A tester that has its own golden parts can take k again in the same way, from one part at -35 dBm against a gain measured on a network analyser.
+from benches/calibration.sp, written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm on commit 73f695c, with the whole IP on the extracted core. A tester that has its own golden parts can take k again in the same way, from one part at -35 dBm against a gain measured on a network analyser.
 
 ## Example
 
-At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 6ffe412 read DUM_off 1.129709 V, DET_off 1.129378 V, DET_on 1.119085 V and DUM_on 1.129290 V. So dV = 9.874 mV and G = sqrt(9.874e-3 / 15.769) / 3.162e-3 = 7.913, or 17.97 dB, against the .ac gain of 18.12 dB. The change at -40 dBm is about 10 mV, so the 0.1 mV resolution of the meter costs at most 0.2 dB over the four readings.
+At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 9952df9 read DET_off 1.129671 V, DUM_off 1.129628 V, DUM_on 1.129677 V and DET_on 1.118935 V. So dV = 10.785 mV and G = sqrt(10.785e-3 / 16.426) / 3.162e-3 = 8.103, or 18.17 dB, against the .ac gain of 18.12 dB. The change at -40 dBm is about 11 mV, so the 0.1 mV resolution of the meter costs at most 0.16 dB over the four readings.
 
 ## Pass band
 
@@ -65,20 +65,23 @@ A part passes when G_dB lies between 16.0 and 20.2 dB at both levels. The low li
 
 ## Error budget
 
-The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 27 C, at both levels. doc/testmode_budget.md splits the error into its terms. In the CI run of 6ffe412, with the whole IP on the extracted core and the calibration above, the row read:
+The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 27 C, at both levels, and the project's testmode_crossing row at ss_hot_rlow. doc/testmode_budget.md splits the error into its terms. In the CI run of 9952df9, with the whole IP on the extracted core and the calibration above, the rows read:
 
 | Corner | -40 dBm | -30 dBm |
 | --- | --- | --- |
-| tt | 0.15 dB | 0.04 dB |
-| ss_cold | 0.36 dB | 0.71 dB |
-| ff_hot | 0.99 dB | 0.92 dB |
+| tt | 0.05 dB | 0.11 dB |
+| ss_cold | 0.93 dB | 0.74 dB |
+| ff_hot | 0.94 dB | 1.04 dB |
+| ss_hot_rlow | 1.16 dB | 1.29 dB |
 
 | Term | Budget of the architecture | Seen against tt |
 | --- | --- | --- |
 | input match | ±0.6 dB | -0.52 dB (ff_hot) to +0.59 dB (ss_cold) |
-| detector constant k | ±1.0 dB | -0.32 dB (ff_hot) |
-| square law, -40 to -30 dBm | ±0.2 dB | +0.35 dB (ss_cold) |
+| detector constant k | ±1.0 dB | -0.92 dB (ss_hot_rlow) to +0.28 dB (ss_cold) |
+| square law, -40 to -30 dBm | ±0.2 dB | -0.12 to -0.19 dB |
 | readings, 0.1 mV each | ±0.2 dB | not simulated (the bench reads exact averages) |
-| test bus | | under 0.01 dB at 27 C |
+| test bus | | under 0.02 dB at 27 C |
 
-The square-law term runs over its share at ss_cold, while the others stay under theirs, and the worst total is 0.99 dB.
+Every term stays inside its share, and the worst total of the locked corners is 1.04 dB at ff_hot, -30 dBm.
+
+TESTMODE_MISMATCH_DOC
