@@ -59,7 +59,7 @@ It also prints every parameter. One run takes about 90 s of CPU time at any corn
 
 ## Results
 
-Every figure below is from the model fitted on the extracted core and run beside the whole IP with the extracted core, by `taskset -c 4,5 signoff sim signoff/jarnic.toml model --corner C --samples 0 --out /tmp/model/C`.
+Every figure below is from the model fitted on the extracted core and run beside the whole IP with the extracted core, in the `signoff run signoff/jarnic.toml` of the CI run of 9952df9 (its run folders spec/model/C, command.log). The same bench alone is `signoff sim signoff/jarnic.toml model --corner C --samples 0`, and an earlier run of it on the same core, outside CI, gave the same figures to the digits shown.
 
 | Corner | Model gain | Transistor gain | gain_err_db | Model IIP3 | Transistor IIP3 | iip3_err_db | NF model | NF transistors |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
