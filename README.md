@@ -85,7 +85,14 @@ flow/run_flow.py places and routes that same gate netlist with the stock OpenROA
 
 The tester reads DUM and DET on TEST with the tone off and on, and takes the gain as G = sqrt(dV / k) / A (doc/test_procedure.md). The first reading waits 20 us after power-up, the wake_up limit. The calibration constant k = 16.426 /V in benches/calibration.sp was written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm, on commit 73f695c with the whole IP on the extracted core. doc/testmode_budget.md splits the error into its terms at each corner.
 
-TESTMODE_MISMATCH
+`make testmode-mismatch JOBS=8` ran the testmode bench in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core and k = 16.426 /V. It is outside CI because one run takes 6 to 9 minutes (40 runs). The worst sample reads 0.230 dB from the .ac gain (sample 19, -30 dBm) against the 2 dB limit, and the worst at -40 dBm is 0.166 dB (sample 4):
+
+| Pin | Samples | Mean | Sigma | Worst | Worst sample |
+| --- | --- | --- | --- | --- | --- |
+| -40 dBm | 20 | 0.059 dB | 0.037 dB | 0.166 dB | 4 |
+| -30 dBm | 20 | 0.117 dB | 0.055 dB | 0.230 dB | 19 |
+
+Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV over the samples, and the difference of the four readings takes it out. doc/test_procedure.md has the same table.
 
 ## Crossings
 

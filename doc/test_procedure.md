@@ -84,4 +84,13 @@ The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 
 
 Every term stays inside its share, and the worst total of the locked corners is 1.04 dB at ff_hot, -30 dBm.
 
-TESTMODE_MISMATCH_DOC
+## Mismatch
+
+`make testmode-mismatch JOBS=8` ran this procedure in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core and the calibration above (`signoff sim signoff/jarnic.toml testmode --corner tt --samples 20 --at temp=27 --at pin_dbm=-40,-30 -j 8`, then `python3 -m jarnic.testmode build/testmode_mismatch --samples`). The gain error against each sample's own .ac gain was:
+
+| Pin | Samples | Mean | Sigma | Worst | Worst sample |
+| --- | --- | --- | --- | --- | --- |
+| -40 dBm | 20 | 0.059 dB | 0.037 dB | 0.166 dB | 4 |
+| -30 dBm | 20 | 0.117 dB | 0.055 dB | 0.230 dB | 19 |
+
+The pair's offset, DET_off minus DUM_off, ran from -63.7 to +58.4 mV over the samples, and the readings took it out: no sample reads more than 0.23 dB off. The .ac gain itself spreads with a sigma of 0.145 dB over the samples and the test-mode gain with 0.134 dB, so the test follows the part rather than the typical gain. Only tt was sampled; the corners' rows above hold at nominal only.
