@@ -69,7 +69,7 @@ The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread a
 
 M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares 3/4 of RFOUT with VREF and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt, so they interleave in one row and gm2/gm3 tracks over process.
 
-At the slow hot corners the RFOUT servo runs out of range. M3's body sits on VSS, so VGS3 carries the body effect, and at ss, 1.62 V, 125 C its gate would need more than VDD. There VB3 rests at the top of the OTA's swing, and RFOUT is set by M3's VGS rather than by the loop: 30 mV under its set point at ss_hot and 128 mV under it at ss_hot_rlow, where M2's cascode keeps 0.109 V over saturation. Every row holds there, in 20 mismatch samples too. The bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every corner, and doc/failures/34-rfout-servo-headroom.md and doc/failures/37-rfout-servo-range.md have the figures and the attempts to restore the range.
+At the slow hot corners the RFOUT servo runs out of range. M3's body sits on VSS, so VGS3 carries the body effect, and at ss, 1.62 V, 125 C its gate would need more than VDD. There VB3 rests at the top of the OTA's swing, and RFOUT is set by M3's VGS rather than by the loop. On the extracted core, RFOUT sits 30 mV under 4/3 VREF at ss_hot (bench servo_rfout in the CI run of 9952df9) and 128 mV under it at ss_hot_rlow (the same bench alone, doc/failures/34). On the schematic at ss_hot_rlow, M2's cascode keeps 0.109 V over saturation (doc/failures/37). Every row holds there, in 20 mismatch samples too (CI run of 9952df9, extracted core). The bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every corner, and doc/failures/34-rfout-servo-headroom.md and doc/failures/37-rfout-servo-range.md have the figures and the attempts to restore the range.
 
 ## The Verilog-A model
 
@@ -96,11 +96,11 @@ Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV 
 
 ## Crossings
 
-`make crossings` ran the core and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors against -10 dBm (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
+`make crossings` ran the core and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB (extracted core, `make crossings` in the tree of 37957da) after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors, both on the extracted core, against -10 dBm (`make crossing-iip3` in the tree of 9b484ee) (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
 
 ## Run time
 
-The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, and testmode 379 s at -40 dBm and 515 s at -30 dBm (up to 531 s at ss_cold, so 28 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
+The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (up to 531 s at ss_cold, so 28 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
 
 ## Layout
 

@@ -222,7 +222,7 @@ The intercept is least where M3's overdrive is least, and the constant-gm bias s
 | sf_cold | -7.21 dBm | -7.19 dBm | -0.058 dB | 8.07 mA |
 | fs_cold | -7.80 dBm | -7.78 dBm | -0.047 dB | 8.19 mA |
 
-The locked corners read -8.49 dBm at ss_cold (high resistors) and -7.78 dBm at ff_cold (low resistors) in the CI run. Fast transistors with high resistors at 1.98 V and -40 C miss the specification's -10 dBm by 0.48 dB. High resistors cut the bias currents by a third there (7.27 against 10.64 mA at ff_cold), and M3's overdrive with them. The model follows the transistors within 0.03 dB at every crossing, so the miss is the circuit's. The attempts to recover it are in doc/failures/38-intercept-fast-cold.md, and the crossing stands in signoff/pending as crossing_iip3_fast_cold.
+The locked corners read -8.49 dBm at ss_cold (high resistors) and -7.78 dBm at ff_cold (low resistors) in the CI run of 9952df9 (model on the extracted core). Fast transistors with high resistors at 1.98 V and -40 C miss the specification's -10 dBm by 0.48 dB. High resistors cut the bias currents by a third there (7.27 against 10.64 mA at ff_cold), and M3's overdrive with them. The model follows the transistors within 0.03 dB at every crossing, so the miss is the circuit's. The attempts to recover it are in doc/failures/38-intercept-fast-cold.md, and the crossing stands in signoff/pending as crossing_iip3_fast_cold.
 
 ## Open
 

@@ -9,7 +9,7 @@ The matching stage is a common-source transistor with resistive shunt feedback. 
 | Pin | Direction | Function |
 | --- | --- | --- |
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| RFIN | input | RF input through an off-chip 100 pF DC block; sits at the M1 gate bias (0.83 to 0.91 V) |
+| RFIN | input | RF input through an off-chip 100 pF DC block; sits at the M1 gate bias (0.83 to 0.91 V, startup bench in the CI run of 9952df9, extracted core) |
 | RFOUT | output | RF output to the on-chip mixer input, 150 fF |
 | TEST | output | test bus: DET, DUM or VREP, high impedance otherwise |
 | PD | input | power-down, active high, overrides TSEL |
@@ -27,7 +27,7 @@ PD, TSEL1 and TSEL0 are static pins. The control logic that decodes them is synt
 | 0 | 10 | dummy | normal plus the detector | DUM |
 | 0 | 11 | replica | normal | VREP |
 
-The supply currents come from the supply bench (benches/supply.sp) on the extracted core, in normal mode 20 us after the supply ramps and in power-down from the start: at tt in the CI run that the electrical table names, and at ss_hot by `signoff sim signoff/jarnic.toml supply --corner ss_hot` on commit e4f0e13. In normal mode the detector's bias still draws about 15 uA through its diode, which the normal-mode figure includes. The LNA wakes within 12.4 us of PD falling over the corners and 20 mismatch samples (row wake_up, worst at ss_cold).
+The supply currents come from the supply bench (benches/supply.sp) on the extracted core, in normal mode 20 us after the supply ramps and in power-down from the start: at tt in the CI run that the electrical table names, and at ss_hot by `signoff sim signoff/jarnic.toml supply --corner ss_hot` on commit e4f0e13. The LNA wakes within 12.4 us of PD falling over the corners and 20 mismatch samples (row wake_up, worst at ss_cold, in the CI run of 9952df9, extracted core).
 
 ## Electrical characteristics
 

@@ -32,10 +32,10 @@ The waits below are those of the testmode bench (benches/testmode.sp), which run
 1. Apply VDD with PD = 0 and TSEL = 01, RF off. Wait 20 us for the bias and the servos to settle (the wake_up row holds the LNA within 20 us of PD falling).
 2. Read DET_off on TEST.
 3. Set TSEL = 10. Wait 6 us and read DUM_off.
-4. Turn the tone on at the test level P. Wait 2 us and read DUM_on. DUM takes no RF, but the tone moves it by -0.3 to -0.8 mV through the bias that it shares with DET, and 2 us brings DUM within 0.06 mV of that shift, which DET carries too.
+4. Turn the tone on at the test level P. Wait 2 us and read DUM_on. DUM takes no RF, but the tone moves it by -0.3 to -0.8 mV through the bias that it shares with DET, and 2 us brings DUM within 0.06 mV of that shift, which DET carries too (extended runs of the testmode deck at ss_cold and ss_hot_rlow, extracted core, doc/failures/40-testmode-first-reading.md).
 5. Set TSEL = 01. Wait 6 us and read DET_on.
 6. Turn the tone off and repeat steps 2 to 5 at the second level, after 6 us in DET with RF off.
-7. Optionally, set TSEL = 11 and read VREP on TEST. It lies within 15 mV of the DC level on RFIN (the vrep_on_test row), 0.83 to 0.91 V over the corners, and flags a bias fault without RF.
+7. Optionally, set TSEL = 11 and read VREP on TEST. It lies within 15 mV of the DC level on RFIN (the vrep_on_test row, 3.5 mV at worst), which is 0.83 to 0.91 V over the corners (startup bench in the CI run of 9952df9, extracted core), and flags a bias fault without RF.
 
 The readings must be taken with the same waits as the calibration, because the tail of each settling belongs to the constant k.
 
@@ -61,7 +61,7 @@ At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 9952df9 read 
 
 ## Pass band
 
-A part passes when G_dB lies between 16.0 and 20.2 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.22 dB at ff_hot and -40 C, plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
+A part passes when G_dB lies between 16.0 and 20.2 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.22 dB at ff_hot and -40 C (row gain_900_ceiling in the CI run of 9952df9, extracted core), plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
 
 ## Error budget
 
