@@ -100,7 +100,7 @@ Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV 
 
 ## Run time
 
-The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (up to 566 s at ff_hot, -30 dBm, with 8 runs sharing the 8 cores in the CI run of 2887d98, and 529 s of user CPU time for that run alone on one thread, so 30 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
+The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (the slowest, ff_hot at -30 dBm, took 529 s of user CPU time alone on one thread, and up to 615 s of wall time with 8 runs sharing the 8 cores in the CI run of fd2a65a, so 35 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
 
 ## Layout
 
