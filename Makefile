@@ -33,7 +33,7 @@ $(BUILD)/%.spice: cells/%.sch cells/%.sym | kit
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
-sim: netlists $(VENV)/.done
+sim: netlists extracted $(VENV)/.done
 	signoff sim signoff/jarnic.toml chain --corner tt
 
 test: $(VENV)/.done

@@ -132,7 +132,7 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice and jarnic.spice (the top); cells/gen_jarnic_lna.py and cells/gen_jarnic_bias.py type out jarnic_lna.sch and jarnic_bias.sch |
+| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice and jarnic.spice (the top) |
 | rtl/ | jarnic_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
 | tb/ | the Icarus testbenches of the control logic and their runner |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of jarnic_ctrl |
