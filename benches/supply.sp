@@ -1,25 +1,69 @@
-Jarnic supply bench: supply current in normal mode after start-up and in power-down, no RF
+Jarnic supply bench: supply current in normal mode and in power-down, entered from the supply ramp and from normal mode, with the static pins driven and open
 .include benches/env.sp
 
+* PD follows the supply ramp, falls at 40 us and rises again at 60 us
 vdd vdd 0 pwl 0 0 1u {vdd}
 vs src 0 dc 0
-vpd pd_drive 0 0
+vpd pd_drive 0 dc 0 pwl 0 0 1u {vdd} 40u {vdd} 40.001u 0 60u 0 60.001u {vdd}
 vtsel1 tsel1_drive 0 0
 vtsel0 tsel0_drive 0 0
 
 .control
-tran 10n 20u uic
-meas tran idd_a avg i(vdd) from=18u to=20u
+* pins driven: power-down from the ramp, normal mode, power-down from normal mode
+tran 20n 110u uic
+meas tran idd_pd_a avg i(vdd) from=38u to=40u
+meas tran idd_a avg i(vdd) from=58u to=60u
+meas tran idd_pd_normal_a avg i(vdd) from=108u to=110u
+meas tran rfout_v avg v(rfout) from=58u to=60u
 let idd_ma = -1000 * idd_a
-meas tran rfout_v avg v(rfout) from=18u to=20u
-print idd_ma
-
-* power-down from the start, PD at the supply
-let supply_v = v(vdd)[length(v(vdd)) - 1]
-alter vpd dc = $&supply_v
-tran 10n 20u uic
-meas tran idd_pd_a avg i(vdd) from=18u to=20u
 let idd_pd_na = -1e9 * idd_pd_a
-print idd_pd_na
+let idd_pd_normal_na = -1e9 * idd_pd_normal_a
+
+* Power-down entered from normal mode ends with the same devices on as from the ramp: the clamps
+* on VB3, NE, ISRV and SOUT, the bias block's dead-state switches and the PD pull-up with no drop
+* across it. They hold every node that carries current at a rail, so both entries leave the
+* off-state leakage of the same devices (8.4 nA at tt, 6.9 uA at ff_hot). The allowance is 10 % for
+* nodes that only leakage moves (the servo tails, the gates' inner nodes), which are within 1 % of
+* their settled current 50 us after PD at tt, and 0.5 nA for inner nodes that the PD edge kicks
+* below VSS and that recover by junction leakage alone (D2 and the replica drains at -0.13 V,
+* 0.18 nA in all at ss_cold). A charged VB3 would read about 1000 times over it.
+let allow_na = 0.1 * idd_pd_na + 0.5
+let pd_entry_error = abs(idd_pd_normal_na - idd_pd_na) / allow_na
+print idd_ma idd_pd_na idd_pd_normal_na pd_entry_error
+
+* TSEL open, modelled as 1 Gohm to mid-rail: the pull-downs must hold 00 in both modes
+let supply_v = v(vdd)[length(v(vdd)) - 1]
+let mid_v = supply_v / 2
+alter rtsel1 = 1e9
+alter rtsel0 = 1e9
+alter vtsel1 dc = $&mid_v
+alter vtsel0 dc = $&mid_v
+tran 20n 60u uic
+meas tran idd_tsel_open_pd_a avg i(vdd) from=38u to=40u
+meas tran idd_tsel_open_a avg i(vdd) from=58u to=60u
+meas tran test_tsel_open_v max v(test) from=50u to=60u
+let idd_tsel_open_pd_na = -1e9 * idd_tsel_open_pd_a
+let tsel_open_pd_error = abs(idd_tsel_open_pd_na - tran1.idd_pd_na) / tran1.allow_na
+let tsel_open_delta_ua = abs(-1e6 * idd_tsel_open_a - 1000 * tran1.idd_ma)
+let test_tsel_open_mv = 1000 * abs(test_tsel_open_v)
+print idd_tsel_open_pd_na tsel_open_pd_error tsel_open_delta_ua test_tsel_open_mv
+
+* every static pin open: the PD pull-up must hold power-down
+let mid_v = tran1.mid_v
+alter rpd = 1e9
+alter vpd dc = $&mid_v
+let pd_open_pwl = vector(2)
+let pd_open_pwl[1] = mid_v
+alter @vpd[pwl] = pd_open_pwl
+tran 20n 40u uic
+meas tran idd_open_a avg i(vdd) from=38u to=40u
+meas tran pd_open_v avg v(pd) from=38u to=40u
+
+* the pull-up also feeds the leak itself, (PD - VDD/2) / 1 Gohm, which is no fault of the part;
+* volts over 1 Gohm read directly in nA
+let leak_na = pd_open_v - tran2.mid_v
+let idd_open_na = -1e9 * idd_open_a
+let open_pd_error = abs(idd_open_na - leak_na - tran1.idd_pd_na) / tran1.allow_na
+print idd_open_na leak_na open_pd_error
 .endc
 .end

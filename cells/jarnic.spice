@@ -4,4 +4,5 @@ xctrl VDD VSS PD TSEL1 TSEL0 EN ENB DET_EN DET_ENB S_DET S_DETB S_DUM S_DUMB S_V
 xcore VDD VSS RFIN RFOUT EN ENB VREP IDET SERVO SERVO jarnic_core
 xdet VDD VSS RFOUT IDET DET_EN DET_ENB DET DUM jarnic_det
 xtbus VDD VSS DET DUM VREP S_DET S_DETB S_DUM S_DUMB S_VREP S_VREPB TEST jarnic_tbus
+xpins VDD VSS PD TSEL1 TSEL0 jarnic_pins
 .ends jarnic

@@ -21,6 +21,7 @@ T {gm3 near gm2/(1 + Rf/Rs); lvt like M2, so the two interleave and track} 1140 
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
 T {dominant pole of the RFOUT servo, about 5 pF} 1000 -350 0 0 0.2 0.2 {}
+T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp.} 1180 -230 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
 T {about 81 % of I2, so M3 carries 1.25 mA at tt; degeneration halves its noise current} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
@@ -55,6 +56,7 @@ C {devices/iopin.sym} 200 -960 3 0 {name=p14 lab=X}
 C {devices/iopin.sym} 700 -960 3 0 {name=p15 lab=G3}
 C {devices/iopin.sym} 120 -575 0 0 {name=p16 lab=D1}
 C {devices/iopin.sym} 720 -575 0 0 {name=p17 lab=D2}
+C {devices/iopin.sym} -1000 -570 0 1 {name=p18 lab=ENB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=ML L=0.35 W=168 nf=84 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=M1C L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=M1 L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -67,6 +69,21 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -900 0 0 {name=M3 L=0.15 W=36 nf=9 mult=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -900 3 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 -850 2 1 {name=R3 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MCB3 L=10 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MVB3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=l100 sig_type=std_logic lab=VB3}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l101 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPDNE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -330 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 -300 0 0 {name=l105 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1320 -270 0 1 {name=l106 sig_type=std_logic lab=NE}
+C {devices/lab_pin.sym} 1320 -300 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MPDSRV L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l109 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l110 sig_type=std_logic lab=ISRV}
+C {devices/lab_pin.sym} 1420 -300 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -850 0 0 {name=MB L=1 W=880 nf=440 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1340 -1010 0 0 {name=RDEG1 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1010 0 0 {name=RDEG2 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}

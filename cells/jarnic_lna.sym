@@ -45,6 +45,8 @@ B 5 -82.5 167.5 -77.5 172.5 {name=D1 dir=inout}
 L 7 -80 150 -80 170 {}
 B 5 -42.5 167.5 -37.5 172.5 {name=D2 dir=inout}
 L 7 -40 150 -40 170 {}
+B 5 147.5 117.5 152.5 122.5 {name=ENB dir=inout}
+L 7 130 120 150 120 {}
 T {@symname} -50 -10 0 0 0.3 0.3 {}
 T {@name} 135 -170 0 0 0.2 0.2 {}
 T {VDD} 5 -145 0 0 0.2 0.2 {}
@@ -64,3 +66,4 @@ T {X} 110 -87 0 0 0.2 0.2 {}
 T {G3} 105 -47 0 0 0.2 0.2 {}
 T {D1} -85 130 0 0 0.2 0.2 {}
 T {D2} -45 130 0 0 0.2 0.2 {}
+T {ENB} 100 113 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ set drawnlist {}
 set rfnets {RFIN RFOUT X G2 G3 XF}
 set backgates {VC1 VC2 VBP LG}
 read_netlist $root/build/jarnic_lna.spice lna \
-    {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG X G3 D1 D2}
+    {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG X G3 D1 D2 ENB}
 read_netlist $root/build/jarnic_bias.spice bias \
     {VDD VSS EN ENB RFIN G2 VC1 VC2 VBP VREF VREP ISRV IDET pbias core_gate core_b_source}
 
@@ -424,7 +424,7 @@ set plan {
 
     {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
-     {mos lna.MPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
+     {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
      {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}
      {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
 
