@@ -22,4 +22,4 @@ An NMOS on VB3 to VSS, gated by ENB (MVB3), brought the current down to the ramp
 
 ## Fix
 
-Two PMOS gated by EN pull NE and ISRV to VDD in power-down (MPDNE, MPDSRV), beside the old pull-up on SOUT (MPD). With all three, the same deck at tt reads 13.1 nA 5 us after PD, 8.72 nA after 20 us and 8.36 nA after 50 us, against 8.29 nA from the ramp at the same time. The supply bench now takes both entries, and row pd_entry holds the difference within 10 % of the ramp's current plus 0.5 nA (the derivation is in benches/supply.sp). The fault vb3_clamp_removed takes MVB3 out of the schematic and the layout. On a copy of commit 331a80f with that patch, the supply bench at tt read pd_entry_error = 6861 against at most 1. The startup bench now wakes the LNA a second time after 10 us of power-down entered from normal mode, and row wake_up takes the longer of the two wake-ups.
+Two PMOS gated by EN pull NE and ISRV to VDD in power-down (MPDNE, MPDSRV), beside the old pull-up on SOUT (MPD). With all three, the same deck at tt reads 13.1 nA 5 us after PD, 8.72 nA after 20 us and 8.36 nA after 50 us, against 8.29 nA from the ramp at the same time. The supply bench now enters power-down from the ramp, from normal mode and from the detector and replica modes, and row pd_entry holds the largest difference within 10 % of the ramp's current plus 0.5 nA (the derivation is in benches/supply.sp). The fault vb3_clamp_removed takes MVB3 out of the schematic and the layout. On a copy of commit 331a80f with that patch, the supply bench at tt read pd_entry_error = 6861 against at most 1. The startup bench now wakes the LNA a second time after 10 us of power-down entered from normal mode, and row wake_up takes the longer of the two wake-ups.
