@@ -25,8 +25,8 @@ This is release 0.3. It adds a Verilog-A model of the LNA fitted from block runs
 | RFIN | RF input, through an off-chip 100 pF block; sits at the M1 gate bias |
 | RFOUT | RF output to the on-chip mixer input (150 fF) |
 | TEST | test bus: DET, DUM or VREP, high impedance otherwise |
-| PD | power-down, active high, overrides TSEL |
-| TSEL1, TSEL0 | 00 normal, 01 DET, 10 DUM, 11 VREP |
+| PD | power-down, active high, overrides TSEL; pulled up to VDD inside, so an open PD powers the part down |
+| TSEL1, TSEL0 | 00 normal, 01 DET, 10 DUM, 11 VREP; pulled down to VSS inside, so open pins read 00 |
 
 ## Results
 
@@ -114,7 +114,7 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 
 | Command | What it does |
 | --- | --- |
-| `make sim` | sets up the Python environment, netlists the schematics and the logic and runs the main job: the whole chain at typical from power-up with -30 dBm at 900 MHz |
+| `make sim` | sets up the Python environment, netlists the schematics and the logic, draws and extracts the core, and runs the main job: the whole chain at typical from power-up with -30 dBm at 900 MHz |
 | `make check` | the same set-up, then the tests (pytest) and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws jarnic_core in Magic into build/layout/jarnic_core.gds and redraws doc/layout_jarnic_core.png |
 | `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/jarnic_core.merged.spice |
@@ -126,7 +126,7 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 | `make crossings` | each block's shortest bench at fifteen crossings of the specification's ranges (outside CI), recorded in doc/crossings.md |
 | `make crossing-iip3` | the model bench at the six cold crossings (outside CI), recorded in doc/crossings.md |
 
-`bash .ci/run` installs what the machine lacks, prints the pending list and calls `make check`.
+`bash .ci/run` installs what the machine lacks, prints the pending list and runs the two commands above as a user would on a fresh clone, `make sim` and then `make check`.
 
 ## Layout of the repository
 
