@@ -117,7 +117,7 @@ datasheet: $(VENV)/.done
 # (doc/crossings.md). Every run goes ahead, and the target fails if any of them gave no figures.
 # signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.
 CROSSINGS := crossings/jarnic_crossings.toml
-CROSSING_BENCHES := ac servo
+CROSSING_BENCHES := ac noise servo
 CROSSING_JOBS ?= 2
 .PHONY: crossings
 crossings: netlists extracted $(VENV)/.done
@@ -126,7 +126,7 @@ crossings: netlists extracted $(VENV)/.done
 	  for bench in $(CROSSING_BENCHES); do \
 	    mkdir -p $(BUILD)/crossings/$$bench; \
 	    log=$(BUILD)/crossings/$$bench/$$corner.txt; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$bench/$$corner > $$log 2>&1; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings/$$bench/$$corner > $$log 2>&1; \
 	    status=$$?; \
 	    if grep "^$$bench $$corner: " $$log && { [ $$status -eq 0 ] || grep -q '^row .*, missed' $$log; }; then \
 	      grep '^row ' $$log; \
