@@ -691,7 +691,7 @@ N 4620 270 4620 290 {lab=VSS}
 C {devices/lab_pin.sym} 4620 290 0 1 {name=l126 sig_type=std_logic lab=VSS}
 N 4600 240 4560 240 {lab=VSS}
 C {devices/lab_pin.sym} 4560 240 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {48 kohm: M2 and M2C each 0.07 V or more above Vdsat} 4690 180 0 0 0.2 0.2 {}
+T {48.7 kohm: M2 and M2C each 0.07 V or more above Vdsat} 4690 180 0 0 0.2 0.2 {}
 T {Servo reference} 4960 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 5040 40 0 0 {name=R14
 L=122

@@ -151,7 +151,7 @@ mult=1}
 T {about 58 kohm sets k
 near 16 per volt} 1060 -240 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 -300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {1.8 pF gives 110 ns with R2 and
+T {1.8 pF gives 105 ns with R2 and
 keeps settling near 1.5 us at high R and C} 1360 -240 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1640 -300 0 0 {name=R3
 L=9.5

@@ -10,33 +10,33 @@ T {servo-driven load: short, so that the least width carries M1 at ss_hot_rlow w
 T {cascode lifts R_X for the gain spread} 60 -750 0 0 0.2 0.2 {}
 T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 24 mS at 2.4 mA} 60 -400 0 0 0.2 0.2 {}
 T {Rf near 390 ohm, res_high_po as in the bias} -560 -820 0 0 0.2 0.2 {}
-T {7.2 pF, 60 ohm at 0.3 GHz} -560 -660 0 0 0.2 0.2 {}
-T {10.8 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} -100 -320 0 0 0.2 0.2 {}
+T {7.3 pF, 73 ohm at 0.3 GHz} -560 -660 0 0 0.2 0.2 {}
+T {10.9 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} -100 -320 0 0 0.2 0.2 {}
 T {auxiliary path} 460 -1110 0 0 0.3 0.3 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -750 0 0 0.2 0.2 {}
 T {gm2 near 107 mS at 6.6 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 -400 0 0 0.2 0.2 {}
 T {3.6 pF against 10 fF at the M3 gate; top plate on X, so the bottom plate loads G3} 400 -990 0 0 0.2 0.2 {}
-T {50 kohm: the G3 pole sits near 0.9 MHz, outside the RFOUT servo crossing} 640 -1040 0 0 0.2 0.2 {}
-T {gm3 near gm2/(1 + Rf/Rs); lvt like M2, so the two interleave and track} 1140 -770 0 0 0.2 0.2 {}
+T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), well above the RFOUT servo crossing of 0.09 to 0.16 MHz} 640 -1040 0 0 0.2 0.2 {}
+T {gm3 near gm2/(1 + Rf/Rs) at tt; lvt like M2 and interleaved with it, but gm2/gm3 follows the transistors and Rf the resistors, so the two part at the corners} 1140 -770 0 0 0.2 0.2 {}
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
-T {dominant pole of the RFOUT servo, about 5 pF} 1000 -350 0 0 0.2 0.2 {}
+T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
 T {about 81 % of I2, so M3 carries 1.25 mA at tt; degeneration halves its noise current} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}
-T {split tails of 2 x 2 uA with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up} -560 120 0 0 0.2 0.2 {}
-T {300 kohm: sets the pair gm near 6 uS, loop crossing near 1.5 MHz} -640 830 0 0 0.2 0.2 {}
-T {X/2 low-passed; 186 kohm twice and 0.4 pF keep 900 MHz off the servo input} -60 860 0 0 0.2 0.2 {}
+T {split tails of two ISRV units each with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up; the tails sit below their Vdsat, so they carry 3.0 uA at tt and 0.8 uA at ss_cold} -560 120 0 0 0.2 0.2 {}
+T {319 kohm: sets the pair Gm near 5 uS, loop crossing near 0.4 MHz} -640 830 0 0 0.2 0.2 {}
+T {X/2 low-passed: 60.7 kohm twice and 0.40 pF put a pole near 13 MHz, which keeps 900 MHz off the servo input} -60 860 0 0 0.2 0.2 {}
 T {no divider current in power-down} -905 720 0 0 0.2 0.2 {}
 T {load off in power-down} -1060 930 0 0 0.2 0.2 {}
-T {dominant pole of the servo loop, 10.8 pF} -900 930 0 0 0.2 0.2 {}
-T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that RFOUT sits at 4/3 VREF} 560 20 0 0 0.3 0.3 {}
+T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
+T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that RFOUT sits near 4/3 VREF} 560 20 0 0 0.3 0.3 {}
 T {VREF is I R of the constant-gm bias, so it follows the M2 stack saturation voltage} 560 60 0 0 0.2 0.2 {}
-T {200 kohm between the tails: Gm near 8 uS, loop crossing near 0.2 MHz} 1100 930 0 0 0.2 0.2 {}
+T {64.6 kohm between the tails: Gm near 15 uS, loop crossing near 0.16 MHz} 1100 930 0 0 0.2 0.2 {}
 T {wide, so VB3 reaches VDD - 0.15 V at ss_hot} 540 360 0 0 0.2 0.2 {}
-T {31 kohm and 0.4 pF} 1880 330 0 0 0.2 0.2 {}
+T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
 T {RFOUT 0.49 V at tt: M2C keeps 0.18 V over Vdsat for the two-tone peaks} 1880 560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1000 -1150 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1000 -530 0 1 {name=p2 lab=VSS}
