@@ -67,7 +67,7 @@ The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread a
 
 ## How the core holds its levels
 
-M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares 3/4 of RFOUT with VREF and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt, so they interleave in one row and gm2/gm3 tracks over process.
+M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares 3/4 of RFOUT with VREF and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt and interleave in one row, which keeps their local mismatch small. gm2/gm3 does not track the 1 + Rf/Rs that the cancellation needs, though. The ratio follows the transistors while Rf follows the resistors, so on the schematic gm2/gm3 runs from 7.53 at ss_cold to 9.48 at ff_cold (doc/diagnostics.md) while 1 + Rf/Rs runs the other way, from 9.72 to 7.65 with the resistor's temperature coefficient (doc/values.md). The cancellation residual of the noise bench stays between 0.28 and 0.39 over every crossing (extracted core, doc/crossings.md), and it is largest at the hot high-resistor corners, where the noise margin is thinnest.
 
 At the slow hot corners the RFOUT servo runs out of range. M3's body sits on VSS, so VGS3 carries the body effect, and at ss, 1.62 V, 125 C its gate would need more than VDD. There VB3 rests at the top of the OTA's swing, and RFOUT is set by M3's VGS rather than by the loop. On the extracted core, RFOUT sits 30 mV under 4/3 VREF at ss_hot (bench servo_rfout in the CI run of 9952df9) and 128 mV under it at ss_hot_rlow (the same bench alone, doc/failures/34). On the schematic at ss_hot_rlow, M2's cascode keeps 0.109 V over saturation (doc/failures/37). Every row holds there, in 20 mismatch samples too (CI run of 9952df9, extracted core). The bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every corner, and doc/failures/34-rfout-servo-headroom.md and doc/failures/37-rfout-servo-range.md have the figures and the attempts to restore the range.
 
@@ -96,7 +96,7 @@ Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV 
 
 ## Crossings
 
-`make crossings` ran the core and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB (extracted core, `make crossings` in the tree of 37957da) after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors, both on the extracted core, against -10 dBm (`make crossing-iip3` in the tree of 9b484ee) (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
+`make crossings` ran the core, its noise and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB (extracted core, `make crossings` in the tree of 37957da) after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors, both on the extracted core, against -10 dBm (`make crossing-iip3` in the tree of 9b484ee) (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The noise figure holds at every crossing. Its least margin is at ff, 125 C, 1.62 V with high resistors, 4.41 dB and 4.49 dB in the worst of 20 mismatch samples against 4.5 dB (extracted core, `make crossings CROSSING_JOBS=2` and the noise bench in samples, both in the tree of a86f119), so that crossing and not ss_hot is now the one to watch. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
 
 ## Run time
 
@@ -123,7 +123,7 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 | `make calibrate` | the one-point test-mode calibration at tt, -35 dBm (outside CI), written to benches/calibration.sp |
 | `make testmode-budget` | the test-mode error split into its terms at tt, ss_cold and ff_hot (outside CI), recorded in doc/testmode_budget.md |
 | `make testmode-mismatch` | the testmode bench in 20 mismatch samples at tt, both levels (outside CI), recorded in doc/test_procedure.md |
-| `make crossings` | each block's shortest bench at fifteen crossings of the specification's ranges (outside CI), recorded in doc/crossings.md |
+| `make crossings` | the core's ac, noise and servo benches and each block's unit bench at fifteen crossings of the specification's ranges (outside CI), recorded in doc/crossings.md |
 | `make crossing-iip3` | the model bench at the six cold crossings (outside CI), recorded in doc/crossings.md |
 
 `bash .ci/run` installs what the machine lacks, prints the pending list and calls `make check`.

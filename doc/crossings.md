@@ -2,7 +2,9 @@
 
 The five locked corners pair slow transistors with high passives and low supply, and fast transistors with low passives and high supply. The specification's ranges allow every other pairing too, so before the corners count as closed we run each block's shortest bench once at the crossings of those ranges. `make crossings` does this outside CI. It is not a sign-off. It keeps the record below, and any crossing that breaks a row has to become a corner of signoff/jarnic.toml or a listed miss.
 
-Every figure here comes from one `make crossings` (`make crossings CROSSING_JOBS=4`) in the tree of commit 37957da.
+Every figure here, except those of the intercept section, comes from one `make crossings CROSSING_JOBS=2` in the tree of commit a86f119 on this machine, with two cores given to it. The ac, noise and servo benches run the whole IP with jarnic_core extracted and the detector, test bus and control logic as schematics. The unit benches run the schematic of one block alone.
+
+Against the previous record (`make crossings CROSSING_JOBS=4` in the tree of 37957da) the noise figures are new, because the noise bench joined the target. Every figure of the core, the servo, the bias, the detector and the test bus reads the same to the printed digit. The control decode's currents changed, because its unit bench now simulates the netlist that Yosys synthesises from rtl/jarnic_ctrl.sv in place of the hand-written one.
 
 ## Corners
 
@@ -28,12 +30,15 @@ The supply follows the block's worst case. With slow transistors and low resisto
 
 ## How the runs are made
 
-The core and the servo are judged in the whole IP by signoff, at each corner:
+The core, its noise and the servo are judged in the whole IP by signoff, at each corner:
 
 ```
-signoff sim crossings/jarnic_crossings.toml ac --corner CORNER --samples 0 --out build/crossings/ac/CORNER
-signoff sim crossings/jarnic_crossings.toml servo --corner CORNER --samples 0 --out build/crossings/servo/CORNER
+signoff sim crossings/jarnic_crossings.toml ac --corner CORNER --samples 0 -j 2 --out build/crossings/ac/CORNER
+signoff sim crossings/jarnic_crossings.toml noise --corner CORNER --samples 0 -j 2 --out build/crossings/noise/CORNER
+signoff sim crossings/jarnic_crossings.toml servo --corner CORNER --samples 0 -j 2 --out build/crossings/servo/CORNER
 ```
+
+The `-j` is CROSSING_JOBS, so the target never runs more simulations at once than it was given cores. Mismatch rows are left out (`--samples 0`).
 
 In those runs jarnic_core is the extracted layout (build/extracted/jarnic_core.merged.spice from `make extracted`), and the detector, test bus and control logic are schematics. signoff judges each figure against its row of signoff/jarnic.limits.toml and prints the verdict in build/crossings/BENCH/CORNER.txt.
 
@@ -43,7 +48,7 @@ The unit benches in benches/unit/ are plain ngspice decks with the library corne
 python3 crossings/units.py crossings/jarnic_crossings.toml --jobs 2 --out build/crossings/unit
 ```
 
-Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 26 minutes of wall time on four cores, most of it the detector bench.
+Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 26 minutes of wall time on two cores (21:13 to 21:40 by the clock of this machine), of which the ac, noise and servo benches at the fifteen corners took under one minute and the unit benches the rest, most of it the detector bench.
 
 ## Core
 
@@ -70,6 +75,34 @@ Figures are from the ac bench on the extracted core. The least gain and S11 are 
 The gain at 900 MHz over every corner and the temperature sweeps of the ac bench runs from 16.65 dB (ff_cold_rhigh_1v62 at 125 C) to 18.22 dB (ff_hot at -40 C). That is a spread of 1.57 dB against the 3 dB limit, so the crossings leave the spread met.
 
 S11 misses at ff_hot_rhigh_1v62 with -8.74 dB at 0.96 GHz. This crossing is open. Nothing saturates there. The constant-gm bias holds gm1 Rf near 8.8 at every corner, so at high resistors and 125 C Rf grows to 449 ohm and gm1 falls to 19.6 mS, below the 1/Rs that the match needs. On top of that, the gain from RFIN to X rolls off across the band through the capacitance at X, and the input conductance falls with it. ss_hot reads -9.75 dB and ff_hot_rhigh at 1.98 V -9.39 dB, so the fast devices at 1.62 V cost the last 0.6 to 1.0 dB. The schematic with the wiring budget reads -9.40 dB here, so the drawn wiring at RFIN, G2 and X, still over its budget, takes 0.7 dB. Five attempts on the load, the cascode and C3 are recorded in doc/failures/22-crossing-match.md. One of them (a load of half the width) met the crossing at -9.04 dB extracted, but left X at 0.27 V at ss_hot_rlow, where the load could no longer carry M1's current. The schematic figures come from `signoff sim crossings/jarnic_crossings.toml ac --schematic --corner CORNER --samples 0` with the wiring budget of benches/wires.sp included, and gm1 and Rf from the diag bench on the schematic.
+
+## Noise
+
+Figures are from the noise bench on the extracted core at 900 MHz, with the source's noise taken at 290 K. nf_x_900_db is the noise figure at node X, the matching stage without the auxiliary path. cancel_residual is RFOUT over X for a current injected at X, the part of the matching stage's noise that the auxiliary path leaves. The limit is the specification's NF of at most 4.5 dB (nf_900).
+
+| Crossing | NF at 900 MHz (dB) | NF at X (dB) | Cancellation residual | Margin to 4.5 dB | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.12 | 8.48 | 0.338 | 1.38 | met |
+| ss_cold | 2.83 | 8.00 | 0.383 | 1.67 | met |
+| ss_hot | 4.33 | 10.04 | 0.375 | 0.17 | met |
+| ff_cold | 2.34 | 7.34 | 0.284 | 2.16 | met |
+| ff_hot | 3.71 | 9.36 | 0.292 | 0.79 | met |
+| ss_hot_rlow | 3.88 | 9.89 | 0.281 | 0.62 | met |
+| ss_cold_1v98 | 2.66 | 7.81 | 0.362 | 1.84 | met |
+| ff_hot_1v62 | 3.80 | 9.70 | 0.278 | 0.70 | met |
+| ss_cold_rlow | 2.46 | 7.66 | 0.305 | 2.04 | met |
+| ff_cold_rhigh | 2.56 | 7.72 | 0.337 | 1.94 | met |
+| ff_hot_rhigh | 4.25 | 9.87 | 0.384 | 0.25 | met |
+| ff_cold_rhigh_1v62 | 2.74 | 7.94 | 0.367 | 1.76 | met |
+| ff_hot_rhigh_1v62 | 4.41 | 10.16 | 0.390 | 0.09 | met |
+| sf_cold | 2.63 | 7.81 | 0.353 | 1.87 | met |
+| fs_cold | 2.56 | 7.77 | 0.336 | 1.94 | met |
+
+Every crossing meets the limit. The worst is ff_hot_rhigh_1v62 (ff, 1.62 V, 125 C, high resistors and capacitors) at 4.41 dB, 0.09 dB under the limit and 0.08 dB worse than ss_hot, which had been the least margin of the release. ff_hot_rhigh at 1.98 V reads 4.25 dB. The three worst are the hot corners with high resistors, for three reasons that add. The constant-gm bias lowers every transconductance as the resistors rise, the devices' noise grows with temperature, and gm2/gm3, which follows the transistors, falls furthest short of 1 + Rf/Rs there, which follows the resistors. The residual is largest at exactly these corners (0.375 to 0.390). At 1.62 V the fast crossing also has the least gain of any corner (16.65 dB at 900 MHz), so the noise of M3, the bleed and the servos counts for more at the input.
+
+Mismatch was run at the two hot high-resistor crossings outside the target, with the noise bench in 20 fixed-seed samples (`signoff sim crossings/jarnic_crossings.toml noise --corner C --samples 20 -j 2`, extracted core, tree of a86f119). The default draw gives a worst sample of 4.49 dB at ff_hot_rhigh_1v62 (sample 19, 4.30 to 4.49 dB over the samples) and 4.32 dB at ff_hot_rhigh. A second draw (`--seed 1`) at ff_hot_rhigh_1v62 gives 4.50 dB to the second decimal (4.4986 dB, sample 10010), met by 0.0014 dB. The cancellation residual stays at or under 0.41 in every sample there, against the 0.45 of cancel_mismatch. So the noise row holds at every crossing, in samples too, but it has no margin left at ff_hot_rhigh_1v62, and any change that costs noise must be run there.
+
+The bench prints the temperature that the source's own noise stands for (source_temp_k), and it reads the corner's temperature at every crossing (233.15, 300.15 and 398.15 K). The bench subtracts that contribution and puts back the one of 290 K, so the figures are referred to 290 K as the definition asks.
 
 ## Servo
 
@@ -191,23 +224,23 @@ Figures are from jarnic_ctrl in kit standard cells (benches/unit/ctrl_unit.sp). 
 
 | Crossing | Outputs off their rail | Current, normal mode (uA) | Current, PD with TSEL at mid-rail (uA) | Verdict |
 | --- | --- | --- | --- | --- |
-| tt | 0 | 3.3e-05 | 7.46 | met |
-| ss_cold | 0 | 2.4e-05 | 0.00412 | met |
-| ss_hot | 0 | 0.00011 | 2.51 | met |
-| ff_cold | 0 | 5.3e-05 | 36.5 | met |
-| ff_hot | 0 | 0.0053 | 74.4 | met |
-| ss_hot_rlow | 0 | 0.00011 | 2.51 | met |
-| ss_cold_1v98 | 0 | 4.2e-05 | 4.47 | met |
-| ff_hot_1v62 | 0 | 0.0033 | 21.4 | met |
-| ss_cold_rlow | 0 | 2.4e-05 | 0.00412 | met |
-| ff_cold_rhigh | 0 | 5.3e-05 | 36.5 | met |
-| ff_hot_rhigh | 0 | 0.0053 | 74.4 | met |
-| ff_cold_rhigh_1v62 | 0 | 2.6e-05 | 0.32 | met |
-| ff_hot_rhigh_1v62 | 0 | 0.0033 | 21.4 | met |
-| sf_cold | 0 | 2.5e-05 | 0.00303 | met |
-| fs_cold | 0 | 2.5e-05 | 0.232 | met |
+| tt | 0 | 4.4e-05 | 2.85 | met |
+| ss_cold | 0 | 3.2e-05 | 0.0013 | met |
+| ss_hot | 0 | 7.5e-05 | 0.508 | met |
+| ff_cold | 0 | 7.3e-05 | 15.8 | met |
+| ff_hot | 0 | 0.0075 | 38.9 | met |
+| ss_hot_rlow | 0 | 7.5e-05 | 0.508 | met |
+| ss_cold_1v98 | 0 | 5.8e-05 | 1.67 | met |
+| ff_hot_1v62 | 0 | 0.0047 | 7.35 | met |
+| ss_cold_rlow | 0 | 3.2e-05 | 0.0013 | met |
+| ff_cold_rhigh | 0 | 7.3e-05 | 15.8 | met |
+| ff_hot_rhigh | 0 | 0.0075 | 38.9 | met |
+| ff_cold_rhigh_1v62 | 0 | 3.4e-05 | 0.132 | met |
+| ff_hot_rhigh_1v62 | 0 | 0.0047 | 7.35 | met |
+| sf_cold | 0 | 3.3e-05 | 0.00056 | met |
+| fs_cold | 0 | 3.3e-05 | 0.315 | met |
 
-The decode holds at every crossing. With PD high and TSEL at mid-rail the input gates draw up to 74 uA at ff and 1.98 V. This is a floating-pin case with no row, and it goes away when the pins are driven to a rail.
+The decode holds at every crossing. With PD high and TSEL at mid-rail the input gates draw up to 38.9 uA at ff, 125 C and 1.98 V, where the hand-written netlist of the previous record drew 74.4 uA. This is a floating-pin case with no row, and it goes away when the pins are driven to a rail.
 
 ## The intercept at the cold crossings
 
@@ -230,4 +263,5 @@ The locked corners read -8.49 dBm at ss_cold (high resistors) and -7.78 dBm at f
 | --- | --- | --- | --- | --- |
 | ff_hot_rhigh_1v62 | s11_band | -8.74 dB, extracted | -9 dB or less | open, listed as crossing_s11_fast in signoff/pending |
 | ff_cold_rhigh | iip3 | -10.48 dBm, model on the extracted core | -10 dBm or more | open, listed as crossing_iip3_fast_cold in signoff/pending |
+| ff_hot_rhigh_1v62 | nf_900 | 4.41 dB, and 4.49 dB in the worst of 20 samples, extracted | 4.5 dB or less | met with the least margin of any corner, no listing needed |
 | every hot and cold crossing | detector constant share of the testmode budget | up to 2.05 dB from tt, schematic | 1.0 dB at 27 C | no row away from 27 C, listed |
