@@ -31,6 +31,6 @@ The least margin is M2's at ss_cold, 71 mV. The RFOUT servo's output has the lea
 
 In 20 samples at tt, gm2/gm3 runs from 7.81 to 9.05 (sigma 0.39) against 1 + Rf/Rs of 8.64 to 9.04. gamma is measured on one M2 finger beside the IP, at M2's gate and drain voltages and the same temperature, and the formula 1 + Rs/Rf + gamma/(gm3 Rf) takes it at each corner. The formula leaves out the load, M3, the bleed, the bias resistors and the phase of the cancellation at 900 MHz, so the noise bench lies 1.4 dB above it at tt (3.12 dB on the extracted core in the CI run of the README (commit 2d4cd9f), against 1.68 dB from the formula on the schematic).
 
-The column 1 + Rf/Rs, and the formula with it, take Rf from the resistance that ngspice gives the instance, which leaves out the kit's temperature coefficient, so the same figure stands at -40 and 125 C. With the coefficient, RF alone at each corner's temperature (the kit's library, one .op) gives 1 + Rf/Rs of 8.88 at tt, 9.72 at ss_cold, 10.29 at ss_hot, 7.65 at ff_cold, and 8.08 at ff_hot and ss_hot_rlow (doc/values.md). The hot corners lose most from the omission, and the formula reads F a little low there.
+The column 1 + Rf/Rs, and the formula with it, take Rf from the resistance that ngspice gives the instance, which leaves out the kit's temperature coefficient, so the same figure stands at -40 and 125 C. With the coefficient, RF alone at each corner's temperature (the kit's library, one .op) gives 1 + Rf/Rs of 8.88 at tt, 9.72 at ss_cold, 10.29 at ss_hot, 7.65 at ff_cold, and 8.08 at ff_hot and ss_hot_rlow (doc/values.md). At 125 C the table's Rf is about 4 % low, so the formula reads F a little high there, and a little low at -40 C.
 
 gm2/gm3 misses 1 + Rf/Rs by up to a quarter at the process corners, because Rf follows the resistor corner while the gm ratio follows the transistors. The two do not track, although M2 and M3 share a device type and a row, and nothing in the bias makes them. The net-level residual of the noise bench (RFOUT over X for a current injected at X) stays between 0.28 and 0.38 over the corners (extracted core, the same CI run), so the miss costs little noise.

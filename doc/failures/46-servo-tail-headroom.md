@@ -14,7 +14,7 @@ A tail in saturation would carry twice ISRV (3.76, 2.46 and 3.75 uA). At ss_cold
 
 ## Cause
 
-The pair devices are standard-threshold PMOS, with a threshold of 1.02 V at tt and 1.11 V at ss_cold, and their gates sit low: SLP and XREF near 0.41 to 0.46 V, SLQ and VREF near 0.29 to 0.46 V. The sources then sit at 1.49 to 1.66 V, which leaves the tails 0.03 to 0.19 V under VDD. The tails work partly as resistors, so the pair's current follows VDD and the PMOS threshold instead of ISRV.
+The pair devices are standard-threshold PMOS, with a threshold of 1.02 V at tt and 1.11 V at ss_cold, and their gates sit low: SLP and XREF near 0.41 to 0.46 V, SLQ and VREF near 0.28 to 0.46 V. The sources then sit at 1.49 to 1.66 V, which leaves the tails 0.03 to 0.19 V under VDD. The tails work partly as resistors, so the pair's current follows VDD and the PMOS threshold instead of ISRV.
 
 ## What it costs, and what was done
 
