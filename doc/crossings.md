@@ -48,7 +48,7 @@ The unit benches in benches/unit/ are plain ngspice decks with the library corne
 python3 crossings/units.py crossings/jarnic_crossings.toml --jobs 2 --out build/crossings/unit
 ```
 
-Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 26 minutes of wall time on two cores (21:13 to 21:40 by the clock of this machine), of which the ac, noise and servo benches at the fifteen corners took under one minute and the unit benches the rest, most of it the detector bench.
+Every run goes ahead, and `make crossings` fails if any run gives no figures. A missed row is not a failed run (signoff sim then exits 1 with its figures printed), so it is recorded and the target carries on. The whole target took 26 minutes of wall time on two cores (21:13 to 21:40 by the clock of this machine), including the layout and extraction that it rebuilds first. The 45 runs of signoff sim (ac, noise and servo at fifteen corners) took 13 minutes, about 17 s each, and the unit benches 13.5 minutes, most of it the detector bench.
 
 ## Core
 
