@@ -26,7 +26,7 @@ T {about 81 % of I2, so M3 carries 1.25 mA at tt; degeneration halves its noise 
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}
-T {split tails of two ISRV units each with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up; the tails sit below their Vdsat, so they carry 3.0 uA at tt and 0.8 uA at ss_cold} -560 120 0 0 0.2 0.2 {}
+T {split tails of two ISRV units each with Rdg between them: a low pair gm without a DC drop, and slew for a fast power-up. The tails sit below their Vdsat and carry 3.0 uA at tt, 0.8 uA at ss_cold} -560 120 0 0 0.2 0.2 {}
 T {319 kohm: sets the pair Gm near 5 uS, loop crossing near 0.4 MHz} -640 830 0 0 0.2 0.2 {}
 T {X/2 low-passed: 60.7 kohm twice and 0.40 pF put a pole near 13 MHz, which keeps 900 MHz off the servo input} -60 860 0 0 0.2 0.2 {}
 T {no divider current in power-down} -905 720 0 0 0.2 0.2 {}
