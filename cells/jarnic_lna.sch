@@ -8,7 +8,7 @@ T {Jarnic noise-cancelling LNA: matching stage, auxiliary path, bleed and RFOUT 
 T {matching stage} -300 -1110 0 0 0.3 0.3 {}
 T {servo-driven load: short, so that the least width carries M1 at ss_hot_rlow with little capacitance at X} 60 -1080 0 0 0.2 0.2 {}
 T {cascode lifts R_X for the gain spread} 60 -750 0 0 0.2 0.2 {}
-T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 24 mS at 2.4 mA} 60 -400 0 0 0.2 0.2 {}
+T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 23 mS at 2.3 mA} 60 -400 0 0 0.2 0.2 {}
 T {Rf near 390 ohm, res_high_po as in the bias} -560 -820 0 0 0.2 0.2 {}
 T {7.3 pF, 73 ohm at 0.3 GHz} -560 -660 0 0 0.2 0.2 {}
 T {10.9 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} -100 -320 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
 T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
-T {about 81 % of I2, so M3 carries 1.25 mA at tt; degeneration halves its noise current} 1560 -870 0 0 0.2 0.2 {}
+T {the mirror asks 81 % of I2 and MB's output conductance leaves 77 %, so M3 carries 1.5 mA at tt. Degeneration halves its noise current} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}

@@ -28,6 +28,7 @@ Kit values are at tt, 27 C, on the schematic's lengths. A capacitor with MF copi
 | Cell | Device | Model and size | Stated value | Kit value | Stated now |
 | --- | --- | --- | --- | --- | --- |
 | jarnic_lna | RF | 2p85, L = 2.2 | near 390 ohm | 394 ohm | unchanged |
+| jarnic_lna | M1 | nfet_01v8, 24 x 4/0.15 | 24 mS at 2.4 mA | 23.3 mS at 2.27 mA | 23 mS at 2.3 mA |
 | jarnic_lna | CF | 30 x 30, MF = 4 | 7.2 pF, 60 ohm at 0.3 GHz | 7.27 pF, 73 ohm at 0.3 GHz | 7.3 pF, 73 ohm |
 | jarnic_lna | CC2 | 30 x 30, MF = 6 | 10.8 pF | 10.9 pF | 10.9 pF |
 | jarnic_lna | C3 | 30 x 30, MF = 2 | 3.6 pF | 3.64 pF | unchanged |
@@ -43,6 +44,7 @@ Kit values are at tt, 27 C, on the schematic's lengths. A capacitor with MF copi
 | jarnic_lna | CLQ | 14 x 14 | 0.4 pF | 0.400 pF | 0.40 pF, with a pole at SLQ of 49 MHz |
 | jarnic_lna | RDG2 | 0p35, L = 64 | 200 kohm, Gm near 8 uS, crossing near 0.2 MHz | 64.6 kohm, Gm 14.7 uS, crossing 158 kHz | 64.6 kohm, 15 uS, 0.16 MHz |
 | jarnic_lna | RDEG1, RDEG2 | 5p73, L = 1 | (none) | 129 ohm each | unchanged |
+| jarnic_lna | MB, M3 | bleed of 81 % of I2 by its mirror | M3 at 1.25 mA | bleed 77 % of I2 (6.58 mA), M3 at 1.51 mA | 77 %, 1.5 mA |
 | jarnic_bias | RB1 to RB9 | 2p85, L = 2.2, 7.5 units | (units only) | 2.95 kohm in all | unchanged |
 | jarnic_bias | R10, R11 | 0p69, L = 13.5 | 6.9 kohm, 0.7 us with 100 pF | 6.88 kohm, 0.69 us | unchanged |
 | jarnic_bias | R12 | 0p35, L = 59.3 | 60 kohm | 60.0 kohm | unchanged |
@@ -56,7 +58,7 @@ Kit values are at tt, 27 C, on the schematic's lengths. A capacitor with MF copi
 | jarnic_det | R3, R6 | 0p69, L = 9.5 | about 5 kohm | 5.00 kohm | unchanged |
 | jarnic_det | C3, C6 | 22 x 22 | 1 pF | 0.98 pF | unchanged |
 
-The pair Gm of each servo is gm / (1 + gm R / 2), with R the resistor between the split tails, and is given on the extracted core at tt (gm of 26.7 uS in the X servo's pair, 29.0 uS in the RFOUT servo's). jarnic_tbus has no passives and states no values. The currents stated in jarnic_bias (3.2 uA per mirror unit, 25 uA in leg B, 10 uA of IDET, VREF of 0.37 V from two units in R14) follow from R = 2.95 kohm and the kit values above, and they stand.
+The transistor currents are from an .op of the same deck at tt, where M2 reads 6.58 mA and 108.7 mS as its note says. The pair Gm of each servo is gm / (1 + gm R / 2), with R the resistor between the split tails, and is given on the extracted core at tt (gm of 26.7 uS in the X servo's pair, 29.0 uS in the RFOUT servo's). jarnic_tbus has no passives and states no values. The currents stated in jarnic_bias (3.2 uA per mirror unit, 25 uA in leg B, 10 uA of IDET, VREF of 0.37 V from two units in R14) follow from R = 2.95 kohm and the kit values above, and they stand.
 
 The LNA's note on M3 had said that M3 is lvt like M2, "so the two interleave and track". They do interleave, but gm2/gm3 does not track 1 + Rf/Rs. On the schematic gm2/gm3 runs from 7.53 at ss_cold to 9.48 at ff_cold (doc/diagnostics.md). Over the same corners 1 + Rf/Rs runs from 9.72 to 7.65, taken from RF alone at each corner's temperature, because the ratio of transconductances follows the transistors while Rf follows the resistor corner. The note and the README now say so.
 
