@@ -67,7 +67,7 @@ The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread a
 
 ## How the core holds its levels
 
-M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares about 3/4 of RFOUT with VREF (0.744 on the extracted core, because the resistor heads do not scale with length) and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt and interleave in one row, but gm2/gm3 does not track the 1 + Rf/Rs that the cancellation needs. The ratio follows the transistors while Rf follows the resistors, so on the schematic gm2/gm3 runs from 7.53 at ss_cold to 9.48 at ff_cold (doc/diagnostics.md) while 1 + Rf/Rs runs the other way, from 9.72 to 7.65 with the resistor's temperature coefficient (doc/values.md). The cancellation residual of the noise bench stays between 0.28 and 0.39 over every crossing (extracted core, doc/crossings.md), and it is largest at the hot high-resistor corners, where the noise margin is thinnest.
+M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares about 3/4 of RFOUT with VREF (0.744 on the extracted core, because the resistor heads do not scale with length) and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt and interleave in one row, but gm2/gm3 does not track the 1 + Rf/Rs that the cancellation needs. The ratio follows the transistors while Rf follows the resistors, so on the schematic gm2/gm3 runs from 7.53 at ss_cold to 9.48 at ff_cold (doc/diagnostics.md) while 1 + Rf/Rs runs the other way, from 9.72 to 7.65 with the resistor's temperature coefficient (doc/values.md). The cancellation residual of the noise bench stays between 0.28 and 0.39 over every crossing (extracted core, doc/crossings.md), and it is highest with high resistors (0.34 to 0.39), which at 125 C give the thinnest noise margins.
 
 At the slow hot corners the RFOUT servo runs out of range. M3's body sits on VSS, so VGS3 carries the body effect, and at ss, 1.62 V, 125 C its gate would need more than VDD. There VB3 rests at the top of the OTA's swing, and RFOUT is set by M3's VGS rather than by the loop. On the extracted core, RFOUT sits 30 mV under 4/3 VREF at ss_hot (bench servo_rfout in the CI run of 9952df9) and 128 mV under it at ss_hot_rlow (the same bench alone, doc/failures/34). On the schematic at ss_hot_rlow, M2's cascode keeps 0.109 V over saturation (doc/failures/37). Every row holds there, in 20 mismatch samples too (CI run of 9952df9, extracted core). The bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every corner, and doc/failures/34-rfout-servo-headroom.md and doc/failures/37-rfout-servo-range.md have the figures and the attempts to restore the range.
 
