@@ -9,11 +9,11 @@ The passives of Jarnic are the kit's high-resistance poly (res_high_po at the wi
 | 2p85 | 394 ohm at L = 2.2 um (the Rf unit) |
 | 5p73 | 129 ohm at L = 1 um |
 
-The high resistor corner raises the body's sheet to 370 ohm per square (14 % up) and the heads by 12.5 %. The body's temperature coefficient is 0.514e-3 /K from 30 C, and the heads have none. A cap_mim_m3_1 is 2 fF/um2 over (W + 0.15 um)(L + 0.15 um), so a 30 by 30 plate is 1.818 pF and a 14 by 14 plate 0.400 pF at the nominal corner and 12 % more at the high corner.
+The high resistor corner raises the body's sheet to 370 ohm per square (14 % up) and the head by 12.5 %. The body's temperature coefficient is 0.514e-3 /K from 30 C, and the head has none. A cap_mim_m3_1 is 2 fF/um2 over (W + 0.15 um)(L + 0.15 um), so a 30 by 30 plate is 1.818 pF and a 14 by 14 plate 0.400 pF at the nominal corner and 12 % more at the high corner.
 
 The discrete model of res_high_po_0p35 in libs.ref (590 ohm + 1112 ohm/um) is not the one the benches load. It reads about 11 % above the combined library at L = 60 (67.3 against 60.7 kohm). Every figure below is from the combined library.
 
-The layout draws the long resistors of the core as series segments, and each segment carries its own two heads. So the extracted core, which every whole-IP bench simulates, has a few percent more than the schematic in those resistors. For example, RLP is three segments of L = 20 (62.6 kohm at tt against 60.7 kohm) and RLQ2 two of L = 15 (31.8 against 30.8 kohm). This is why the RFOUT servo bench reads a divider ratio of 0.744 on the extracted core where the schematic gives 0.738.
+The layout draws the long resistors of the core as series segments, and each segment carries a head of its own. So the extracted core, which every whole-IP bench simulates, has a few percent more than the schematic in those resistors. For example, RLP is three segments of L = 20 (62.6 kohm at tt against 60.7 kohm) and RLQ2 two of L = 15 (31.8 against 30.8 kohm). This is why the RFOUT servo bench reads a divider ratio of 0.744 on the extracted core where the schematic gives 0.738.
 
 ## How the values were checked
 

@@ -6,7 +6,7 @@ The notes beside the servo resistors in cells/jarnic_lna.sch gave RLP and RLP2 (
 
 ## Cause
 
-Those five values were worked out at about 3.1 kohm per um. The combined library that every bench loads models res_high_po_0p35 as 963 ohm of heads plus 995 ohm per um at tt, 27 C. The discrete model of the same device in libs.ref (590 ohm plus 1112 ohm per um) is closer but is not the one simulated either. The benches always ran the kit's devices, so no figure of any run was wrong, only the reasons given for the sizes.
+Those five values were worked out at about 3.1 kohm per um. The combined library that every bench loads models res_high_po_0p35 as 963 ohm of head plus 995 ohm per um at tt, 27 C. The discrete model of the same device in libs.ref (590 ohm plus 1112 ohm per um) is closer but is not the one simulated either. The benches always ran the kit's devices, so no figure of any run was wrong, only the reasons given for the sizes.
 
 ## Fix
 
