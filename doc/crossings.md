@@ -100,7 +100,7 @@ Figures are from the noise bench on the extracted core at 900 MHz, with the sour
 
 Every crossing meets the limit. The worst is ff_hot_rhigh_1v62 (ff, 1.62 V, 125 C, high resistors and capacitors) at 4.41 dB, 0.09 dB under the limit and 0.08 dB worse than ss_hot, which had been the least margin of the release. ff_hot_rhigh at 1.98 V reads 4.25 dB. The three worst are the hot corners with high resistors, for three reasons that add. The constant-gm bias lowers every transconductance as the resistors rise, the devices' noise grows with temperature, and gm2/gm3 falls short of 1 + Rf/Rs, because the ratio follows the transistors while Rf follows the resistors. The residual is highest wherever the resistors are high (0.337 to 0.390, against 0.278 to 0.305 with low resistors), and at the cold corners the lower device noise makes up for it. At 1.62 V the fast crossing also has the least gain of any corner (16.65 dB at 900 MHz), so the noise of M3, the bleed and the servos counts for more at the input.
 
-Mismatch was run at the two hot high-resistor crossings outside the target, with the noise bench in 20 fixed-seed samples (`signoff sim crossings/jarnic_crossings.toml noise --corner C --samples 20 -j 2`, extracted core, tree of a86f119). The default draw gives a worst sample of 4.49 dB at ff_hot_rhigh_1v62 (sample 19, 4.30 to 4.49 dB over the samples) and 4.32 dB at ff_hot_rhigh. A second draw (`--seed 1`) at ff_hot_rhigh_1v62 gives 4.50 dB to the second decimal (4.4986 dB, sample 10010), met by 0.0014 dB. The cancellation residual stays at or under 0.41 in every sample there, against the 0.45 of cancel_mismatch. So the noise rows hold at both crossings in samples too, but they have no margin left at ff_hot_rhigh_1v62, and any change that costs noise must be run there. The other crossings were not run in samples.
+Mismatch was run at the two hot high-resistor crossings outside the target, with the noise bench in 20 fixed-seed samples (`signoff sim crossings/jarnic_crossings.toml noise --corner C --samples 20 -j 2`, extracted core, tree of a86f119). The default draw gives a worst sample of 4.49 dB at ff_hot_rhigh_1v62 (sample 19, 4.30 to 4.49 dB over the samples) and 4.32 dB at ff_hot_rhigh, where ss_hot reads 4.39 dB in the same draw, as in the CI run of 9952df9. A second draw (`--seed 1`) at ff_hot_rhigh_1v62 gives 4.50 dB to the second decimal (4.4986 dB, sample 10010), met by 0.0014 dB. The cancellation residual stays at or under 0.41 in every sample there, against the 0.45 of cancel_mismatch. So the noise rows hold at both crossings in samples too, but they have no margin left at ff_hot_rhigh_1v62, and any change that costs noise must be run there. The other crossings were not run in samples.
 
 The bench prints the temperature that the source's own noise stands for (source_temp_k), and it reads the corner's temperature at every crossing (233.15, 300.15 and 398.15 K). The bench subtracts that contribution and puts back the one of 290 K, so the figures are referred to 290 K as the definition asks.
 
