@@ -113,11 +113,12 @@ datasheet: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "error: give RUN=\"the CI run of COMMIT\" to name the run in the datasheet" >&2; exit 2; }
 	$(PYTHON) -m jarnic.datasheet $(DATASHEET_RUN) --name "$(RUN)"
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI
-# (doc/crossings.md). Every run goes ahead, and the target fails if any of them gave no figures.
+# The core's ac, noise and servo benches and each block's unit bench at the crossings of the
+# specification's ranges, outside CI (doc/crossings.md). Every run goes ahead, and the target
+# fails if any of them gave no figures.
 # signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.
 CROSSINGS := crossings/jarnic_crossings.toml
-CROSSING_BENCHES := ac servo
+CROSSING_BENCHES := ac noise servo
 CROSSING_JOBS ?= 2
 .PHONY: crossings
 crossings: netlists extracted $(VENV)/.done
@@ -126,7 +127,7 @@ crossings: netlists extracted $(VENV)/.done
 	  for bench in $(CROSSING_BENCHES); do \
 	    mkdir -p $(BUILD)/crossings/$$bench; \
 	    log=$(BUILD)/crossings/$$bench/$$corner.txt; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$$bench/$$corner > $$log 2>&1; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j $(CROSSING_JOBS) --out $(BUILD)/crossings/$$bench/$$corner > $$log 2>&1; \
 	    status=$$?; \
 	    if grep "^$$bench $$corner: " $$log && { [ $$status -eq 0 ] || grep -q '^row .*, missed' $$log; }; then \
 	      grep '^row ' $$log; \
