@@ -312,3 +312,84 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
      - note
      - Accepted. It is 0.15 % of the supply current, and the idd row measures the whole IP with it.
      - Row idd.
+   * - RV20
+     - The README's main command failed on a fresh clone. `make sim` stopped with "there is no file
+       build/extracted/jarnic_core.merged.spice", because the sim target did not build the
+       extracted core, and CI only ran `make check`.
+     - serious
+     - The sim target depends on the extracted core, and .ci/run runs the README's two commands in
+       order, `make sim` and then `make check` (doc/failures/51).
+     - Every CI run, from a fresh clone (0.4).
+   * - RV21
+     - Power-down entered from normal mode left M3's gate bias charged. With the whole IP on the
+       extracted core, 20 us of normal mode and then PD high, the supply drew 8.3 uA 25 us after
+       PD and 8.05 uA 375 us after it at tt, and 17.5 uA at ff_hot, against 8.5 nA from a run
+       that starts in power-down. VB3 had no path with the RFOUT servo off.
+     - serious
+     - An NMOS clamps VB3 to VSS in power-down (MVB3), and two PMOS pull the servo OTA's NE and
+       ISRV to VDD, so that the output PMOS carries no subthreshold current into the clamp
+       (doc/failures/49). Every node of the core, detector, bus and logic was compared between the
+       two entries at tt and ss_cold. The wake-up is taken after the ramp and after 10 us of
+       power-down entered from normal mode.
+     - Own row pd_entry at every corner (the supply bench enters power-down from the ramp, from
+       normal mode and from the detector and replica modes). Row wake_up takes the longer wake-up
+       of the two, in 20 samples at every corner. Fault vb3_clamp_removed fails pd_entry (0.4).
+   * - RV22
+     - Every bench tied VDD and VSS to ideal sources. With 0.5 nH and 0.1 ohm in each rail to a
+       decoupled board and no on-chip decoupling, NF at 900 MHz read 4.74 dB at ss_hot (limit
+       4.5 dB) and 3.52 dB at tt against 3.12 dB. M1's and M2's source currents return through
+       one VSS wire.
+     - serious
+     - PACKAGE_FIX
+     - PACKAGE_ROWS
+   * - RV23
+     - The noise figure, 0.17 dB from its limit at ss_hot, was not run at any crossing, while the
+       fast hot crossings with high resistors have less gain than any locked corner.
+     - serious
+     - `make crossings` runs the noise bench at every crossing (doc/crossings.md). Every crossing
+       meets 4.5 dB. The least margin is at ff, 125 C, 1.62 V with high resistors, 4.41 dB and
+       4.49 dB in the worst of 20 samples (extracted core, tree of a86f119), which is now the
+       crossing that any change costing noise must be run at.
+     - `make crossings` outside CI, recorded in doc/crossings.md (0.4).
+   * - RV24
+     - PD and TSEL had no defined level when left open: up to 74.4 uA at ff, 1.98 V with PD high
+       and TSEL at mid-rail, and in normal mode an open TSEL could select the detector and drive
+       TEST (854 mV at tt).
+     - serious
+     - A leaf cell of weak pull devices (jarnic_pins) pulls PD up to VDD and each TSEL pin down to
+       VSS. A driven pin costs 0.35 to 1 uA (PD held low) or about 1 uA (TSEL held high)
+       (doc/failures/50).
+     - Own rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open at every corner,
+       from the supply bench with the pins open (1 Gohm to mid-rail). Row logic_reset (0.4).
+   * - RV25
+     - Reasons beside devices used a wrong resistance for res_high_po_0p35, so the stated values
+       of RLP, RLP2, R3, RDG2 and RLQ and the poles they place were about three times too high.
+     - minor
+     - Every stated value recomputed from the kit's combined library, which the benches load
+       (963 ohm plus 995 ohm per um for the 0p35 width, not the 590 ohm plus 1112 ohm per um of
+       the discrete model in libs.ref), and the servo loops rechecked (doc/values.md,
+       doc/failures/45). No conclusion changes, because the benches always simulated the kit's
+       devices. The check found the servo tails below their saturation voltage
+       (doc/failures/46).
+     - Rows servo_pm, servo_pm_mismatch, rfout_servo_pm and rfout_servo_pm_mismatch (0.4).
+   * - RV26
+     - M3 was drawn as 9 fingers of 4 um and described in the schematic as 18 fingers of 2 um.
+       LVS compares totals only.
+     - minor
+     - The schematic now has 9 fingers of 4 um, as drawn.
+     - LVS in signoff/jarnic_core.toml; the schematic diagnostics describe the drawn device (0.4).
+   * - RV27
+     - The README said that gm2/gm3 tracks over process. doc/diagnostics.md gives 7.53 at
+       ss_cold and 9.48 at ff_cold, while 1 + Rf/Rs moves the other way.
+     - minor
+     - The claim is gone from the README and the schematic. Making the ratio follow is a goal of
+       the next core revision.
+     - Row cancel_mismatch at tt; the cancellation residual at every crossing in
+       doc/crossings.md (0.4).
+   * - AE1
+     - jarnic_lna.sch and jarnic_bias.sch said "edit the script, not this file": they were typed
+       out by Python generators, where a designer edits the schematic.
+     - style
+     - The generators are gone and the schematics are the sources. The planted faults patch the
+       schematics directly.
+     - `make netlists` from the schematics; the faults startup_removed and rfout_sense_short (0.4).
