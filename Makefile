@@ -167,3 +167,19 @@ $(BUILD)/jarnic_ctrl.v: rtl/jarnic_ctrl.sv rtl/synth.tcl | kit
 $(BUILD)/jarnic_ctrl.spice: $(BUILD)/jarnic_ctrl.v rtl/verilog_to_spice.py
 	python3 rtl/verilog_to_spice.py $< $@ --ports "$(CTRL_PORTS)" --source rtl/jarnic_ctrl.sv \
 	  --kit-spice $(PDK_ROOT)/$(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# The package rows at 0.25, 0.5 and 1 nH a rail, at tt and ss_hot, outside CI (doc/package.md).
+# signoff sim exits 1 when a row is missed, which is a figure for the record: every bench runs, and
+# the table marks the misses and fails only on a run that printed no figures.
+PACKAGE_BENCHES := ac_package noise_package sparam_package chain_package
+PACKAGE_SIM := --corner tt,ss_hot --at lbond=0.25n,0.5n,1n --samples 0
+.PHONY: package-sweep
+package-sweep: netlists extracted $(VENV)/.done
+	@mkdir -p $(BUILD)/package_sweep
+	@for bench in $(PACKAGE_BENCHES); do \
+	  signoff sim signoff/jarnic.toml $$bench $(PACKAGE_SIM) -j $(JOBS) --out $(BUILD)/package_sweep/$$bench \
+	    > $(BUILD)/package_sweep/$$bench.txt 2>&1; \
+	  grep -E "^($$bench|row) " $(BUILD)/package_sweep/$$bench.txt; \
+	done; true
+	$(PYTHON) -m jarnic.package_sweep $(BUILD)/package_sweep signoff/jarnic.toml > $(BUILD)/package_sweep.md
+	@cat $(BUILD)/package_sweep.md
