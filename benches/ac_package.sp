@@ -25,16 +25,23 @@ meas ac gain_min_db min gain
 meas ac gain_900_db find gain at=0.9e9
 meas ac s11_max_db max s11
 
-* rail impedance seen by the die, with its first peak: the loop of the wires and the die's capacitance
+* rail impedance seen by the die, which peaks where the wires resonate with the die's capacitance
 alter vs acmag = 0
 alter irail acmag = 1
 ac dec 100 10e6 10e9
 let rail_ohm = mag(v(vdd_die) - v(vss_die))
-let rail_slope = deriv(rail_ohm)
 meas ac rail_peak_ohm max rail_ohm
-meas ac rail_peak_hz when rail_slope=0 fall=1
-let rail_peak_mhz = rail_peak_hz / 1e6
 meas ac rail_band_ohm max rail_ohm from=0.3e9 to=0.96e9
+let rail_top = 0
+let rail_peak_mhz = 0
+let index = 0
+while index < length(rail_ohm)
+  if rail_ohm[index] > rail_top
+    let rail_top = rail_ohm[index]
+    let rail_peak_mhz = real(frequency[index]) / 1e6
+  end
+  let index = index + 1
+end
 print rail_peak_mhz
 .endc
 .end
