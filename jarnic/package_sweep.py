@@ -54,7 +54,7 @@ def package_rows(config: Path) -> list[dict]:
 def cell(value: float | None, row: dict | None = None) -> str:
     if value is None:
         return "no figure"
-    text = f"{value:.4g}"
+    text = f"{value:.5g}"
     if row is None:
         return text
     missed = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
