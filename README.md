@@ -98,9 +98,13 @@ Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV 
 
 `make crossings` ran the core and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB (extracted core, `make crossings` in the tree of 37957da) after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors, both on the extracted core, against -10 dBm (`make crossing-iip3` in the tree of 9b484ee) (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
 
+## Package
+
+Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the IP on one bond wire of 0.5 nH and 0.1 ohm on each rail to a decoupled board, with the pad and the mixer input on the die's ground, and the package rows (package_gain_band, package_s11_band, package_nf_900, package_rollett_k, package_rollett_delta, package_function and package_quiet) hold there at the six corners of signoff/jarnic.toml. On those wires without decoupling, the noise figure read 4.74 dB at ss_hot against 4.5 dB and K fell to -0.21, because M1's and M2's source currents return through the one VSS wire (doc/failures/41 and 43). jarnic_decap, 0.73 nF of MOS capacitor with 1 ohm in series across the die's rails, returns those currents on the die and keeps the loop with the wires below the band and damped. With it the noise figure reads 4.34 dB at ss_hot and 3.11 dB at tt, and 4.39 dB at ss_hot with 0.25 nH a rail, the worst of `make package-sweep` (0.25 to 1 nH at tt and ss_hot, commit 08e7218, extracted core). doc/package.md has the package model, every figure and what the integrator must give the macro. The macro keeps its pins.
+
 ## Run time
 
-The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (the slowest, ff_hot at -30 dBm, took 529 s of user CPU time alone on one thread, and up to 615 s of wall time with 8 runs sharing the 8 cores in the CI run of fd2a65a, so 35 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each.
+The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (the slowest, ff_hot at -30 dBm, took 529 s of user CPU time alone on one thread, and up to 615 s of wall time with 8 runs sharing the 8 cores in the CI run of fd2a65a, so 35 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each. The package benches of doc/package.md add about 5.3 minutes of CPU time at their six corners, 4.2 of them in chain_package, and were not yet timed in a CI run.
 
 ## Layout
 
@@ -125,6 +129,7 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 | `make testmode-mismatch` | the testmode bench in 20 mismatch samples at tt, both levels (outside CI), recorded in doc/test_procedure.md |
 | `make crossings` | each block's shortest bench at fifteen crossings of the specification's ranges (outside CI), recorded in doc/crossings.md |
 | `make crossing-iip3` | the model bench at the six cold crossings (outside CI), recorded in doc/crossings.md |
+| `make package-sweep` | the package benches at tt and ss_hot with 0.25, 0.5 and 1 nH a rail (outside CI), recorded in doc/package.md |
 
 `bash .ci/run` installs what the machine lacks, prints the pending list and calls `make check`.
 
@@ -132,12 +137,12 @@ The project needs the open flow of this machine kind (ngspice, xschem, Magic, Ne
 
 | Folder | Contents |
 | --- | --- |
-| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus), jarnic_core.spice and jarnic.spice (the top) |
+| cells/ | xschem leaf cells with their symbols (jarnic_lna, jarnic_bias, jarnic_det, jarnic_tbus, jarnic_decap), jarnic_core.spice and jarnic.spice (the top) |
 | rtl/ | jarnic_ctrl.sv, its Yosys script and the generator of its SPICE netlist |
 | tb/ | the Icarus testbenches of the control logic and their runner |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of jarnic_ctrl |
 | model/ | the Verilog-A model of the LNA |
-| benches/ | the signoff benches (ngspice decks sharing benches/env.sp, and the command benches model.py and servo_rfout.py), the diagnostic deck benches/diag.sp with the wiring budget of benches/wires.sp, the core bench benches/core.sp, the generated calibration benches/calibration.sp, and benches/unit/ with each block's own decks |
+| benches/ | the signoff benches (ngspice decks sharing benches/env.sp, and the command benches model.py and servo_rfout.py), the diagnostic deck benches/diag.sp with the wiring budget of benches/wires.sp, the core bench benches/core.sp, the generated calibration benches/calibration.sp, the package decks on benches/package.sp and benches/env_package.sp, and benches/unit/ with each block's own decks |
 | jarnic/ | the measurement package (raw files, Touchstone, Rollett factor, tone gain, two-tone intercept, model fit, loop break, log check, test-mode terms and calibration, the finger merge of the extracted netlist, the datasheet), tests in tests/ |
 | layout/ | the Magic script that draws jarnic_core, and the script of its picture |
 | crossings/ | the crossing corners (a configuration that includes signoff/jarnic.toml) and the runner of the unit benches |

@@ -29,6 +29,10 @@ PD, TSEL1 and TSEL0 are static pins. The control logic that decodes them is synt
 
 The supply currents come from the supply bench (benches/supply.sp) on the extracted core, in normal mode 20 us after the supply ramps and in power-down from the start: at tt in the CI run that the electrical table names, and at ss_hot by `signoff sim signoff/jarnic.toml supply --corner ss_hot` on commit e4f0e13. The LNA wakes within 12.4 us of PD falling over the corners and 20 mismatch samples (row wake_up, worst at ss_cold, in the CI run of 9952df9, extracted core).
 
+## Package and ground
+
+The macro is specified on one bond wire of 0.25 to 1 nH and about 0.1 ohm on each of VDD and VSS to a board supply decoupled at the pin, with the RF source and its DC block on the board's ground and the mixer input returning to the macro's VSS on the die. VSS must be the macro's own wire. A damped 0.73 nF decoupling capacitor across VDD and VSS is part of the macro. doc/package.md gives the package rows at every corner and the sweep of the inductance.
+
 ## Electrical characteristics
 
 Each row is held by `signoff run signoff/jarnic.toml` at the five corners of the specification (tt 1.8 V 27 C, ss 1.62 V at -40 and 125 C, ff 1.98 V at -40 and 125 C) and at the project's crossing ss_hot_rlow (ss, 1.62 V, 125 C, low resistors). "Extracted core" means the whole IP with jarnic_core extracted from its layout (Magic's netlist with its parallel fingers merged) and the detector, the test bus and the control logic as transistor schematics. "Model" means the Verilog-A model fitted at that corner from block runs of the extracted core. The rows named in the specification come first, then the project's own.
