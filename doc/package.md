@@ -33,6 +33,10 @@ With lbond at 0.25, 0.5 and 1 nH, the loop resonates at 264, 187 and 132 MHz wit
 
 The cell is a schematic only. The drawn resistor must hold 1 ohm with its contacts, which the kit's model leaves out, and the capacitor's gate area is about half of the core's 648 by 273 um.
 
+## Why decoupling
+
+We weighed four mends against the figures of doc/failures/41. A second ground pin for M1 or M2 would change the core's netlist and layout, and the two grounds would share the p-substrate, so LVS would short them unless one is marked apart, and then the substrate between the taps would need its own model and bond wire. Two VSS wires in parallel on the one pin halve the inductance, but 0.25 nH alone still reads 4.50 dB at ss_hot without decoupling (4.5002 dB against 4.5) and leaves K negative. More margin in the sizing would also change the core, which is drawn. Decoupling is a new leaf cell in the top, so it leaves the core and its LVS as they are.
+
 ## Rows on the package
 
 Each figure below is from `signoff sim signoff/jarnic.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_rlow --samples 0` on commit dc044f6, with jarnic_core extracted and the other blocks as schematics. lbond is 0.5 nH.
@@ -86,7 +90,7 @@ chain_package powers the whole IP up through its wires from a 1 us supply ramp, 
 | Item | Requirement |
 | --- | --- |
 | VDD and VSS | one bond wire each, 0.25 to 1 nH and about 0.1 ohm, to a board supply decoupled at the pin |
-| VSS | the macro's own wire; the rows hold with nothing else returning through it |
+| VSS | the macro's own wire, since the rows hold with nothing else returning through it |
 | Mixer input | returns to the macro's VSS on the die, and reads RFOUT against it |
 | RF source and DC block | on the board's ground |
 | Pins | no new pin: jarnic_decap sits inside the macro between VDD and VSS |
