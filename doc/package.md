@@ -51,6 +51,8 @@ Each figure below is from `signoff sim signoff/jarnic.toml BENCH --corner tt,ss_
 | package_function (dB) | 14 or more | 18.07 | 17.34 | 17.24 | 18.22 | 17.87 | 17.37 |
 | package_quiet (mV) | 1 or less | 3.5e-5 | 1.3e-3 | 6.0e-4 | 9.0e-7 | 1.8e-5 | 2.9e-8 |
 
+In 20 mismatch samples at ss_hot the package noise figure spreads from 4.26 to 4.41 dB with a sigma of 0.048 dB (row package_nf_mismatch, `signoff sim signoff/jarnic.toml noise_package --corner ss_hot --samples 20` on commit faebfa8, extracted core, 39 s of CPU time).
+
 On ideal rails with jarnic_decap in place, the ac and noise benches read 17.95 dB, -11.70 dB and 3.12 dB at tt, and 17.12 dB, -9.75 dB and 4.33 dB at ss_hot. These are the figures of the CI run of 9952df9, so the capacitor moves nothing on ideal rails (`signoff sim` of ac and noise at tt, ss_hot and ff_hot on commit dc044f6, extracted core).
 
 ## Rail inductance
