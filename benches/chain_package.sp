@@ -22,8 +22,8 @@ let rfin_die = v(rfin) - v(vss_die)
 let rfout_die = v(rfout) - v(vss_die)
 let rail_die = v(vdd_die) - v(vss_die)
 
-* A loop through the rails that K cannot see would ring or grow: the die's supply and RFOUT must
-* sit still before the tone, and the rail's ripple with the tone must stay small.
+* A loop through the rails, which K cannot see, would ring or grow, so RFOUT and the die's supply
+* must sit still before the tone.
 meas tran rfout_early_v avg rfout_die from=19u to=20u
 meas tran rfout_late_v avg rfout_die from=20.4u to=20.6u
 let rfout_drift_mv = 1000 * abs(rfout_late_v - rfout_early_v)
