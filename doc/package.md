@@ -87,6 +87,15 @@ Without decoupling (`make package-sweep` on commit 36a6d76, extracted core), the
 
 chain_package powers the whole IP up through its wires from a 1 us supply ramp, in normal mode, and starts -30 dBm at 900 MHz at 20 us, as the chain bench does. A loop through the rails would show as a ringing or growing die supply, which K and abs(Delta) cannot see because they take the rails as part of the two-port. The row package_quiet holds RFOUT, against the die's VSS, to 1 mV peak to peak over the 0.5 us before the tone. It reads at most 1.3 uV at the six corners and 0.6 uV at ss_hot over the sweep. After the tone starts, the die's supply carries 1.15 to 1.36 mV of ripple at 900 MHz at every corner and inductance. Read from the raw file of the tt run (commit dc044f6), that ripple is 1.35 mV over the first 5 ns and 1.29 mV from 20 ns on, and no ringing shows. The chain gain lies within 0.13 dB of ac_package's gain at 900 MHz at every corner, as on ideal rails.
 
+The fast corners, where the gain peaks, were run at the ends of the sweep too (`signoff sim signoff/jarnic.toml chain_package` and `sparam_package --corner ff_cold,ff_hot --at lbond=0.25n,1n --samples 0` on commit f79bab8, extracted core):
+
+| Corner | lbond | RFOUT before the tone | Rail ripple | Chain gain | K | abs(Delta) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ff_cold | 0.25 nH | 0.9 nV | 1.15 mV | 18.22 dB | 3.27 | 0.824 |
+| ff_cold | 1 nH | 0.9 nV | 1.17 mV | 18.22 dB | 3.35 | 0.810 |
+| ff_hot | 0.25 nH | 18 nV | 1.33 mV | 17.87 dB | 3.51 | 0.826 |
+| ff_hot | 1 nH | 18 nV | 1.36 mV | 17.87 dB | 3.59 | 0.812 |
+
 ## What the integrator must provide
 
 | Item | Requirement |
