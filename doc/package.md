@@ -35,7 +35,7 @@ The cell is a schematic only. The drawn resistor must hold 1 ohm with its contac
 
 ## Why decoupling
 
-We weighed four mends against the figures of doc/failures/41. A second ground pin for M1 or M2 would change the core's netlist and layout, and the two grounds would share the p-substrate, so LVS would short them unless one is marked apart, and then the substrate between the taps would need its own model and bond wire. Two VSS wires in parallel on the one pin halve the inductance, but 0.25 nH alone still reads 4.50 dB at ss_hot without decoupling (4.5002 dB against 4.5) and leaves K negative. More margin in the sizing would also change the core, which is drawn. Decoupling is a new leaf cell in the top, so it leaves the core and its LVS as they are.
+We weighed four mends against the figures of doc/failures/41. A second ground pin for M1 or M2 would change the core's netlist and layout, and the two grounds would share the p-substrate, so LVS would short them unless one is marked apart, and then the substrate between the taps would need its own model and bond wire. Two VSS wires in parallel on the one pin halve the inductance, but even with both rails at 0.25 nH and no decoupling the noise figure reads 4.5002 dB at ss_hot against 4.5, and K stays negative. More margin in the sizing would also change the core, which is drawn. Decoupling is a new leaf cell in the top, so it leaves the core and its LVS as they are.
 
 ## Rows on the package
 
@@ -70,7 +70,7 @@ With jarnic_decap (`make package-sweep` on commit 08e7218, extracted core):
 | ss_hot | 0.5 nH | 17.13 | -9.78 | 4.34 | 4.16 | 0.858 | 17.24 | 1.48 ohm at 251 MHz | 1.46 ohm | 1.34 mV |
 | ss_hot | 1 nH | 17.13 | -10.09 | 4.26 | 4.18 | 0.846 | 17.24 | 2.33 ohm at 141 MHz | 1.60 ohm | 1.34 mV |
 
-At 0.25 nH the loop's Q is under 1 and its impedance has no peak of its own: it rises to about the series resistance and stays flat, so the greatest value falls where the die's other capacitance takes over. The noise figure improves with more inductance, because the wires then carry even less of the current that the capacitor returns on the die.
+At 0.25 nH the loop's Q is under 1 and its impedance has no peak of its own: it rises to about the series resistance and stays flat, so the greatest value falls where the die's other capacitance takes over. The noise figure improves a little with more inductance. We take this to be the capacitor returning a larger share of the die's current as the wires' impedance grows.
 
 Without decoupling (`make package-sweep` on commit 36a6d76, extracted core), the noise row misses at ss_hot at every inductance, and K misses everywhere:
 
