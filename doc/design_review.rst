@@ -340,8 +340,18 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        4.5 dB) and 3.52 dB at tt against 3.12 dB. M1's and M2's source currents return through
        one VSS wire.
      - serious
-     - PACKAGE_FIX
-     - PACKAGE_ROWS
+     - A package environment (benches/package.sp, benches/env_package.sp) with the source, block
+       and tester on the board and the pad, the mixer input and the readings on the die's ground.
+       The VSS wire costs nearly all of the noise figure, and the die's own rail capacitance
+       also rings with the wires near 2.6 GHz, where K fell to -0.21 (doc/failures/41, 43). A
+       leaf cell, jarnic_decap, puts 0.73 nF of MOS capacitor with 1 ohm of poly in series across
+       the die's rails, so the loop with the wires resonates at 132 to 264 MHz, below the band,
+       with a Q of 0.7 to 1.4 (doc/failures/42). A second ground pin and parallel VSS wires were
+       weighed and left (doc/package.md). The macro keeps its pins.
+     - Own rows package_gain_band, package_s11_band, package_nf_900, package_rollett_k,
+       package_rollett_delta, package_function and package_quiet at every corner, and
+       package_nf_mismatch in 20 samples at ss_hot. `make package-sweep` (0.25, 0.5 and 1 nH at
+       tt and ss_hot) outside CI, recorded in doc/package.md (0.4).
    * - RV23
      - The noise figure, 0.17 dB from its limit at ss_hot, was not run at any crossing, while the
        fast hot crossings with high resistors have less gain than any locked corner.
