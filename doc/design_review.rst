@@ -367,7 +367,7 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        TEST (854 mV at tt).
      - serious
      - A leaf cell of weak pull devices (jarnic_pins) pulls PD up to VDD and each TSEL pin down to
-       VSS. A driven pin costs 0.35 to 1 uA (PD held low) or about 1 uA (TSEL held high)
+       VSS. A driven pin costs 0.35 to 0.98 uA (PD held low) or 0.98 to 1.17 uA (TSEL held high)
        (doc/failures/50).
      - Own rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open at every corner,
        from the supply bench with the pins open (1 Gohm to mid-rail). Row logic_reset (0.4).

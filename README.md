@@ -2,7 +2,7 @@
 
 Jarnic is a wideband noise-cancelling low-noise amplifier for the 433, 868 and 915 MHz bands, built as a SKY130 hard macro on one supply of 1.62 to 1.98 V for -40 to 125 C. A common-source stage with resistive shunt feedback sets the 50 ohm input. An auxiliary common-source stage and a source follower sense the input and the matching stage's drain and add them at RFOUT, so the channel noise of the matching transistor cancels while the signal adds. A constant-gm bias holds the transconductances over temperature, and a square-law detector with a matched dummy lets a tester read the gain as a DC level on one pin. doc/datasheet.md is the datasheet.
 
-This is release 0.3. It adds a Verilog-A model of the LNA fitted from block runs of the extracted core at each corner, the control logic synthesised from SystemVerilog and taken through the stock OpenROAD flow, the production test procedure with its one-point calibration, and the datasheet. Every binding row of the specification is met with the core drawn and extracted, at the five locked corners and at the crossing ss_hot_rlow. What is not met stands in `signoff/pending` with its reason: two crossings of the specification's ranges run outside CI (S11 at ff_hot_rhigh_1v62 and the intercept at ff_cold_rhigh), the RFOUT servo's range at the slow hot corners, the two stretch rows, and the bias block's current against its share of the budget.
+This is release 0.4, which puts Jarnic in its system. Power-down is reached from every state with the same current, because every node that could hold a charge is clamped. The static pins have defaults. The rows hold on a package of one bond wire on each rail, with a damped decoupling capacitor on the die. The noise figure is run at every crossing, and the schematics are the sources. Release 0.3 added the Verilog-A model, the synthesised control logic with its flow, the production test procedure and the datasheet. Every binding row of the specification is met with the core drawn and extracted, at the five locked corners and at the crossing ss_hot_rlow. What is not met stands in `signoff/pending` with its reason: two crossings of the specification's ranges run outside CI (S11 at ff_hot_rhigh_1v62 and the intercept at ff_cold_rhigh), the RFOUT servo's range at the slow hot corners, the two stretch rows, and the bias block's current against its share of the budget.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ This is release 0.3. It adds a Verilog-A model of the LNA fitted from block runs
 
 ## Results
 
-The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 9952df9 on this machine, with nothing else running, read from that run's spec/values.csv; it ended in SIGNOFF PASS for jarnic and jarnic_core. The CI run of 5799efc, which changed only documents and the pending list, gave the same figures to every digit of the datasheet's table. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus and the control logic are schematics, so "extracted core" below means the whole IP on that netlist. "Model" is the Verilog-A model fitted at the corner from block runs of the extracted core. The worst corner is the worst of the five locked corners, ss_hot_rlow, the temperature sweeps and, where the row has them, 20 mismatch samples. doc/datasheet.md has every row at every corner.
+The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 42b1c37 on this machine, with nothing else running, read from that run's spec/values.csv; it ended in SIGNOFF PASS for jarnic and jarnic_core. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus, the control logic, the pin defaults and the decoupling are schematics, so "extracted core" below means the whole IP on that netlist. "Model" is the Verilog-A model fitted at the corner from block runs of the extracted core. The worst corner is the worst of the five locked corners, ss_hot_rlow, the temperature sweeps and, where the row has them, 20 mismatch samples. doc/datasheet.md has every row at every corner. The clamps of this release add devices to the core, so the mismatch samples draw differently from those of release 0.3, and the figures in samples moved by a few hundredths of a dB.
 
 | Row | Figure | Typical | Worst | Limit | From |
 | --- | --- | --- | --- | --- | --- |
@@ -40,21 +40,28 @@ The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run`
 | function_tt, function | gain at 900 MHz from power-up, -30 dBm in | 18.07 dB | 17.23 dB (ss_hot) | 14 dB or more | extracted core |
 | s11_band | S11, greatest over the band, 0.5 pF pad | -11.70 dB | -9.75 dB (ss_hot) | -9 dB or less | extracted core |
 | nf_900 | NF at 900 MHz | 3.12 dB | 4.33 dB (ss_hot) | 4.5 dB or less | extracted core |
-| nf_mismatch | NF at 900 MHz in 20 samples | 3.19 dB (tt) | 4.39 dB (ss_hot, own row at every corner) | 4.5 dB or less | extracted core |
-| gain_mismatch | band gain in 20 samples | 17.68 dB (tt) | 16.82 dB (ss_cold, own row at every corner) | 14 dB or more | extracted core |
-| iip3 | input intercept, two tones at 900 and 910 MHz | -5.42 dBm | -8.49 dBm (ss_cold) | -10 dBm or more | model |
+| nf_mismatch | NF at 900 MHz in 20 samples | 3.22 dB (tt) | 4.43 dB (ss_hot, own row at every corner) | 4.5 dB or less | extracted core |
+| gain_mismatch | band gain in 20 samples | 17.64 dB (tt) | 16.76 dB (ss_cold, own row at every corner) | 14 dB or more | extracted core |
+| iip3 | input intercept, two tones at 900 and 910 MHz | -5.43 dBm | -8.49 dBm (ss_cold) | -10 dBm or more | model |
 | iip3_transistors | the same, whole IP (own row) | -5.42 dBm | -8.46 dBm (ss_cold) | -10 dBm or more | extracted core |
-| iip3_model_agreement | model against transistors (own row) | 0.007 dB | 0.044 dB (ff_hot) | 1 dB or less | model |
+| iip3_model_agreement | model against transistors (own row) | 0.012 dB | 0.046 dB (ff_hot) | 1 dB or less | model |
 | model_gain | the model's gain at 900 MHz against the whole IP's | 0.052 dB | 0.055 dB (ss_cold) | 0.5 dB or less | model |
-| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 1.04 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
+| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 1.03 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
 | testmode_crossing | the same at ss_hot_rlow (own row) | | 1.29 dB (-30 dBm) | 2 dB or less | extracted core |
 | idd | supply current, normal mode | 10.18 mA | | 11 mA or less at tt | extracted core |
 | rollett_k | Rollett K, least from 10 MHz to 10 GHz | 2.31 | 2.13 (ff_cold) | 1 or more | extracted core |
 | rollett_delta | abs(Delta), greatest | 0.86 | 0.88 (ss_hot) | 1 or less | extracted core |
-| servo_pm | X servo phase margin | 68.4 deg | 64.8 deg (ss_cold), 63.5 deg in 20 samples | 45 deg or more | extracted core |
-| rfout_servo_pm | RFOUT servo phase margin (own row) | 88.8 deg | 88.4 deg (ss_cold), 88.4 deg in 20 samples | 45 deg or more, not at ss_hot_rlow | extracted core |
+| servo_pm | X servo phase margin | 68.4 deg | 64.8 deg (ss_cold), 64.0 deg in 20 samples | 45 deg or more | extracted core |
+| rfout_servo_pm | RFOUT servo phase margin (own row) | 88.9 deg | 88.5 deg (ss_cold), 88.1 deg in 20 samples | 45 deg or more, not at ss_hot_rlow | extracted core |
 | startup | iref 20 us after PD releases the dead state | 1.000 | 1.000 (every corner and sample) | 0.95 or more | extracted core |
-| wake_up | PD falling to RFOUT and X within 10 mV (own row) | 10.7 us | 12.4 us (ss_cold, 20 samples) | 20 us or less | extracted core |
+| wake_up | PD falling to RFOUT and X within 10 mV, after the ramp and after power-down from normal mode (own row) | 9.29 us | 11.9 us (ss_cold, 20 samples) | 20 us or less | extracted core |
+| pd_entry | power-down current entered from normal, detector and replica modes against the ramp's, over its allowance (own row) | 0.029 | 0.418 (ss_cold) | 1 or less | extracted core |
+| pins_open_pd, tsel_open_pd | power-down current with every pin open, and with TSEL open, over the same allowance (own rows) | 0.009, 0.0006 | 0.009, 0.0006 (tt) | 1 or less | extracted core |
+| tsel_open_normal, test_tsel_open | normal mode with TSEL open: change of supply current, TEST (own rows) | 0 uA, 0.13 mV | 0 uA, 0.16 mV (ff_hot) | 1 uA, 1 mV or less | extracted core |
+| package_nf_900 | NF at 900 MHz on the package's bond wires (own row) | 3.11 dB | 4.34 dB (ss_hot), 4.45 dB in 20 samples | 4.5 dB or less | extracted core |
+| package_gain_band, package_s11_band | band gain and S11 on the package (own rows) | 17.96 dB, -11.84 dB | 17.13 dB, -9.78 dB (ss_hot) | 14 dB or more, -9 dB or less | extracted core |
+| package_rollett_k, package_rollett_delta | K and abs(Delta) on the package, 10 MHz to 10 GHz (own rows) | 3.70, 0.83 | 3.37 (ff_cold), 0.85 (ss_hot) | 1 or more, 1 or less | extracted core |
+| package_function, package_quiet | chain gain on the package, RFOUT before the tone (own rows) | 18.08 dB, 0.00003 mV | 17.24 dB (ss_hot), 0.0013 mV (ss_cold) | 14 dB or more, 1 mV or less | extracted core |
 | logic_bench | failures of the decode, every vector and PD edge | 0 | | 0 | RTL and gate netlist |
 | logic_reset | unknown outputs with PD high and TSEL floating | 0 | | 0 | RTL and gate netlist |
 | flow_slack_slow | slack at ss_100C_1v60, 5 % derate | 3.17 ns | | 0 ns or more | routed jarnic_ctrl |
@@ -63,7 +70,13 @@ The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run`
 | nf_900_stretch | NF at 900 MHz, stretch | 3.12 dB | | 3 dB (missed, gates nothing) | extracted core |
 | s11_band_stretch | S11 over the band, stretch | -11.70 dB | | -12 dB (missed, gates nothing) | extracted core |
 
-The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread and the cancellation residual in samples, the start-up from the old latched state) are met too, and the datasheet lists them. The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone at tt (8.48 dB at node X), which is the noise cancellation at work. The intercept is extrapolated only where the IM3 slope is 3: the benches refuse a slope outside 3 +/- 0.3, and at tt it was 3.009 on the whole IP and 3.007 on the core alone. The four planted faults are caught: startup_removed fails spec:startup, rfout_sense_short fails spec:iip3, logic_det_dum_swapped fails spec:logic_bench, and layout_gates_swapped fails LVS in signoff/jarnic_core.toml.
+The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread and the cancellation residual in samples, the start-up from the old latched state) are met too, and the datasheet lists them. The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone at tt (8.48 dB at node X), which is the noise cancellation at work. The intercept is extrapolated only where the IM3 slope is 3: the benches refuse a slope outside 3 +/- 0.3, and at tt it was 2.995 on the whole IP. The five planted faults are caught: startup_removed fails spec:startup, rfout_sense_short fails spec:iip3, logic_det_dum_swapped fails spec:logic_bench, vb3_clamp_removed fails spec:pd_entry, and layout_gates_swapped fails LVS in signoff/jarnic_core.toml.
+
+## Power-down and pin defaults
+
+In power-down EN is low, the bias block sits in its forced dead state, and clamps hold every node that would otherwise keep a charge. MVB3 pulls VB3, M3's gate bias, to VSS, because with the RFOUT servo off nothing else drives it and M3 would hold RFOUT up. MPDNE and MPDSRV pull the servo OTA's NE and the tail line ISRV to VDD, so that no PMOS carries subthreshold current into the clamp, and MPD holds SOUT at VDD as before. So the part draws the same current whichever state it entered power-down from. The supply bench of the CI run of 42b1c37 reads 8.40 nA at tt from the supply ramp, and 8.36, 8.43 and 8.41 nA 50 us after PD rises from normal, detector and replica mode (1.08 nA against up to 1.33 nA at ss_cold, 330 nA at ss_hot and 6.93 uA at ff_hot, extracted core). Row pd_entry holds the difference within 10 % of the ramp's current plus 0.5 nA, an allowance derived in benches/supply.sp. Before the clamps the part drew 8.3 uA at tt 25 us after PD (doc/failures/49).
+
+jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so an open PD powers the part down, and three weak NMOS in series pull each TSEL pin down to VSS, so open TSEL pins read 00. A driven pin costs at most about 1 uA (doc/datasheet.md). The supply bench reads the part with TSEL open in both modes and with every pin open, each modelled as 1 Gohm to mid-rail (rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open).
 
 ## How the core holds its levels
 
@@ -104,7 +117,23 @@ Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the
 
 ## Run time
 
-The whole CI run of 9952df9 took 20.9 minutes of wall time on 8 cores, of which `signoff run signoff/jarnic.toml` took 14.1 minutes for its rows, 5.0 minutes for its faults, and signoff/jarnic_core.toml under 2 minutes. Its CPU time was not recorded; the CI run of 5799efc took 20.3 minutes of wall time and 117 minutes of CPU time (user and system, /usr/bin/time). Each bench's `minutes` in signoff/jarnic.toml is at least three times the wall time of one run at tt, one run to a core, in that CI run: ac 1.1 s, noise 1.1 s, servo 1.0 s, servo_rfout 0.9 s, sparam 0.8 s, supply 3.9 s, startup 5.8 s, chain 25 s, twotone 50 s, model 92 s, flow 56 s, logic 1.9 s of CPU time (`signoff sim signoff/jarnic.toml logic` alone on 1df9e6d), and testmode 379 s at -40 dBm and 515 s at -30 dBm (the slowest, ff_hot at -30 dBm, took 529 s of user CPU time alone on one thread, and up to 615 s of wall time with 8 runs sharing the 8 cores in the CI run of fd2a65a, so 35 minutes). Summed over their runs in the spec check, the benches took: testmode 60 min, startup 11.5 min, model 9.2 min, latch 9.0 min, twotone 5.2 min, chain 3.2 min, noise 2.9 min, servo 2.4 min, ac 2.0 min, servo_rfout 1.9 min, flow 0.9 min, sparam and supply under 0.2 min each. The package benches of doc/package.md add about 5.3 minutes of CPU time at their six corners, 4.2 of them in chain_package, and were not yet timed in a CI run.
+The CI run of 42b1c37 (`bash .ci/run` in a fresh clone, empty HOME, nothing else running, 8 cores) took 27.9 minutes of wall time and 168.7 minutes of CPU time (user and system, /usr/bin/time). `signoff run signoff/jarnic.toml` took 19.2 minutes for its rows and 5.3 minutes for its four faults, signoff/jarnic_core.toml under 2 minutes, and `make sim` with the layout, the extraction and the chain about a minute. Each bench's `minutes` in signoff/jarnic.toml is at least three times the CPU time of its slowest run, measured alone on one thread by running the run deck of that CI run again under /usr/bin/time, and at least three times the longest wall time of one run in that CI run, where eight runs share the eight cores:
+
+| Bench | CPU time, one run alone | Longest wall time in CI | minutes |
+| --- | --- | --- | --- |
+| testmode | 569 s (ss_cold, -30 dBm) | 704 s | 36 |
+| model | | 110 s (tt) | 6 |
+| twotone | 57.4 s (tt) | 77 s | 4 |
+| flow | | 64 s | 5 |
+| chain | 35.2 s (tt) | 47 s | 3 |
+| chain_package | 60.3 s (tt, with signoff's set-up) | 43 s | 4 |
+| supply | 23.3 s (tt) | 31 s | 2 |
+| startup | 5.7 s (tt) | 10.5 s | 2 |
+| latch | | 7.3 s | 1 |
+| noise, ac, servo, sparam and the package ac, noise and sparam | | under 4.1 s | 1 |
+| servo_rfout, logic | | 2 s, 1 s | 1 |
+
+Summed over their runs in the spec check, the benches took: testmode 80 min, startup 16 min, latch 10.5 min, model 10.6 min, twotone 6.7 min, chain 4.5 min, chain_package 4.2 min, noise 3.8 min, servo 2.9 min, supply 2.7 min, ac 2.4 min, and the rest under a minute each. The wall times are taken from the run folders' file times.
 
 ## Layout
 
