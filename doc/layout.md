@@ -2,6 +2,8 @@
 
 The core is drawn by layout/jarnic_core.tcl from the kit's device generators in Magic, with sizes read from the netlists of jarnic_lna and jarnic_bias, and built by `make layout` into build/layout/jarnic_core.gds. signoff/jarnic_core.toml judges it alone: DRC in KLayout and Magic, LVS by netgen, the core bench on the extracted netlist at the five corners, and a planted layout fault (tests/faults/layout_gates_swapped.patch, two gates swapped in the M2 row) that LVS must catch.
 
+The power-down clamps (MVB3 on VB3, MPDNE on NE and MPDSRV on ISRV) sit in the servo row beside MPD, the older pull-up on SOUT. They are minimum devices on bias nets, and the core's area did not change (1.7761e5 um2 in the CI run of 42b1c37). The supply decoupling (jarnic_decap, about 92,000 um2 of gate) and the pin defaults (jarnic_pins) are leaf cells of the top and are not drawn yet.
+
 ![jarnic_core](layout_jarnic_core.png)
 
 ## The whole IP on the extracted core
