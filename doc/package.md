@@ -31,7 +31,7 @@ The two wires and a capacitor across the die's rails form one series loop, with 
 
 With lbond at 0.25, 0.5 and 1 nH, the loop resonates at 264, 187 and 132 MHz with a Q of 0.7, 1.0 and 1.4. MC's gate is the plate, and its source, drain and body sit on VSS, so it needs no well. The kit models no gate tunnelling, so the capacitor adds nothing to the power-down current in simulation. The supply bench on commit dc044f6 reads 8.45 nA at tt and 334 nA at ss_hot in power-down (extracted core), as before. At ff_hot it reads 6.93 uA, and 7.03 uA in the same run deck with jarnic_decap taken out.
 
-The cell is a schematic only. The drawn resistor must hold 1 ohm with its contacts, which the kit's model leaves out, and the capacitor's gate area is about half of the core's 648 by 273 um. The kit's MOS model is quasi-static, so the resistance of the capacitor's own channel is not simulated either. By hand it is about 0.25 ohm (a tenth of each 10 by 8 um finger's channel resistance, about 3 kohm, over 1152 fingers), and it adds to the 1 ohm. The damped capacitors of doc/failures/42 cost about 0.09 dB of noise figure at ss_hot for each added ohm, so this is worth about 0.02 dB there. When the cell is drawn, its series resistance, contacts and channel together must stay near 1 ohm.
+The cell is a schematic only. The drawn resistor must hold 1 ohm with its contacts, which the kit's model leaves out, and the capacitor's gate area is about half of the core's 648 by 273 um. The kit's MOS model is quasi-static, so the resistance of the capacitor's own channel is not simulated either. By hand it is about 0.25 ohm (a twelfth of each 10 by 8 um finger's channel resistance of about 3.3 kohm, contacted on both sides, over 1152 fingers), and it adds to the 1 ohm. The damped capacitors of doc/failures/42 cost about 0.09 dB of noise figure at ss_hot for each added ohm, so this is worth about 0.02 dB there. When the cell is drawn, its series resistance, contacts and channel together must stay near 1 ohm.
 
 ## Why decoupling
 
