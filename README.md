@@ -117,7 +117,7 @@ Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the
 
 ## Run time
 
-The CI run of 42b1c37 (`bash .ci/run` in a fresh clone, empty HOME, nothing else running, 8 cores) took 27.9 minutes of wall time and 168.7 minutes of CPU time (user and system, /usr/bin/time). `signoff run signoff/jarnic.toml` took 19.2 minutes for its rows and 5.3 minutes for its four faults, signoff/jarnic_core.toml under 2 minutes, and `make sim` with the layout, the extraction and the chain about a minute. Each bench's `minutes` in signoff/jarnic.toml is at least three times the CPU time of its slowest run, measured alone on one thread by running the run deck of that CI run again under /usr/bin/time, and at least three times the longest wall time of one run in that CI run, where eight runs share the eight cores:
+The CI run of 42b1c37 (`bash .ci/run` in a fresh clone, empty HOME, nothing else running, 8 cores) took 27.9 minutes of wall time and 168.7 minutes of CPU time (user and system, /usr/bin/time). `signoff run signoff/jarnic.toml` took 19.2 minutes for its rows and 5.3 minutes for its four faults, signoff/jarnic_core.toml under 2 minutes, and `make sim` with the layout, the extraction and the chain about a minute. The CI run of a15dcc6, which changed only bench time-outs and documents, gave the same figures and took 24.6 minutes of wall time and 143.4 minutes of CPU time. Each bench's `minutes` in signoff/jarnic.toml is at least three times the CPU time of its slowest run, measured alone on one thread by running the run deck of that CI run again under /usr/bin/time, and at least three times the longest wall time of one run in that CI run, where eight runs share the eight cores:
 
 | Bench | CPU time, one run alone | Longest wall time in CI | minutes |
 | --- | --- | --- | --- |
