@@ -17,7 +17,7 @@ The matching stage is a common-source transistor with resistive shunt feedback. 
 
 PD, TSEL1 and TSEL0 are static pins. The control logic that decodes them is synthesised from SystemVerilog into sky130_fd_sc_hd cells, and every simulation of the IP runs that netlist at transistor level.
 
-Each static pin has a default, so none needs a tie-off. A PMOS of 0.5/20 um pulls PD up to VDD and three NMOS of 0.5/20 um in series pull each TSEL pin down to VSS. A driver that holds PD low sinks 0.35 to 0.98 uA from the pull-up, and one that holds a TSEL pin high sources 0.98 to 1.17 uA into its pull-down (lone .op of the devices at tt, ss_cold and ff_hot), so a driver must hold those currents within its logic levels. With every pin open (1 Gohm to mid-rail), the part sits in power-down, and with TSEL open it runs in normal mode with TEST off (under 0.16 mV on the tester's 1 Mohm at every corner, row test_tsel_open).
+Each static pin has a default, so none needs a tie-off. A PMOS of 0.5/20 um pulls PD up to VDD and three NMOS of 0.5/20 um in series pull each TSEL pin down to VSS. A driver that holds PD low sinks 0.35 to 0.98 uA from the pull-up, and one that holds a TSEL pin high sources 0.98 to 1.17 uA into its pull-down (an ngspice .op of the pull devices alone at tt, ss_cold and ff_hot, schematic, on the tree of 331a80f), so a driver must hold those currents within its logic levels. With every pin open (1 Gohm to mid-rail), the part sits in power-down, and with TSEL open it runs in normal mode with TEST off (under 0.16 mV on the tester's 1 Mohm at every corner, row test_tsel_open in the CI run of 42b1c37, extracted core).
 
 ## Modes
 

@@ -8,4 +8,4 @@ A CMOS input at mid-rail conducts through both of its devices, and the decode re
 
 ## Fix
 
-A new leaf cell, jarnic_pins, pulls PD up to VDD and each TSEL pin down to VSS with long, narrow devices. An open PD then powers the part down and open TSEL pins read 00. The first cut used one nfet_01v8 of 0.5/20 um for each TSEL pin, which sinks about 3 uA from a pin driven high (a lone ngspice .op at tt, ff_hot and ss_cold). Three in series bring that to 0.98 to 1.17 uA. The PMOS pull-up (0.5/20 um) sources 0.35 to 0.98 uA into a PD pin driven low (the same .op). Against a 1 Gohm leak to mid-rail both hold the pin within a few millivolts of its rail. The supply bench reads the current with TSEL open in both modes and with every pin open, and rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open hold those figures.
+A new leaf cell, jarnic_pins, pulls PD up to VDD and each TSEL pin down to VSS with long, narrow devices. An open PD then powers the part down and open TSEL pins read 00. The first cut used one nfet_01v8 of 0.5/20 um for each TSEL pin, which sinks about 3 uA from a pin driven high (an ngspice .op of the device alone at tt, ff_hot and ss_cold, schematic, while the cell was drawn up before commit 331a80f). Three in series bring that to 0.98 to 1.17 uA. The PMOS pull-up (0.5/20 um) sources 0.35 to 0.98 uA into a PD pin driven low (the same kind of .op of the devices as committed in 331a80f). Against a 1 Gohm leak to mid-rail both hold the pin within a few millivolts of its rail. The supply bench reads the current with TSEL open in both modes and with every pin open, and rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open hold those figures.
