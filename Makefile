@@ -113,12 +113,12 @@ datasheet: $(VENV)/.done
 	@test -n "$(RUN)" || { echo "error: give RUN=\"the CI run of COMMIT\" to name the run in the datasheet" >&2; exit 2; }
 	$(PYTHON) -m jarnic.datasheet $(DATASHEET_RUN) --name "$(RUN)"
 
-# The core's ac, noise and servo benches and each block's unit bench at the crossings of the
+# The core's ac, noise and both servo benches and each block's unit bench at the crossings of the
 # specification's ranges, outside CI (doc/crossings.md). Every run goes ahead, and the target
 # fails if any of them gave no figures.
 # signoff sim exits 1 when a row is missed, which is a figure for the record, not a failed run.
 CROSSINGS := crossings/jarnic_crossings.toml
-CROSSING_BENCHES := ac noise servo
+CROSSING_BENCHES := ac noise servo servo_rfout
 CROSSING_JOBS ?= 2
 .PHONY: crossings
 crossings: netlists extracted $(VENV)/.done
