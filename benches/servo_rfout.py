@@ -26,9 +26,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# RLQ (L = 10) over RLQ2 (L = 30) put SLQ at 3/4 of RFOUT by their lengths. The resistor heads
-# pull the true ratio to about 0.744, so the servo's own error is taken against VREF over the ratio
-# read at the operating point, and the error against 4/3 VREF is printed beside it.
+# The servo holds SLQ at VREF, and RLQ (L = 10) over RLQ2 (L = 30) put SLQ at 3/4 of RFOUT by their
+# lengths. The resistor heads pull the true ratio to about 0.74, so the set point is VREF over the ratio
+# read at the operating point, and the error against 4/3 VREF is printed beside it. VREF itself is
+# I R plus a share of VDD, made in the bias block; the bench reads it as a node.
 NOMINAL_SET_POINT_OVER_VREF = 4 / 3
 
 SWEEP = "dec 20 1 1e9"
@@ -161,6 +162,8 @@ def run(folder: Path) -> dict[str, float]:
     figures["vb3_headroom_v"] = printed["vdd_op_v"] - printed["vb3_op_v"]
     ratio = printed["sense_op_v"] / printed["rfout_op_v"]
     figures["rfout_servo_error_mv"] = 1000 * (printed["rfout_op_v"] - printed["vref_op_v"] / ratio)
+    # signoff fails a lone max that is met only by a negative figure, so the row reads this one
+    figures["rfout_servo_error_abs_mv"] = abs(figures["rfout_servo_error_mv"])
     figures["rfout_nominal_error_mv"] = 1000 * (
         printed["rfout_op_v"] - NOMINAL_SET_POINT_OVER_VREF * printed["vref_op_v"]
     )

@@ -164,8 +164,8 @@ C {devices/lab_pin.sym} 480 440 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {2 units into MN10} 490 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 620 0 0 {name=MP7
 L=4
-W=4
-nf=2
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -184,7 +184,7 @@ N 20 650 20 670 {lab=VREF}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 sig_type=std_logic lab=VREF}
 N 20 620 60 620 {lab=VDD}
 C {devices/lab_pin.sym} 60 620 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {2 units into R14} 70 560 0 0 0.2 0.2 {}
+T {1 unit into R14 and RREF} 70 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 620 0 0 {name=MP8
 L=4
 W=6.3
@@ -694,7 +694,7 @@ C {devices/lab_pin.sym} 4560 240 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {48.7 kohm: M2 and M2C each 0.07 V or more above Vdsat} 4690 180 0 0 0.2 0.2 {}
 T {Servo reference} 4960 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 5040 40 0 0 {name=R14
-L=122
+L=90
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -704,7 +704,7 @@ N 5040 70 5040 90 {lab=VSS}
 C {devices/lab_pin.sym} 5040 90 0 1 {name=l129 sig_type=std_logic lab=VSS}
 N 5020 40 4980 40 {lab=VSS}
 C {devices/lab_pin.sym} 4980 40 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {58 kohm: VREF 0.37 V, tracks M2 Vdsat} 5110 -20 0 0 0.2 0.2 {}
+T {VREF 0.38 V at tt, 0.32 V at ss_cold, 0.39 V at ss_hot_rlow} 5110 -20 0 0 0.2 0.2 {}
 T {NMOS sink line} 5800 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5880 40 0 0 {name=MN11
 L=2
@@ -754,8 +754,8 @@ C {devices/lab_pin.sym} 6360 40 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {3 units: ISRV 2 uA} 6370 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5880 220 0 0 {name=MN13
 L=2
-W=57
-nf=57
+W=94
+nf=94
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,14 +774,14 @@ N 5900 250 5900 270 {lab=VSS}
 C {devices/lab_pin.sym} 5900 270 0 1 {name=l141 sig_type=std_logic lab=VSS}
 N 5900 220 5940 220 {lab=VSS}
 C {devices/lab_pin.sym} 5940 220 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {19 units per bleed finger, 3 fingers at 12.2 uA, 0.81 of M2} 5950 160 0 0 0.2 0.2 {}
+T {94 units into 4 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
 T {Bleed replica} 6640 -200 0 0 0.5 0.5 {}
-T {3 of the 440 bleed fingers with 440/3 times their
+T {4 of the 440 bleed fingers with 110 times their
 degeneration.} 6640 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 60 0 0 {name=MP10
 L=1
-W=6
-nf=3
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -801,73 +801,6 @@ C {devices/lab_pin.sym} 6740 110 0 1 {name=l145 sig_type=std_logic lab=VBP}
 N 6740 60 6780 60 {lab=VDD}
 C {devices/lab_pin.sym} 6780 60 0 1 {name=l146 sig_type=std_logic lab=VDD}
 T {bleed fingers, lvt 2/1} 6790 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7140 60 0 0 {name=RL1
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 7140 30 7140 10 {lab=VDD}
-C {devices/lab_pin.sym} 7140 10 0 1 {name=l147 sig_type=std_logic lab=VDD}
-N 7140 90 7140 110 {lab=bleed_1}
-C {devices/lab_pin.sym} 7140 110 0 1 {name=l148 sig_type=std_logic lab=bleed_1}
-N 7120 60 7080 60 {lab=VSS}
-C {devices/lab_pin.sym} 7080 60 0 0 {name=l149 sig_type=std_logic lab=VSS}
-T {6 x 0p35/0.62, 28.4 kohm / 3} 7210 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6720 240 0 0 {name=RL2
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 6720 210 6720 190 {lab=bleed_1}
-C {devices/lab_pin.sym} 6720 190 0 1 {name=l150 sig_type=std_logic lab=bleed_1}
-N 6720 270 6720 290 {lab=bleed_2}
-C {devices/lab_pin.sym} 6720 290 0 1 {name=l151 sig_type=std_logic lab=bleed_2}
-N 6700 240 6660 240 {lab=VSS}
-C {devices/lab_pin.sym} 6660 240 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7140 240 0 0 {name=RL3
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 7140 210 7140 190 {lab=bleed_2}
-C {devices/lab_pin.sym} 7140 190 0 1 {name=l153 sig_type=std_logic lab=bleed_2}
-N 7140 270 7140 290 {lab=bleed_3}
-C {devices/lab_pin.sym} 7140 290 0 1 {name=l154 sig_type=std_logic lab=bleed_3}
-N 7120 240 7080 240 {lab=VSS}
-C {devices/lab_pin.sym} 7080 240 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6720 420 0 0 {name=RL4
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 6720 390 6720 370 {lab=bleed_3}
-C {devices/lab_pin.sym} 6720 370 0 1 {name=l156 sig_type=std_logic lab=bleed_3}
-N 6720 450 6720 470 {lab=bleed_4}
-C {devices/lab_pin.sym} 6720 470 0 1 {name=l157 sig_type=std_logic lab=bleed_4}
-N 6700 420 6660 420 {lab=VSS}
-C {devices/lab_pin.sym} 6660 420 0 0 {name=l158 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7140 420 0 0 {name=RL5
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 7140 390 7140 370 {lab=bleed_4}
-C {devices/lab_pin.sym} 7140 370 0 1 {name=l159 sig_type=std_logic lab=bleed_4}
-N 7140 450 7140 470 {lab=bleed_5}
-C {devices/lab_pin.sym} 7140 470 0 1 {name=l160 sig_type=std_logic lab=bleed_5}
-N 7120 420 7080 420 {lab=VSS}
-C {devices/lab_pin.sym} 7080 420 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6720 600 0 0 {name=RL6
-L=0.62
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 6720 570 6720 550 {lab=bleed_5}
-C {devices/lab_pin.sym} 6720 550 0 1 {name=l162 sig_type=std_logic lab=bleed_5}
-N 6720 630 6720 650 {lab=bleed_source}
-C {devices/lab_pin.sym} 6720 650 0 1 {name=l163 sig_type=std_logic lab=bleed_source}
-N 6700 600 6660 600 {lab=VSS}
-C {devices/lab_pin.sym} 6660 600 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {Power-down} 7480 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7560 40 0 0 {name=MP11
 L=0.35
@@ -1182,3 +1115,171 @@ C {devices/lab_pin.sym} 8420 470 0 1 {name=l219 sig_type=std_logic lab=VSS}
 N 8420 420 8460 420 {lab=VSS}
 C {devices/lab_pin.sym} 8460 420 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {start-up device} 8470 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9500 200 0 0 {name=RL1
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9500 170 9500 150 {lab=VDD}
+C {devices/lab_pin.sym} 9500 150 0 1 {name=l400 sig_type=std_logic lab=VDD}
+N 9500 230 9500 250 {lab=bleed_1}
+C {devices/lab_pin.sym} 9500 250 0 1 {name=l401 sig_type=std_logic lab=bleed_1}
+N 9480 200 9440 200 {lab=VSS}
+C {devices/lab_pin.sym} 9440 200 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9630 200 0 0 {name=RL2
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9630 170 9630 150 {lab=bleed_1}
+C {devices/lab_pin.sym} 9630 150 0 1 {name=l403 sig_type=std_logic lab=bleed_1}
+N 9630 230 9630 250 {lab=bleed_2}
+C {devices/lab_pin.sym} 9630 250 0 1 {name=l404 sig_type=std_logic lab=bleed_2}
+N 9610 200 9570 200 {lab=VSS}
+C {devices/lab_pin.sym} 9570 200 0 0 {name=l405 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9760 200 0 0 {name=RL3
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9760 170 9760 150 {lab=bleed_2}
+C {devices/lab_pin.sym} 9760 150 0 1 {name=l406 sig_type=std_logic lab=bleed_2}
+N 9760 230 9760 250 {lab=bleed_3}
+C {devices/lab_pin.sym} 9760 250 0 1 {name=l407 sig_type=std_logic lab=bleed_3}
+N 9740 200 9700 200 {lab=VSS}
+C {devices/lab_pin.sym} 9700 200 0 0 {name=l408 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9890 200 0 0 {name=RL4
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9890 170 9890 150 {lab=bleed_3}
+C {devices/lab_pin.sym} 9890 150 0 1 {name=l409 sig_type=std_logic lab=bleed_3}
+N 9890 230 9890 250 {lab=bleed_4}
+C {devices/lab_pin.sym} 9890 250 0 1 {name=l410 sig_type=std_logic lab=bleed_4}
+N 9870 200 9830 200 {lab=VSS}
+C {devices/lab_pin.sym} 9830 200 0 0 {name=l411 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10020 200 0 0 {name=RL5
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10020 170 10020 150 {lab=bleed_4}
+C {devices/lab_pin.sym} 10020 150 0 1 {name=l412 sig_type=std_logic lab=bleed_4}
+N 10020 230 10020 250 {lab=bleed_5}
+C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_5}
+N 10000 200 9960 200 {lab=VSS}
+C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10150 200 0 0 {name=RL6
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10150 170 10150 150 {lab=bleed_5}
+C {devices/lab_pin.sym} 10150 150 0 1 {name=l415 sig_type=std_logic lab=bleed_5}
+N 10150 230 10150 250 {lab=bleed_6}
+C {devices/lab_pin.sym} 10150 250 0 1 {name=l416 sig_type=std_logic lab=bleed_6}
+N 10130 200 10090 200 {lab=VSS}
+C {devices/lab_pin.sym} 10090 200 0 0 {name=l417 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9500 380 0 0 {name=RL7
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9500 350 9500 330 {lab=bleed_6}
+C {devices/lab_pin.sym} 9500 330 0 1 {name=l418 sig_type=std_logic lab=bleed_6}
+N 9500 410 9500 430 {lab=bleed_7}
+C {devices/lab_pin.sym} 9500 430 0 1 {name=l419 sig_type=std_logic lab=bleed_7}
+N 9480 380 9440 380 {lab=VSS}
+C {devices/lab_pin.sym} 9440 380 0 0 {name=l420 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9630 380 0 0 {name=RL8
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9630 350 9630 330 {lab=bleed_7}
+C {devices/lab_pin.sym} 9630 330 0 1 {name=l421 sig_type=std_logic lab=bleed_7}
+N 9630 410 9630 430 {lab=bleed_8}
+C {devices/lab_pin.sym} 9630 430 0 1 {name=l422 sig_type=std_logic lab=bleed_8}
+N 9610 380 9570 380 {lab=VSS}
+C {devices/lab_pin.sym} 9570 380 0 0 {name=l423 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9760 380 0 0 {name=RL9
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9760 350 9760 330 {lab=bleed_8}
+C {devices/lab_pin.sym} 9760 330 0 1 {name=l424 sig_type=std_logic lab=bleed_8}
+N 9760 410 9760 430 {lab=bleed_9}
+C {devices/lab_pin.sym} 9760 430 0 1 {name=l425 sig_type=std_logic lab=bleed_9}
+N 9740 380 9700 380 {lab=VSS}
+C {devices/lab_pin.sym} 9700 380 0 0 {name=l426 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9890 380 0 0 {name=RL10
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9890 350 9890 330 {lab=bleed_9}
+C {devices/lab_pin.sym} 9890 330 0 1 {name=l427 sig_type=std_logic lab=bleed_9}
+N 9890 410 9890 430 {lab=bleed_10}
+C {devices/lab_pin.sym} 9890 430 0 1 {name=l428 sig_type=std_logic lab=bleed_10}
+N 9870 380 9830 380 {lab=VSS}
+C {devices/lab_pin.sym} 9830 380 0 0 {name=l429 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10020 380 0 0 {name=RL11
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10020 350 10020 330 {lab=bleed_10}
+C {devices/lab_pin.sym} 10020 330 0 1 {name=l430 sig_type=std_logic lab=bleed_10}
+N 10020 410 10020 430 {lab=bleed_source}
+C {devices/lab_pin.sym} 10020 430 0 1 {name=l431 sig_type=std_logic lab=bleed_source}
+N 10000 380 9960 380 {lab=VSS}
+C {devices/lab_pin.sym} 9960 380 0 0 {name=l432 sig_type=std_logic lab=VSS}
+T {11 units of 5p73/5.5 in series against MB's 10 in parallel: 110 times MB's degeneration for 4 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
+L=112
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 9500 670 9500 650 {lab=VDD}
+C {devices/lab_pin.sym} 9500 650 0 1 {name=l433 sig_type=std_logic lab=VDD}
+N 9500 730 9500 750 {lab=VBP}
+C {devices/lab_pin.sym} 9500 750 0 1 {name=l434 sig_type=std_logic lab=VBP}
+N 9480 700 9440 700 {lab=VSS}
+C {devices/lab_pin.sym} 9440 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
+T {112 um of 0p35, about 125 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 10300 300 0 0 {name=RREF
+L=500
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 10300 270 10300 250 {lab=vref_top}
+C {devices/lab_pin.sym} 10300 250 0 1 {name=l436 sig_type=std_logic lab=vref_top}
+N 10300 330 10300 350 {lab=VREF}
+C {devices/lab_pin.sym} 10300 350 0 1 {name=l437 sig_type=std_logic lab=VREF}
+N 10280 300 10240 300 {lab=VSS}
+C {devices/lab_pin.sym} 10240 300 0 0 {name=l438 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 10280 120 0 0 {name=MPREF
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 10300 90 10300 70 {lab=VDD}
+C {devices/lab_pin.sym} 10300 70 0 1 {name=l439 sig_type=std_logic lab=VDD}
+N 10260 120 10220 120 {lab=ENB}
+C {devices/lab_pin.sym} 10220 120 0 0 {name=l440 sig_type=std_logic lab=ENB}
+N 10300 150 10300 170 {lab=vref_top}
+C {devices/lab_pin.sym} 10300 170 0 1 {name=l441 sig_type=std_logic lab=vref_top}
+N 10300 120 10340 120 {lab=VDD}
+C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
+T {RREF from VDD: VREF = I (R14 || RREF) + 0.26 VDD, off in power-down} 10360 250 0 0 0.2 0.2 {}

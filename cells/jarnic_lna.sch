@@ -16,14 +16,14 @@ T {auxiliary path} 460 -1110 0 0 0.3 0.3 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -750 0 0 0.2 0.2 {}
 T {gm2 near 107 mS at 6.6 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 -400 0 0 0.2 0.2 {}
 T {3.6 pF against 10 fF at the M3 gate; top plate on X, so the bottom plate loads G3} 400 -990 0 0 0.2 0.2 {}
-T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), well above the RFOUT servo crossing of 0.09 to 0.16 MHz} 640 -1040 0 0 0.2 0.2 {}
+T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), above the RFOUT servo crossing of 0.25 to 0.48 MHz} 640 -1040 0 0 0.2 0.2 {}
 T {gm3 near gm2/(1 + Rf/Rs) at tt; lvt like M2 and interleaved with it, but gm2/gm3 follows the transistors and Rf the resistors, so the two part at the corners} 1140 -770 0 0 0.2 0.2 {}
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
 T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
 T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp.} 1180 -230 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
-T {the mirror asks 81 % of I2 and MB's output conductance leaves 77 %, so M3 carries 1.5 mA at tt. Degeneration halves its noise current} 1560 -870 0 0 0.2 0.2 {}
+T {ten units of 5p73/5.5 in parallel, the replica's eleven in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.82 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}
@@ -33,12 +33,12 @@ T {X/2 low-passed: 60.7 kohm twice and 0.40 pF put a pole near 13 MHz, which kee
 T {no divider current in power-down} -905 720 0 0 0.2 0.2 {}
 T {load off in power-down} -1060 930 0 0 0.2 0.2 {}
 T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
-T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that RFOUT sits near 4/3 VREF} 560 20 0 0 0.3 0.3 {}
-T {VREF is I R of the constant-gm bias, so it follows the M2 stack saturation voltage} 560 60 0 0 0.2 0.2 {}
-T {64.6 kohm between the tails: Gm near 15 uS, loop crossing near 0.16 MHz} 1100 930 0 0 0.2 0.2 {}
-T {wide, so VB3 reaches VDD - 0.15 V at ss_hot} 540 360 0 0 0.2 0.2 {}
+T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that SLQ, 0.74 of RFOUT, sits at VREF} 560 20 0 0 0.3 0.3 {}
+T {VREF is I R of the constant-gm bias plus a share of VDD, so the set point drops where the slow hot stack has no room} 560 60 0 0 0.2 0.2 {}
+T {9.5 kohm between the tails: Gm near 35 uS, loop crossing 0.3 to 0.5 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
+T {W/L of 32 near weak inversion: 25 dB of loop gain or more with VB3 0.17 V under VDD (ss_hot_rlow). Large pair and mirrors hold the offset near 2 mV} 540 360 0 0 0.2 0.2 {}
 T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
-T {RFOUT 0.49 V at tt: M2C keeps 0.18 V over Vdsat for the two-tone peaks} 1880 560 0 0 0.2 0.2 {}
+T {RFOUT 0.52 V at tt and 0.44 V at ss_cold, where M2C's 0.2 V over Vdsat sets the intercept; 0.52 V at ss_hot_rlow} 1880 560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1000 -1150 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1000 -530 0 1 {name=p2 lab=VSS}
 C {devices/iopin.sym} -1000 -450 0 1 {name=p3 lab=RFIN}
@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l109 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l110 sig_type=std_logic lab=ISRV}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -850 0 0 {name=MB L=1 W=880 nf=440 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1340 -1010 0 0 {name=RDEG1 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1010 0 0 {name=RDEG2 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1340 -1010 0 0 {name=RDEG1 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1010 0 0 {name=RDEG2 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -1050 0 0 {name=MDC1 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -930 0 0 {name=MDC2 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -810 0 0 {name=MDBP L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -113,15 +113,15 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1840 600 0 1 {name=RLQ2 L=30 model=res_hig
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 600 0 1 {name=CLQ model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 260 0 1 {name=MSTC L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 260 0 1 {name=MSTD L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1270 380 3 0 {name=RDG2 L=64 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 500 0 1 {name=MPC L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 500 0 1 {name=MPE2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 700 0 1 {name=MNC L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 1 {name=MND L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 500 0 0 {name=MPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 700 0 1 {name=MNO L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MPE L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 1 {name=MNC2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1270 380 3 0 {name=RDG2 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 500 0 1 {name=MPC L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 500 0 1 {name=MPE2 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 700 0 1 {name=MNC L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 1 {name=MND L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 500 0 0 {name=MPO L=4 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 700 0 1 {name=MNO L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MPE L=4 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 1 {name=MNC2 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=VC1}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -221,6 +221,38 @@ C {devices/lab_pin.sym} 520 760 3 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 980 600 0 1 {name=l97 sig_type=std_logic lab=ND}
 C {devices/lab_wire.sym} 650 500 0 1 {name=l98 sig_type=std_logic lab=NE}
 C {devices/lab_wire.sym} 1040 890 0 1 {name=l99 sig_type=std_logic lab=NC}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1010 0 0 {name=RDEG3 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 -1040 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 -980 0 1 {name=l201 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2280 -1010 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2380 -1010 0 0 {name=RDEG4 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2380 -1040 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -980 0 1 {name=l204 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2360 -1010 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2460 -1010 0 0 {name=RDEG5 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2460 -1040 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2460 -980 0 1 {name=l207 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2440 -1010 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2540 -1010 0 0 {name=RDEG6 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2540 -1040 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 -980 0 1 {name=l210 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2520 -1010 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2620 -1010 0 0 {name=RDEG7 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2620 -1040 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2620 -980 0 1 {name=l213 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2600 -1010 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2700 -1010 0 0 {name=RDEG8 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 -1040 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2700 -980 0 1 {name=l216 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2680 -1010 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2780 -1010 0 0 {name=RDEG9 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2780 -1040 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2780 -980 0 1 {name=l219 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2760 -1010 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2860 -1010 0 0 {name=RDEG10 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2860 -1040 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2860 -980 0 1 {name=l222 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2840 -1010 0 0 {name=l223 sig_type=std_logic lab=VSS}
 N 20 -1030 20 -1150 {lab=VDD}
 N 20 -970 20 -900 {lab=X}
 N 20 -900 20 -860 {lab=X}
