@@ -801,6 +801,174 @@ C {devices/lab_pin.sym} 6740 110 0 1 {name=l145 sig_type=std_logic lab=VBP}
 N 6740 60 6780 60 {lab=VDD}
 C {devices/lab_pin.sym} 6780 60 0 1 {name=l146 sig_type=std_logic lab=VDD}
 T {bleed fingers, lvt 2/1} 6790 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9500 200 0 0 {name=RL1
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9500 170 9500 150 {lab=VDD}
+C {devices/lab_pin.sym} 9500 150 0 1 {name=l400 sig_type=std_logic lab=VDD}
+N 9500 230 9500 250 {lab=bleed_1}
+C {devices/lab_pin.sym} 9500 250 0 1 {name=l401 sig_type=std_logic lab=bleed_1}
+N 9480 200 9440 200 {lab=VSS}
+C {devices/lab_pin.sym} 9440 200 0 0 {name=l402 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9630 200 0 0 {name=RL2
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9630 170 9630 150 {lab=bleed_1}
+C {devices/lab_pin.sym} 9630 150 0 1 {name=l403 sig_type=std_logic lab=bleed_1}
+N 9630 230 9630 250 {lab=bleed_2}
+C {devices/lab_pin.sym} 9630 250 0 1 {name=l404 sig_type=std_logic lab=bleed_2}
+N 9610 200 9570 200 {lab=VSS}
+C {devices/lab_pin.sym} 9570 200 0 0 {name=l405 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9760 200 0 0 {name=RL3
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9760 170 9760 150 {lab=bleed_2}
+C {devices/lab_pin.sym} 9760 150 0 1 {name=l406 sig_type=std_logic lab=bleed_2}
+N 9760 230 9760 250 {lab=bleed_3}
+C {devices/lab_pin.sym} 9760 250 0 1 {name=l407 sig_type=std_logic lab=bleed_3}
+N 9740 200 9700 200 {lab=VSS}
+C {devices/lab_pin.sym} 9700 200 0 0 {name=l408 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9890 200 0 0 {name=RL4
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9890 170 9890 150 {lab=bleed_3}
+C {devices/lab_pin.sym} 9890 150 0 1 {name=l409 sig_type=std_logic lab=bleed_3}
+N 9890 230 9890 250 {lab=bleed_4}
+C {devices/lab_pin.sym} 9890 250 0 1 {name=l410 sig_type=std_logic lab=bleed_4}
+N 9870 200 9830 200 {lab=VSS}
+C {devices/lab_pin.sym} 9830 200 0 0 {name=l411 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10020 200 0 0 {name=RL5
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10020 170 10020 150 {lab=bleed_4}
+C {devices/lab_pin.sym} 10020 150 0 1 {name=l412 sig_type=std_logic lab=bleed_4}
+N 10020 230 10020 250 {lab=bleed_5}
+C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_5}
+N 10000 200 9960 200 {lab=VSS}
+C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10150 200 0 0 {name=RL6
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10150 170 10150 150 {lab=bleed_5}
+C {devices/lab_pin.sym} 10150 150 0 1 {name=l415 sig_type=std_logic lab=bleed_5}
+N 10150 230 10150 250 {lab=bleed_6}
+C {devices/lab_pin.sym} 10150 250 0 1 {name=l416 sig_type=std_logic lab=bleed_6}
+N 10130 200 10090 200 {lab=VSS}
+C {devices/lab_pin.sym} 10090 200 0 0 {name=l417 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9500 380 0 0 {name=RL7
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9500 350 9500 330 {lab=bleed_6}
+C {devices/lab_pin.sym} 9500 330 0 1 {name=l418 sig_type=std_logic lab=bleed_6}
+N 9500 410 9500 430 {lab=bleed_7}
+C {devices/lab_pin.sym} 9500 430 0 1 {name=l419 sig_type=std_logic lab=bleed_7}
+N 9480 380 9440 380 {lab=VSS}
+C {devices/lab_pin.sym} 9440 380 0 0 {name=l420 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9630 380 0 0 {name=RL8
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9630 350 9630 330 {lab=bleed_7}
+C {devices/lab_pin.sym} 9630 330 0 1 {name=l421 sig_type=std_logic lab=bleed_7}
+N 9630 410 9630 430 {lab=bleed_8}
+C {devices/lab_pin.sym} 9630 430 0 1 {name=l422 sig_type=std_logic lab=bleed_8}
+N 9610 380 9570 380 {lab=VSS}
+C {devices/lab_pin.sym} 9570 380 0 0 {name=l423 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9760 380 0 0 {name=RL9
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9760 350 9760 330 {lab=bleed_8}
+C {devices/lab_pin.sym} 9760 330 0 1 {name=l424 sig_type=std_logic lab=bleed_8}
+N 9760 410 9760 430 {lab=bleed_9}
+C {devices/lab_pin.sym} 9760 430 0 1 {name=l425 sig_type=std_logic lab=bleed_9}
+N 9740 380 9700 380 {lab=VSS}
+C {devices/lab_pin.sym} 9700 380 0 0 {name=l426 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 9890 380 0 0 {name=RL10
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 9890 350 9890 330 {lab=bleed_9}
+C {devices/lab_pin.sym} 9890 330 0 1 {name=l427 sig_type=std_logic lab=bleed_9}
+N 9890 410 9890 430 {lab=bleed_10}
+C {devices/lab_pin.sym} 9890 430 0 1 {name=l428 sig_type=std_logic lab=bleed_10}
+N 9870 380 9830 380 {lab=VSS}
+C {devices/lab_pin.sym} 9830 380 0 0 {name=l429 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 10020 380 0 0 {name=RL11
+L=5.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+N 10020 350 10020 330 {lab=bleed_10}
+C {devices/lab_pin.sym} 10020 330 0 1 {name=l430 sig_type=std_logic lab=bleed_10}
+N 10020 410 10020 430 {lab=bleed_source}
+C {devices/lab_pin.sym} 10020 430 0 1 {name=l431 sig_type=std_logic lab=bleed_source}
+N 10000 380 9960 380 {lab=VSS}
+C {devices/lab_pin.sym} 9960 380 0 0 {name=l432 sig_type=std_logic lab=VSS}
+T {11 units of 5p73/5.5 in series against MB's 10 in parallel: 110 times MB's degeneration for 4 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
+L=112
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 9500 670 9500 650 {lab=VDD}
+C {devices/lab_pin.sym} 9500 650 0 1 {name=l433 sig_type=std_logic lab=VDD}
+N 9500 730 9500 750 {lab=VBP}
+C {devices/lab_pin.sym} 9500 750 0 1 {name=l434 sig_type=std_logic lab=VBP}
+N 9480 700 9440 700 {lab=VSS}
+C {devices/lab_pin.sym} 9440 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
+T {112 um of 0p35, about 125 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 10300 300 0 0 {name=RREF
+L=500
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+N 10300 270 10300 250 {lab=vref_top}
+C {devices/lab_pin.sym} 10300 250 0 1 {name=l436 sig_type=std_logic lab=vref_top}
+N 10300 330 10300 350 {lab=VREF}
+C {devices/lab_pin.sym} 10300 350 0 1 {name=l437 sig_type=std_logic lab=VREF}
+N 10280 300 10240 300 {lab=VSS}
+C {devices/lab_pin.sym} 10240 300 0 0 {name=l438 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 10280 120 0 0 {name=MPREF
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 10300 90 10300 70 {lab=VDD}
+C {devices/lab_pin.sym} 10300 70 0 1 {name=l439 sig_type=std_logic lab=VDD}
+N 10260 120 10220 120 {lab=ENB}
+C {devices/lab_pin.sym} 10220 120 0 0 {name=l440 sig_type=std_logic lab=ENB}
+N 10300 150 10300 170 {lab=vref_top}
+C {devices/lab_pin.sym} 10300 170 0 1 {name=l441 sig_type=std_logic lab=vref_top}
+N 10300 120 10340 120 {lab=VDD}
+C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
+T {RREF from VDD: VREF = I (R14 || RREF) + 0.26 VDD, off in power-down} 10360 250 0 0 0.2 0.2 {}
 T {Power-down} 7480 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7560 40 0 0 {name=MP11
 L=0.35
@@ -1115,171 +1283,3 @@ C {devices/lab_pin.sym} 8420 470 0 1 {name=l219 sig_type=std_logic lab=VSS}
 N 8420 420 8460 420 {lab=VSS}
 C {devices/lab_pin.sym} 8460 420 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {start-up device} 8470 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9500 200 0 0 {name=RL1
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9500 170 9500 150 {lab=VDD}
-C {devices/lab_pin.sym} 9500 150 0 1 {name=l400 sig_type=std_logic lab=VDD}
-N 9500 230 9500 250 {lab=bleed_1}
-C {devices/lab_pin.sym} 9500 250 0 1 {name=l401 sig_type=std_logic lab=bleed_1}
-N 9480 200 9440 200 {lab=VSS}
-C {devices/lab_pin.sym} 9440 200 0 0 {name=l402 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9630 200 0 0 {name=RL2
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9630 170 9630 150 {lab=bleed_1}
-C {devices/lab_pin.sym} 9630 150 0 1 {name=l403 sig_type=std_logic lab=bleed_1}
-N 9630 230 9630 250 {lab=bleed_2}
-C {devices/lab_pin.sym} 9630 250 0 1 {name=l404 sig_type=std_logic lab=bleed_2}
-N 9610 200 9570 200 {lab=VSS}
-C {devices/lab_pin.sym} 9570 200 0 0 {name=l405 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9760 200 0 0 {name=RL3
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9760 170 9760 150 {lab=bleed_2}
-C {devices/lab_pin.sym} 9760 150 0 1 {name=l406 sig_type=std_logic lab=bleed_2}
-N 9760 230 9760 250 {lab=bleed_3}
-C {devices/lab_pin.sym} 9760 250 0 1 {name=l407 sig_type=std_logic lab=bleed_3}
-N 9740 200 9700 200 {lab=VSS}
-C {devices/lab_pin.sym} 9700 200 0 0 {name=l408 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9890 200 0 0 {name=RL4
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9890 170 9890 150 {lab=bleed_3}
-C {devices/lab_pin.sym} 9890 150 0 1 {name=l409 sig_type=std_logic lab=bleed_3}
-N 9890 230 9890 250 {lab=bleed_4}
-C {devices/lab_pin.sym} 9890 250 0 1 {name=l410 sig_type=std_logic lab=bleed_4}
-N 9870 200 9830 200 {lab=VSS}
-C {devices/lab_pin.sym} 9830 200 0 0 {name=l411 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 10020 200 0 0 {name=RL5
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 10020 170 10020 150 {lab=bleed_4}
-C {devices/lab_pin.sym} 10020 150 0 1 {name=l412 sig_type=std_logic lab=bleed_4}
-N 10020 230 10020 250 {lab=bleed_5}
-C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_5}
-N 10000 200 9960 200 {lab=VSS}
-C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 10150 200 0 0 {name=RL6
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 10150 170 10150 150 {lab=bleed_5}
-C {devices/lab_pin.sym} 10150 150 0 1 {name=l415 sig_type=std_logic lab=bleed_5}
-N 10150 230 10150 250 {lab=bleed_6}
-C {devices/lab_pin.sym} 10150 250 0 1 {name=l416 sig_type=std_logic lab=bleed_6}
-N 10130 200 10090 200 {lab=VSS}
-C {devices/lab_pin.sym} 10090 200 0 0 {name=l417 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9500 380 0 0 {name=RL7
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9500 350 9500 330 {lab=bleed_6}
-C {devices/lab_pin.sym} 9500 330 0 1 {name=l418 sig_type=std_logic lab=bleed_6}
-N 9500 410 9500 430 {lab=bleed_7}
-C {devices/lab_pin.sym} 9500 430 0 1 {name=l419 sig_type=std_logic lab=bleed_7}
-N 9480 380 9440 380 {lab=VSS}
-C {devices/lab_pin.sym} 9440 380 0 0 {name=l420 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9630 380 0 0 {name=RL8
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9630 350 9630 330 {lab=bleed_7}
-C {devices/lab_pin.sym} 9630 330 0 1 {name=l421 sig_type=std_logic lab=bleed_7}
-N 9630 410 9630 430 {lab=bleed_8}
-C {devices/lab_pin.sym} 9630 430 0 1 {name=l422 sig_type=std_logic lab=bleed_8}
-N 9610 380 9570 380 {lab=VSS}
-C {devices/lab_pin.sym} 9570 380 0 0 {name=l423 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9760 380 0 0 {name=RL9
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9760 350 9760 330 {lab=bleed_8}
-C {devices/lab_pin.sym} 9760 330 0 1 {name=l424 sig_type=std_logic lab=bleed_8}
-N 9760 410 9760 430 {lab=bleed_9}
-C {devices/lab_pin.sym} 9760 430 0 1 {name=l425 sig_type=std_logic lab=bleed_9}
-N 9740 380 9700 380 {lab=VSS}
-C {devices/lab_pin.sym} 9700 380 0 0 {name=l426 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9890 380 0 0 {name=RL10
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9890 350 9890 330 {lab=bleed_9}
-C {devices/lab_pin.sym} 9890 330 0 1 {name=l427 sig_type=std_logic lab=bleed_9}
-N 9890 410 9890 430 {lab=bleed_10}
-C {devices/lab_pin.sym} 9890 430 0 1 {name=l428 sig_type=std_logic lab=bleed_10}
-N 9870 380 9830 380 {lab=VSS}
-C {devices/lab_pin.sym} 9830 380 0 0 {name=l429 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 10020 380 0 0 {name=RL11
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 10020 350 10020 330 {lab=bleed_10}
-C {devices/lab_pin.sym} 10020 330 0 1 {name=l430 sig_type=std_logic lab=bleed_10}
-N 10020 410 10020 430 {lab=bleed_source}
-C {devices/lab_pin.sym} 10020 430 0 1 {name=l431 sig_type=std_logic lab=bleed_source}
-N 10000 380 9960 380 {lab=VSS}
-C {devices/lab_pin.sym} 9960 380 0 0 {name=l432 sig_type=std_logic lab=VSS}
-T {11 units of 5p73/5.5 in series against MB's 10 in parallel: 110 times MB's degeneration for 4 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
-L=112
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-N 9500 670 9500 650 {lab=VDD}
-C {devices/lab_pin.sym} 9500 650 0 1 {name=l433 sig_type=std_logic lab=VDD}
-N 9500 730 9500 750 {lab=VBP}
-C {devices/lab_pin.sym} 9500 750 0 1 {name=l434 sig_type=std_logic lab=VBP}
-N 9480 700 9440 700 {lab=VSS}
-C {devices/lab_pin.sym} 9440 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
-T {112 um of 0p35, about 125 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 10300 300 0 0 {name=RREF
-L=500
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-N 10300 270 10300 250 {lab=vref_top}
-C {devices/lab_pin.sym} 10300 250 0 1 {name=l436 sig_type=std_logic lab=vref_top}
-N 10300 330 10300 350 {lab=VREF}
-C {devices/lab_pin.sym} 10300 350 0 1 {name=l437 sig_type=std_logic lab=VREF}
-N 10280 300 10240 300 {lab=VSS}
-C {devices/lab_pin.sym} 10240 300 0 0 {name=l438 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 10280 120 0 0 {name=MPREF
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 10300 90 10300 70 {lab=VDD}
-C {devices/lab_pin.sym} 10300 70 0 1 {name=l439 sig_type=std_logic lab=VDD}
-N 10260 120 10220 120 {lab=ENB}
-C {devices/lab_pin.sym} 10220 120 0 0 {name=l440 sig_type=std_logic lab=ENB}
-N 10300 150 10300 170 {lab=vref_top}
-C {devices/lab_pin.sym} 10300 170 0 1 {name=l441 sig_type=std_logic lab=vref_top}
-N 10300 120 10340 120 {lab=VDD}
-C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
-T {RREF from VDD: VREF = I (R14 || RREF) + 0.26 VDD, off in power-down} 10360 250 0 0 0.2 0.2 {}

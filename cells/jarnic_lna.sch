@@ -21,7 +21,7 @@ T {gm3 near gm2/(1 + Rf/Rs) at tt; lvt like M2 and interleaved with it, but gm2/
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
 T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
-T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp.} 1180 -230 0 0 0.2 0.2 {}
+T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp. NC goes to VSS, because MNC's long gate would otherwise keep MNC2 conducting from NE for tens of microseconds.} 1180 -230 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
 T {ten units of 5p73/5.5 in parallel, the replica's eleven in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.82 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
@@ -253,6 +253,11 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 2860 -1010 0 0 {name=RDEG10 L=5.5 model=re
 C {devices/lab_pin.sym} 2860 -1040 0 1 {name=l221 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2860 -980 0 1 {name=l222 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2840 -1010 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MNCPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -330 0 1 {name=l230 sig_type=std_logic lab=NC}
+C {devices/lab_pin.sym} 1480 -300 0 0 {name=l231 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 -300 0 1 {name=l233 sig_type=std_logic lab=VSS}
 N 20 -1030 20 -1150 {lab=VDD}
 N 20 -970 20 -900 {lab=X}
 N 20 -900 20 -860 {lab=X}
