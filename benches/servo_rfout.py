@@ -74,7 +74,8 @@ let vb3_op_v = {load}
 let rfout_op_v = v(rfout)
 let vref_op_v = v(xdut.xcore.vref)
 let sense_op_v = v({inner}.{sense})
-print vdd_op_v vb3_op_v rfout_op_v vref_op_v sense_op_v
+let d2_op_v = v(xdut.xcore.d2)
+print vdd_op_v vb3_op_v rfout_op_v vref_op_v sense_op_v d2_op_v
 
 * voltage injection
 ac {SWEEP}
@@ -148,7 +149,7 @@ def run(folder: Path) -> dict[str, float]:
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = write_deck(folder, Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"])
     printed = simulate(folder, deck)
-    for name in ("vdd_op_v", "vb3_op_v", "rfout_op_v", "vref_op_v", "sense_op_v"):
+    for name in ("vdd_op_v", "vb3_op_v", "rfout_op_v", "vref_op_v", "sense_op_v", "d2_op_v"):
         if name not in printed:
             raise BenchError(f"{deck.name} printed no {name}")
 
@@ -168,6 +169,8 @@ def run(folder: Path) -> dict[str, float]:
         printed["rfout_op_v"] - NOMINAL_SET_POINT_OVER_VREF * printed["vref_op_v"]
     )
     figures["divider_ratio"] = ratio
+    # M2C's drain to source voltage, net level so that it reads the same on the extracted core
+    figures["rfout_cascode_room_v"] = printed["rfout_op_v"] - printed["d2_op_v"]
     figures["rfout_op_v"] = printed["rfout_op_v"]
     figures["vref_op_v"] = printed["vref_op_v"]
     return figures
