@@ -754,8 +754,8 @@ C {devices/lab_pin.sym} 6360 40 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {3 units: ISRV 2 uA} 6370 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5880 220 0 0 {name=MN13
 L=2
-W=94
-nf=94
+W=188
+nf=188
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,14 +774,14 @@ N 5900 250 5900 270 {lab=VSS}
 C {devices/lab_pin.sym} 5900 270 0 1 {name=l141 sig_type=std_logic lab=VSS}
 N 5900 220 5940 220 {lab=VSS}
 C {devices/lab_pin.sym} 5940 220 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {94 units into 4 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
+T {188 units into 8 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
 T {Bleed replica} 6640 -200 0 0 0.5 0.5 {}
-T {4 of the 440 bleed fingers with 110 times their
+T {8 of the 440 bleed fingers with 55 times their
 degeneration.} 6640 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 60 0 0 {name=MP10
 L=1
-W=8
-nf=4
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -802,7 +802,7 @@ N 6740 60 6780 60 {lab=VDD}
 C {devices/lab_pin.sym} 6780 60 0 1 {name=l146 sig_type=std_logic lab=VDD}
 T {bleed fingers, lvt 2/1} 6790 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 9500 200 0 0 {name=RL1
-L=5.5
+L=6.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -813,7 +813,7 @@ C {devices/lab_pin.sym} 9500 250 0 1 {name=l401 sig_type=std_logic lab=bleed_1}
 N 9480 200 9440 200 {lab=VSS}
 C {devices/lab_pin.sym} 9440 200 0 0 {name=l402 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 9630 200 0 0 {name=RL2
-L=5.5
+L=6.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -824,7 +824,7 @@ C {devices/lab_pin.sym} 9630 250 0 1 {name=l404 sig_type=std_logic lab=bleed_2}
 N 9610 200 9570 200 {lab=VSS}
 C {devices/lab_pin.sym} 9570 200 0 0 {name=l405 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 9760 200 0 0 {name=RL3
-L=5.5
+L=6.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -835,7 +835,7 @@ C {devices/lab_pin.sym} 9760 250 0 1 {name=l407 sig_type=std_logic lab=bleed_3}
 N 9740 200 9700 200 {lab=VSS}
 C {devices/lab_pin.sym} 9700 200 0 0 {name=l408 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 9890 200 0 0 {name=RL4
-L=5.5
+L=6.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
@@ -846,85 +846,19 @@ C {devices/lab_pin.sym} 9890 250 0 1 {name=l410 sig_type=std_logic lab=bleed_4}
 N 9870 200 9830 200 {lab=VSS}
 C {devices/lab_pin.sym} 9830 200 0 0 {name=l411 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 10020 200 0 0 {name=RL5
-L=5.5
+L=6.1
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N 10020 170 10020 150 {lab=bleed_4}
 C {devices/lab_pin.sym} 10020 150 0 1 {name=l412 sig_type=std_logic lab=bleed_4}
-N 10020 230 10020 250 {lab=bleed_5}
-C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_5}
+N 10020 230 10020 250 {lab=bleed_source}
+C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_source}
 N 10000 200 9960 200 {lab=VSS}
 C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 10150 200 0 0 {name=RL6
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 10150 170 10150 150 {lab=bleed_5}
-C {devices/lab_pin.sym} 10150 150 0 1 {name=l415 sig_type=std_logic lab=bleed_5}
-N 10150 230 10150 250 {lab=bleed_6}
-C {devices/lab_pin.sym} 10150 250 0 1 {name=l416 sig_type=std_logic lab=bleed_6}
-N 10130 200 10090 200 {lab=VSS}
-C {devices/lab_pin.sym} 10090 200 0 0 {name=l417 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9500 380 0 0 {name=RL7
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9500 350 9500 330 {lab=bleed_6}
-C {devices/lab_pin.sym} 9500 330 0 1 {name=l418 sig_type=std_logic lab=bleed_6}
-N 9500 410 9500 430 {lab=bleed_7}
-C {devices/lab_pin.sym} 9500 430 0 1 {name=l419 sig_type=std_logic lab=bleed_7}
-N 9480 380 9440 380 {lab=VSS}
-C {devices/lab_pin.sym} 9440 380 0 0 {name=l420 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9630 380 0 0 {name=RL8
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9630 350 9630 330 {lab=bleed_7}
-C {devices/lab_pin.sym} 9630 330 0 1 {name=l421 sig_type=std_logic lab=bleed_7}
-N 9630 410 9630 430 {lab=bleed_8}
-C {devices/lab_pin.sym} 9630 430 0 1 {name=l422 sig_type=std_logic lab=bleed_8}
-N 9610 380 9570 380 {lab=VSS}
-C {devices/lab_pin.sym} 9570 380 0 0 {name=l423 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9760 380 0 0 {name=RL9
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9760 350 9760 330 {lab=bleed_8}
-C {devices/lab_pin.sym} 9760 330 0 1 {name=l424 sig_type=std_logic lab=bleed_8}
-N 9760 410 9760 430 {lab=bleed_9}
-C {devices/lab_pin.sym} 9760 430 0 1 {name=l425 sig_type=std_logic lab=bleed_9}
-N 9740 380 9700 380 {lab=VSS}
-C {devices/lab_pin.sym} 9700 380 0 0 {name=l426 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 9890 380 0 0 {name=RL10
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 9890 350 9890 330 {lab=bleed_9}
-C {devices/lab_pin.sym} 9890 330 0 1 {name=l427 sig_type=std_logic lab=bleed_9}
-N 9890 410 9890 430 {lab=bleed_10}
-C {devices/lab_pin.sym} 9890 430 0 1 {name=l428 sig_type=std_logic lab=bleed_10}
-N 9870 380 9830 380 {lab=VSS}
-C {devices/lab_pin.sym} 9830 380 0 0 {name=l429 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 10020 380 0 0 {name=RL11
-L=5.5
-model=res_high_po_5p73
-spiceprefix=X
-mult=1}
-N 10020 350 10020 330 {lab=bleed_10}
-C {devices/lab_pin.sym} 10020 330 0 1 {name=l430 sig_type=std_logic lab=bleed_10}
-N 10020 410 10020 430 {lab=bleed_source}
-C {devices/lab_pin.sym} 10020 430 0 1 {name=l431 sig_type=std_logic lab=bleed_source}
-N 10000 380 9960 380 {lab=VSS}
-C {devices/lab_pin.sym} 9960 380 0 0 {name=l432 sig_type=std_logic lab=VSS}
-T {11 units of 5p73/5.5 in series against MB's 10 in parallel: 110 times MB's degeneration for 4 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
+T {5 units of 5p73/6.1 in series against MB's 11 in parallel: 55 times MB's degeneration for 8 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
-L=112
+L=56
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -934,7 +868,7 @@ N 9500 730 9500 750 {lab=VBP}
 C {devices/lab_pin.sym} 9500 750 0 1 {name=l434 sig_type=std_logic lab=VBP}
 N 9480 700 9440 700 {lab=VSS}
 C {devices/lab_pin.sym} 9440 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
-T {112 um of 0p35, about 125 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
+T {56 um of 0p35, about 63 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 10300 300 0 0 {name=RREF
 L=500
 model=res_high_po_0p69

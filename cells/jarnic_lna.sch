@@ -23,7 +23,7 @@ T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 114
 T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
 T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp. NC goes to VSS, because MNC's long gate would otherwise keep MNC2 conducting from NE for tens of microseconds.} 1180 -230 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
-T {ten units of 5p73/5.5 in parallel, the replica's eleven in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.82 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
+T {eleven units of 5p73/6.1 in parallel, the replica's five in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.82 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}
@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l109 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l110 sig_type=std_logic lab=ISRV}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -850 0 0 {name=MB L=1 W=880 nf=440 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1340 -1010 0 0 {name=RDEG1 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1010 0 0 {name=RDEG2 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1340 -1010 0 0 {name=RDEG1 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1500 -1010 0 0 {name=RDEG2 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -1050 0 0 {name=MDC1 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -930 0 0 {name=MDC2 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -810 0 0 {name=MDBP L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -221,35 +221,35 @@ C {devices/lab_pin.sym} 520 760 3 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 980 600 0 1 {name=l97 sig_type=std_logic lab=ND}
 C {devices/lab_wire.sym} 650 500 0 1 {name=l98 sig_type=std_logic lab=NE}
 C {devices/lab_wire.sym} 1040 890 0 1 {name=l99 sig_type=std_logic lab=NC}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1010 0 0 {name=RDEG3 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2300 -1010 0 0 {name=RDEG3 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 -1040 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2300 -980 0 1 {name=l201 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2280 -1010 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2380 -1010 0 0 {name=RDEG4 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2380 -1010 0 0 {name=RDEG4 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2380 -1040 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -980 0 1 {name=l204 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2360 -1010 0 0 {name=l205 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2460 -1010 0 0 {name=RDEG5 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2460 -1010 0 0 {name=RDEG5 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2460 -1040 0 1 {name=l206 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2460 -980 0 1 {name=l207 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2440 -1010 0 0 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2540 -1010 0 0 {name=RDEG6 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2540 -1010 0 0 {name=RDEG6 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2540 -1040 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2540 -980 0 1 {name=l210 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2520 -1010 0 0 {name=l211 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2620 -1010 0 0 {name=RDEG7 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2620 -1010 0 0 {name=RDEG7 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2620 -1040 0 1 {name=l212 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2620 -980 0 1 {name=l213 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2600 -1010 0 0 {name=l214 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2700 -1010 0 0 {name=RDEG8 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2700 -1010 0 0 {name=RDEG8 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 -1040 0 1 {name=l215 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2700 -980 0 1 {name=l216 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2680 -1010 0 0 {name=l217 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2780 -1010 0 0 {name=RDEG9 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2780 -1010 0 0 {name=RDEG9 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 -1040 0 1 {name=l218 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2780 -980 0 1 {name=l219 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2760 -1010 0 0 {name=l220 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 2860 -1010 0 0 {name=RDEG10 L=5.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2860 -1010 0 0 {name=RDEG10 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2860 -1040 0 1 {name=l221 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2860 -980 0 1 {name=l222 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 2840 -1010 0 0 {name=l223 sig_type=std_logic lab=VSS}
@@ -258,6 +258,10 @@ C {devices/lab_pin.sym} 1520 -330 0 1 {name=l230 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l231 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l232 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -300 0 1 {name=l233 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2940 -1010 0 0 {name=RDEG11 L=6.1 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2940 -1040 0 1 {name=l234 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 -980 0 1 {name=l235 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 2920 -1010 0 0 {name=l236 sig_type=std_logic lab=VSS}
 N 20 -1030 20 -1150 {lab=VDD}
 N 20 -970 20 -900 {lab=X}
 N 20 -900 20 -860 {lab=X}
