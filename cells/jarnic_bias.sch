@@ -902,7 +902,7 @@ N 10300 150 10300 170 {lab=vref_top}
 C {devices/lab_pin.sym} 10300 170 0 1 {name=l441 sig_type=std_logic lab=vref_top}
 N 10300 120 10340 120 {lab=VDD}
 C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
-T {RREF from VDD: VREF = I (R14 || RREF) + 0.26 VDD, off in power-down} 10360 250 0 0 0.2 0.2 {}
+T {RREF adds a share of VDD to VREF, so the set point rises less with the overdrive; MPREF opens it in power-down} 10360 250 0 0 0.2 0.2 {}
 T {Power-down} 7480 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7560 40 0 0 {name=MP11
 L=0.35

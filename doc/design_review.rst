@@ -253,15 +253,16 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        diag). VGS3 is 0.98 V there, because M3's body is on VSS and not on RFOUT as DR2 and DR11
        had it; the body tie costs 72 mV of the 128 mV (schematic).
      - serious
-     - Not mended in this release. At ss_hot_rlow VB3 would have to sit 60 mV above VDD (with the
-       body on RFOUT, at VDD), so no output stage of the OTA can reach it, and with RFOUT at its set
-       point the bleed would keep 26 mV over saturation. Three attempts (M3's body on RFOUT, a wider
-       OTA output mirror, a larger bleed share) are in doc/failures/37-rfout-servo-range.md; the
-       first and third cost the intercept at ss_cold, and none regulates at ss_hot_rlow. Every row
-       holds there in 20 samples. DR2 and DR11 now say where M3's body is. Listed as
-       rfout_servo_range in signoff/pending.
-     - Bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every
-       corner (0.3).
+     - Mended in the core revision (doc/failures/52-rfout-servo-in-range.md), with M3's body kept on
+       VSS. VREF is I R plus a share of VDD, so the set point rises less with the overdrive and lands
+       near M2C's need at ss_hot_rlow. The OTA's pair and mirrors are larger and its output mirror
+       runs near weak inversion. The bleed's replica is drawn in MB's own 5p73 units, and R15 makes
+       the bleed's share of I2 rise with temperature, which lowers VGS3 hot and keeps M3's overdrive
+       cold. On the schematic at ss_hot_rlow the loop has 30.2 dB (21.9 dB at worst in 20 samples)
+       and RFOUT sits 4.7 mV under its set point (6.3 mV at worst). The extracted core waits for the
+       redraw.
+     - Own rows rfout_servo_pm and rfout_servo_pm_mismatch at every corner, rfout_servo_gain_mismatch,
+       rfout_servo_error_mismatch, rfout_cascode_room and cancel_mismatch_corners (core revision).
    * - RV14
      - The stability of the RFOUT servo was shown nowhere. benches/servo.sp called itself the RFOUT
        servo's loop but breaks the X servo at SOUT-LG, and row servo_pm covers only that loop.

@@ -80,3 +80,5 @@ The poles below are from the kit at each corner's resistors, capacitors and temp
 | RFOUT servo | ss_hot | 126.2 deg | 88 kHz | 4.2 dB | G3 at 2.0 MHz, SLQ at 37 MHz | 2.5 deg |
 
 The corrected values change no conclusion. Both loops were always simulated with the kit's resistors, so their margins stand as measured, every one far above the 45 degrees of servo_pm and rfout_servo_pm. The poles that the old notes placed close to the crossings sit three times further out, so the margins owe even less to them than the notes implied. At ss_hot the RFOUT servo's DC loop gain of 4.2 dB is the range problem of doc/failures/37, not a matter of these poles. The one reading that does change is in the servos' tails. The old note gave the X servo's as current sources of 2 x 2 uA, and in both servos they sit below their saturation voltage at every corner checked (doc/failures/46-servo-tail-headroom.md).
+
+The core revision changes RDEG1 and RDEG2 (now eleven 5p73 units of 6.1 um), R14 (90 um, with RREF from VDD), RL1 to RL6 (now five 5p73 units), MB's share of I2 and the RFOUT servo's OTA, so the rows above for those devices and for the RFOUT servo describe the release before it. doc/failures/52-rfout-servo-in-range.md gives the new values and margins.

@@ -118,3 +118,5 @@ Even an ideal VB3 would not close the item. With RFOUT at its set point, the ble
 ## Outcome
 
 No attempt holds RFOUT at ss_hot_rlow, and the three that move it furthest (1, 1+2 and 3) make the intercept at ss_cold miss its row. Attempt 2 alone misses no row at the three corners run and improves the servo at ss_hot (16.7 dB of loop gain against 8.2 dB, 10.7 mV of error against 20.2 mV), but it leaves ss_hot_rlow as it was, so it was not adopted for this item either. Within this release's stack the item is out of reach. Opening it needs room in the bleed as well as in VGS3, for example a smaller degeneration drop in the bleed together with an M3 of lower threshold, or a set point that moves down at the slow hot corner. None of these were tried here.
+
+The next core revision takes the second way, with the bleed's share of I2 made to rise with temperature and a larger OTA. It regulates at every corner on the schematic with M3's body on VSS (doc/failures/52-rfout-servo-in-range.md).
