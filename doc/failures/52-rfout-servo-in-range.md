@@ -1,12 +1,12 @@
 # The RFOUT servo in range at every corner
 
-The RFOUT servo now regulates at all six corners with M3's body on VSS. Three changes do it, and none of them touches the currents that set gm2 through M2 and its replica:
+The RFOUT servo now regulates at all six corners with M3's body on VSS. Three changes do it. The servo still moves only VB3, and the bleed's share of I2, which sets M3's current, comes from the bias alone and does not follow the servo:
 
 1. **Set point.** The servo still holds SLQ (0.74 of RFOUT) at VREF, but VREF is now I R plus a share of VDD. MP7 drops to one unit into R14 (0p69, 90 um), and RREF (0p69, 500 um) runs from VDD to VREF through MPREF, which is off in power-down. Between ss_cold and ss_hot_rlow the set point now rises by 87 mV, where 4/3 VREF rose by 290 mV, which puts it near M2C's need where the stack is short and leaves M2C more room where it is not.
-2. **OTA.** The pair is 32/4 (eight fingers), the NMOS mirrors 2/16, the PMOS mirror 128/4 (sixteen fingers) and RDG2 8 um (9.5 kohm). The output mirror runs near weak inversion, so the loop keeps 24 dB or more with VB3 0.16 V under VDD, and the larger devices bring the offset down from 14.5 mV (sigma, tt) to about 1 mV.
+2. **OTA.** The pair is 32/4 (eight fingers), the NMOS mirrors 2/16, the PMOS mirror 128/4 (sixteen fingers) and RDG2 8 um (9.5 kohm). The output mirror runs near weak inversion, so the loop keeps 21.9 dB or more in every sample at ss_hot_rlow, where VB3 sits 0.15 to 0.22 V under VDD, and the larger devices bring RFOUT's spread at tt down from 14.5 mV (sigma) to 1.0 mV.
 3. **Bleed.** MB's degeneration is eleven units of res_high_po_5p73, 6.1 um long, in parallel. The replica MP10 is eight of MB's 440 fingers over five of the same units in series, so the ratio is 55 in fingers and in resistance, the units form one matched group, and the replica carries 99 uA at tt. The sink MN13 has 188 units, and R15 (0p35, 56 um, about 63 kohm) from VDD to VBP takes a current near VSG over R out of the replica. That current moves less over temperature than the sink's, so the bleed's share of I2 rises from 0.75 at ss_cold to 0.82 at ss_hot. M3 keeps its overdrive where the intercept needs it, and VGS3 comes down where VB3 had no room.
 
-The drop across MB's degeneration is 0.19 V at tt (0.34 V before), which gives MN13 and MB room at ss_hot_rlow. NC also gets a power-down clamp (MNCPD), because MNC's longer gate would otherwise keep MNC2 conducting from NE after PD rises.
+The drop across MB's degeneration is 0.21 V at tt (0.34 V before), which gives MN13 and MB room at ss_hot_rlow. NC also gets a power-down clamp (MNCPD), because MNC's longer gate would otherwise keep MNC2 conducting from NE after PD rises.
 
 ## Results
 
@@ -76,7 +76,7 @@ A set point taken from D2 alone (attempt 1) cannot serve both ends. Between ss_c
 
 ## What was not run
 
-The extracted core was not run. The layout does not hold the new devices (RDEG3 to RDEG11, RREF, MPREF, R15, MNCPD) or sizes, so `make extracted` and every CI figure on the extracted core wait for the redraw. The faults were checked on the schematic only: rfout_sense_short at ss_hot and ss_cold (rfout_cascode_room reads 0.164 and 0.200 V against 0.22 V), vb3_clamp_removed at tt (pd_entry_error 3628). The model bench, chain, sparam, testmode, latch and the package decks were not run. The intercept at the fast cold crossing (`make crossing-iip3`) needs the extracted core and was not run.
+The extracted core was not run. The layout does not hold the new devices (RDEG3 to RDEG11, RREF, MPREF, R15, MNCPD) or sizes, so `make extracted` and every CI figure on the extracted core wait for the redraw. The faults were checked on the schematic only: rfout_sense_short at ss_hot and ss_cold (rfout_cascode_room reads 0.164 and 0.200 V against 0.22 V, commit 48787cd) and vb3_clamp_removed at tt (pd_entry_error 3628, commit 7554c79). With the new set point the sense-divider slip costs the intercept little (-9.46 dBm at ss_cold and -9.18 dBm at ss_hot on the transistors), so that fault is now caught by rfout_cascode_room instead of iip3. The model bench, chain, sparam, testmode, latch and the package decks were not run. The intercept at the fast cold crossing (`make crossing-iip3`) needs the extracted core and was not run.
 
 ## Open points
 
