@@ -16,7 +16,7 @@ T {auxiliary path} 460 -1110 0 0 0.3 0.3 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -750 0 0 0.2 0.2 {}
 T {gm2 near 107 mS at 6.6 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 -400 0 0 0.2 0.2 {}
 T {3.6 pF against 10 fF at the M3 gate; top plate on X, so the bottom plate loads G3} 400 -990 0 0 0.2 0.2 {}
-T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), above the RFOUT servo crossing of 0.25 to 0.48 MHz} 640 -1040 0 0 0.2 0.2 {}
+T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), above the RFOUT servo crossing of 0.3 to 0.6 MHz} 640 -1040 0 0 0.2 0.2 {}
 T {gm3 near gm2/(1 + Rf/Rs) at tt; lvt like M2 and interleaved with it, but gm2/gm3 follows the transistors and Rf the resistors, so the two part at the corners} 1140 -770 0 0 0.2 0.2 {}
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
 T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 1140 -730 0 0 0.2 0.2 {}
@@ -35,7 +35,7 @@ T {load off in power-down} -1060 930 0 0 0.2 0.2 {}
 T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
 T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that SLQ, 0.74 of RFOUT, sits at VREF} 560 20 0 0 0.3 0.3 {}
 T {VREF is I R of the constant-gm bias plus a share of VDD, so the set point drops where the slow hot stack has no room} 560 60 0 0 0.2 0.2 {}
-T {9.5 kohm between the tails: Gm near 35 uS, loop crossing 0.3 to 0.5 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
+T {9.5 kohm between the tails: Gm near 35 uS, loop crossing 0.3 to 0.6 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
 T {W/L of 32 near weak inversion: 30 dB of loop gain with VB3 0.19 V under VDD at ss_hot_rlow, 22 dB in the worst sample. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
 T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
 T {RFOUT 0.52 V at tt and 0.44 V at ss_cold, where M2C's 0.2 V over Vdsat sets the intercept; 0.52 V at ss_hot_rlow} 1880 560 0 0 0.2 0.2 {}
