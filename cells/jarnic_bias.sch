@@ -903,6 +903,29 @@ C {devices/lab_pin.sym} 10300 170 0 1 {name=l441 sig_type=std_logic lab=vref_top
 N 10300 120 10340 120 {lab=VDD}
 C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
 T {RREF adds a share of VDD to VREF, so the set point rises less with the overdrive; MPREF opens it in power-down} 10360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9800 700 0 0 {name=MP16
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 9820 670 9820 650 {lab=VDD}
+C {devices/lab_pin.sym} 9820 650 0 1 {name=l470 sig_type=std_logic lab=VDD}
+N 9780 700 9740 700 {lab=sink_gate}
+C {devices/lab_pin.sym} 9740 700 0 0 {name=l471 sig_type=std_logic lab=sink_gate}
+N 9820 730 9820 750 {lab=VBP}
+C {devices/lab_pin.sym} 9820 750 0 1 {name=l472 sig_type=std_logic lab=VBP}
+N 9820 700 9860 700 {lab=VDD}
+C {devices/lab_pin.sym} 9860 700 0 1 {name=l473 sig_type=std_logic lab=VDD}
+T {standard-threshold PMOS, VSG = VDD less the sink's VGS: off at 1.62 V, a few uA at 1.98 V, so M3 keeps its overdrive at the fast cold corner} 9880 740 0 0 0.2 0.2 {}
 T {Power-down} 7480 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7560 40 0 0 {name=MP11
 L=0.35
