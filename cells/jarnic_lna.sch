@@ -23,7 +23,7 @@ T {wide for a low VGS3, which keeps VB3 in the servo's range at ss_hot_rlow} 114
 T {dominant pole of the RFOUT servo, 4.6 pF} 1000 -350 0 0 0.2 0.2 {}
 T {power-down clamps: VB3 has no other path with the servo off, and M3 would hold RFOUT up. NE and ISRV go to VDD so that the OTA's PMOS carry no subthreshold current into the clamp. NC goes to VSS, because MNC's long gate would otherwise keep MNC2 conducting from NE for tens of microseconds.} 1180 -230 0 0 0.2 0.2 {}
 T {bleed} 1300 -1110 0 0 0.3 0.3 {}
-T {eleven units of 5p73/6.1 in parallel, the replica's five in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.82 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
+T {eleven units of 5p73/6.1 in parallel, the replica's five in series in the bias block: a matched group. The share of I2 rises with temperature (0.75 at ss_cold, 0.81 at ss_hot), so M3 keeps its overdrive cold and VGS3 stays in the servo's range hot} 1560 -870 0 0 0.2 0.2 {}
 T {AC grounds of the cascode gates and the bleed gate} -900 -1110 0 0 0.2 0.2 {}
 T {X servo} -400 20 0 0 0.3 0.3 {}
 T {X reference: VDD/4, so X sits at VDD/2 between the M1 stack and the load} -1150 60 0 0 0.3 0.3 {}
@@ -36,7 +36,7 @@ T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
 T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that SLQ, 0.74 of RFOUT, sits at VREF} 560 20 0 0 0.3 0.3 {}
 T {VREF is I R of the constant-gm bias plus a share of VDD, so the set point drops where the slow hot stack has no room} 560 60 0 0 0.2 0.2 {}
 T {9.5 kohm between the tails: Gm near 35 uS, loop crossing 0.3 to 0.6 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
-T {W/L of 32 near weak inversion: 30 dB of loop gain with VB3 0.19 V under VDD at ss_hot_rlow, 22 dB in the worst sample. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
+T {W/L of 32 near weak inversion: 30 dB of loop gain with VB3 0.19 V under VDD at ss_hot_rlow, 21 dB in the worst sample. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
 T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
 T {RFOUT 0.52 V at tt and 0.44 V at ss_cold, where M2C's 0.2 V over Vdsat sets the intercept; 0.52 V at ss_hot_rlow} 1880 560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1000 -1150 0 1 {name=p1 lab=VDD}

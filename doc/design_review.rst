@@ -258,8 +258,8 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        near M2C's need at ss_hot_rlow. The OTA's pair and mirrors are larger and its output mirror
        runs near weak inversion. The bleed's replica is drawn in MB's own 5p73 units, and R15 makes
        the bleed's share of I2 rise with temperature, which lowers VGS3 hot and keeps M3's overdrive
-       cold. On the schematic at ss_hot_rlow the loop has 30.2 dB (21.9 dB at worst in 20 samples)
-       and RFOUT sits 4.7 mV under its set point (6.3 mV at worst). The extracted core waits for the
+       cold. On the schematic at ss_hot_rlow the loop has 29.7 dB (21.2 dB at worst in 20 samples)
+       and RFOUT sits 4.7 mV under its set point (6.4 mV at worst). The extracted core waits for the
        redraw.
      - Own rows rfout_servo_pm and rfout_servo_pm_mismatch at every corner, rfout_servo_gain_mismatch,
        rfout_servo_error_mismatch, rfout_cascode_room and cancel_mismatch_corners (core revision).
