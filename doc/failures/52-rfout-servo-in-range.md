@@ -76,7 +76,7 @@ A set point taken from D2 alone (attempt 1) cannot serve both ends. Between ss_c
 
 ## What was not run
 
-The extracted core was not run. The layout does not hold the new devices (RDEG3 to RDEG11, RREF, MPREF, R15, MNCPD) or sizes, so `make extracted` and every CI figure on the extracted core wait for the redraw. The faults were checked on the schematic only: rfout_sense_short at ss_hot and ss_cold (rfout_cascode_room reads 0.164 and 0.200 V against 0.22 V, commit 48787cd) and vb3_clamp_removed at tt (pd_entry_error 3628, commit 7554c79). With the new set point the sense-divider slip costs the intercept little (-9.46 dBm at ss_cold and -9.18 dBm at ss_hot on the transistors, commit 7554c79), so that fault is now caught by rfout_cascode_room instead of iip3. The model bench, chain, sparam, testmode, latch and the package decks were not run. The intercept at the fast cold crossing (`make crossing-iip3`) needs the extracted core and was not run.
+The extracted core was not run. The layout does not hold the new devices (RDEG3 to RDEG11, RREF, MPREF, R15, MNCPD) or sizes, so `make extracted` and every CI figure on the extracted core wait for the redraw. The faults were checked on the schematic only: rfout_sense_short at ss_hot and ss_cold (rfout_cascode_room reads 0.164 and 0.200 V against 0.22 V) and vb3_clamp_removed at tt (pd_entry_error 3665), both at commit 5d48894. With the new set point the sense-divider slip costs the intercept little (-9.46 dBm at ss_cold and -9.18 dBm at ss_hot on the transistors, commit 7554c79), so that fault is now caught by rfout_cascode_room instead of iip3. The model bench, chain, sparam, testmode, latch and the package decks were not run. The intercept at the fast cold crossing (`make crossing-iip3`) needs the extracted core and was not run.
 
 ## Open points
 
