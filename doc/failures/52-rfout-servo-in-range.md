@@ -4,7 +4,7 @@ The RFOUT servo now regulates at all six corners with M3's body on VSS. Three ch
 
 1. **Set point.** The servo still holds SLQ (0.74 of RFOUT) at VREF, but VREF is now I R plus a share of VDD. MP7 drops to one unit into R14 (0p69, 90 um), and RREF (0p69, 500 um) runs from VDD to VREF through MPREF, which is off in power-down. Between ss_cold and ss_hot_rlow the set point now rises by 87 mV, where 4/3 VREF rose by 290 mV, which puts it near M2C's need where the stack is short and leaves M2C more room where it is not.
 2. **OTA.** The pair is 32/4 (eight fingers), the NMOS mirrors 2/16, the PMOS mirror 128/4 (sixteen fingers) and RDG2 8 um (9.5 kohm). The output mirror runs near weak inversion, so the loop keeps 21.2 dB or more in every sample at ss_hot_rlow, where VB3 sits 0.15 to 0.23 V under VDD, and the larger devices bring RFOUT's spread at tt down from 14.5 mV (sigma) to 1.0 mV.
-3. **Bleed.** MB's degeneration is eleven units of res_high_po_5p73, 6.1 um long, in parallel. The replica MP10 is eight of MB's 440 fingers over five of the same units in series, so the ratio is 55 in fingers and in resistance, the units form one matched group, and the replica carries 99 uA at tt. The sink MN13 has 188 units, and R15 (0p35, 56 um, about 63 kohm) from VDD to VBP takes a current near VSG over R out of the replica. That current moves less over temperature than the sink's, so the bleed's share of I2 rises from 0.75 at ss_cold to 0.82 at ss_hot. M3 keeps its overdrive where the intercept needs it, and VGS3 comes down where VB3 had no room. MP16, a standard-threshold PMOS from VDD into VBP with its gate on the sink line, is off at 1.62 V and injects a few microamps at 1.98 V, so the share also falls at the fast corners, where the intercept follows M3's current closely (ff_cold).
+3. **Bleed.** MB's degeneration is eleven units of res_high_po_5p73, 6.1 um long, in parallel. The replica MP10 is eight of MB's 440 fingers over five of the same units in series, so the ratio is 55 in fingers and in resistance, the units form one matched group, and the replica carries 99 uA at tt. The sink MN13 has 188 units, and R15 (0p35, 56 um, about 63 kohm) from VDD to VBP takes a current near VSG over R out of the replica. That current moves less over temperature than the sink's, so the bleed's share of I2 rises from 0.75 at ss_cold to 0.81 at ss_hot. M3 keeps its overdrive where the intercept needs it, and VGS3 comes down where VB3 had no room. MP16, a standard-threshold PMOS from VDD into VBP with its gate on the sink line, is off at 1.62 V and injects a few microamps at 1.98 V, so the share also falls at the fast corners, where the intercept follows M3's current closely (ff_cold).
 
 The drop across MB's degeneration is 0.21 V at tt (0.34 V before), which gives MN13 and MB room at ss_hot_rlow. NC also gets a power-down clamp (MNCPD), because MNC's longer gate would otherwise keep MNC2 conducting from NE after PD rises.
 
@@ -42,7 +42,7 @@ Each cell gives the nominal figure and the range or worst of 20 samples. In 20 s
 | ff_hot | 3.592 dB | 3.508 to 3.670 dB | 3.552 dB | 0.264 to 0.281 | 0.275 |
 | ss_hot_rlow | 3.784 dB | 3.695 to 3.871 dB | 3.719 dB | 0.261 to 0.267 | 0.268 |
 
-At ss_hot the noise figure falls by 0.06 dB nominal and 0.04 dB in the worst sample, because gm2/gm3 there moves from 7.71 to 8.59, toward 1 + Rf/Rs. The extracted core read 0.22 dB above the schematic at ss_hot before (4.33 against 4.11 dB), so about 4.27 dB nominal and 4.35 dB in the worst sample can be expected there. That estimate was not run.
+At ss_hot the noise figure falls by 0.06 dB nominal and 0.04 dB in the worst sample, because gm2/gm3 there moves from 7.71 to 8.59 (an .op of the ac deck), toward 1 + Rf/Rs. The extracted core read 0.22 dB above the schematic at ss_hot before (4.33 against 4.11 dB), so about 4.27 dB nominal and 4.35 dB in the worst sample can be expected there. That estimate was not run.
 
 | Corner | IIP3, twotone | Before | Least band gain | Before | S11, greatest | Before |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -68,7 +68,7 @@ Every attempt was run on a copy of the schematic netlist of b83b47f with only th
 | 3 | Replica in 5p73 (10 units against 11, 4 fingers, 76 sink units), no R15 | The bleed's share is flat (0.80 at ss_cold, 0.76 at ss_hot_rlow). M3 drops to 0.91 mA at ss_cold and IIP3 to -10.88 dBm. |
 | 4 | 2 and 3 with the VDD share in VREF | Regulates at every corner at nominal (21.6 dB, -7.9 mV at ss_hot_rlow), but 15.9 dB and -13.8 mV in the worst of 20 samples there, and -10.18 dBm at ss_cold |
 | 5 | 4 with a level shift at G3 (2.7 uA pulled into G3 by a weak-inversion PMOS, sunk at VB3, R3 at 50 kohm) | 23.5 dB, -9.5 mV at ss_hot_rlow. The pull-up sits 0.16 V under VDD with 0.92 uS of output conductance, which loads VB3 through R3 as MPO did. Dropped. |
-| 6 | 4 with R15, sink units and R15's length swept | 89 units and 143 um: 21.0 dB and -10.5 mV at worst at ss_hot_rlow. 100 units and 100 um: M3 at 0.86 mA at ff_cold and gm2/gm3 of 12.4 at ff_hot. 94 units and 112 um was taken. |
+| 6 | 4 with R15, sink units and R15's length swept | 89 units and 143 um: 21.0 dB and -10.5 mV at worst at ss_hot_rlow. 100 units and 100 um: M3 at 0.86 mA at ff_cold and gm2/gm3 of 12.4 at ff_hot. 94 units and 112 um was taken, and became 188 units and 56 um with the 8-finger replica of attempt 8. |
 | 7 | Pair and mirror sizes, error in 20 samples at tt | pair 16/2: -6.4 to 2.0 mV. Pair 32/2: -5.1 to 1.2 mV. NMOS 4/16: -6.5 to 1.9 mV. PMOS 128/4: -5.4 to 1.6 mV. Pair 32/4 with PMOS 128/4: -3.9 to 0.2 mV (taken). |
 | 8 | Replica of 4 fingers (attempt 6) against 8 fingers (taken, commit 64574f0), 20 samples at ss_cold, diag deck | Vov3 0.076 to 0.158 V against 0.112 to 0.167 V. Before: 0.111 to 0.152 V. |
 
@@ -80,7 +80,7 @@ The extracted core was not run. The layout does not hold the new devices (RDEG3 
 
 ## Open points
 
-- gm2/gm3 now follows temperature and supply rather than 1 + Rf/Rs. It comes closer at ss_hot (8.59 against 9.91, was 7.77) and tt (8.82 against 8.88), and moves away at ss_hot_rlow (9.69 against 7.75, was 9.12). At ss_hot_rlow a higher gm3 would need more current in M3, which is exactly what VB3 has no room for. The residual stays under 0.45 in samples at every corner.
+- gm2/gm3 now follows temperature and supply rather than 1 + Rf/Rs. It comes closer at ss_hot (8.59 against 9.91, was 7.71) and tt (8.82 against 8.88, was 8.38), and moves away at ss_hot_rlow (9.69 against 7.75, was 9.01). At ss_hot_rlow a higher gm3 would need more current in M3, which is exactly what VB3 has no room for. The residual stays under 0.45 in samples at every corner.
 - The least intercept moves from ff_cold (-10.04 dBm) to ss_hot_rlow (-9.21 dBm) and ss_hot (-9.03 dBm).
 - The phase margin is 71 to 75 degrees at every corner, down from 88 to 89 degrees, because the crossing rises to 0.3 to 0.6 MHz and the OTA's larger mirrors add capacitance at NE.
 - In 20 samples at ss_cold M3's overdrive spans 0.112 to 0.167 V (0.111 to 0.152 V before, diag deck, commit 64574f0). No row holds the intercept in samples.
