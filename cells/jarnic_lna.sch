@@ -35,7 +35,7 @@ T {load off in power-down} -1060 930 0 0 0.2 0.2 {}
 T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
 T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that SLQ, 0.74 of RFOUT, sits at VREF} 560 20 0 0 0.3 0.3 {}
 T {VREF is I R of the constant-gm bias plus a share of VDD, so the set point drops where the slow hot stack has no room} 560 60 0 0 0.2 0.2 {}
-T {9.5 kohm between the tails: Gm near 35 uS, loop crossing 0.3 to 0.6 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
+T {9.5 kohm between the tails: the loop crosses at 0.3 to 0.6 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
 T {W/L of 32 near weak inversion: 30 dB of loop gain with VB3 0.19 V under VDD at ss_hot_rlow, 21 dB in the worst sample. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
 T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
 T {RFOUT 0.52 V at tt and 0.44 V at ss_cold, where M2C's 0.2 V over Vdsat sets the intercept; 0.52 V at ss_hot_rlow} 1880 560 0 0 0.2 0.2 {}
