@@ -26,9 +26,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# RLQ (L = 10) over RLQ2 (L = 30) put SLQ at 3/4 of RFOUT by their lengths. The resistor heads
-# pull the true ratio to about 0.744, so the servo's own error is taken against VREF over the ratio
-# read at the operating point, and the error against 4/3 VREF is printed beside it.
+# The servo holds SLQ at VREF, and RLQ (L = 10) over RLQ2 (L = 30) put SLQ at 3/4 of RFOUT by their
+# lengths. The resistor heads pull the true ratio to about 0.74, so the set point is VREF over the ratio
+# read at the operating point, and the error against 4/3 VREF is printed beside it. VREF itself is
+# I R plus a share of VDD, made in the bias block; the bench reads it as a node.
 NOMINAL_SET_POINT_OVER_VREF = 4 / 3
 
 SWEEP = "dec 20 1 1e9"
@@ -73,7 +74,8 @@ let vb3_op_v = {load}
 let rfout_op_v = v(rfout)
 let vref_op_v = v(xdut.xcore.vref)
 let sense_op_v = v({inner}.{sense})
-print vdd_op_v vb3_op_v rfout_op_v vref_op_v sense_op_v
+let d2_op_v = v(xdut.xcore.d2)
+print vdd_op_v vb3_op_v rfout_op_v vref_op_v sense_op_v d2_op_v
 
 * voltage injection
 ac {SWEEP}
@@ -147,7 +149,7 @@ def run(folder: Path) -> dict[str, float]:
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = write_deck(folder, Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"])
     printed = simulate(folder, deck)
-    for name in ("vdd_op_v", "vb3_op_v", "rfout_op_v", "vref_op_v", "sense_op_v"):
+    for name in ("vdd_op_v", "vb3_op_v", "rfout_op_v", "vref_op_v", "sense_op_v", "d2_op_v"):
         if name not in printed:
             raise BenchError(f"{deck.name} printed no {name}")
 
@@ -161,10 +163,14 @@ def run(folder: Path) -> dict[str, float]:
     figures["vb3_headroom_v"] = printed["vdd_op_v"] - printed["vb3_op_v"]
     ratio = printed["sense_op_v"] / printed["rfout_op_v"]
     figures["rfout_servo_error_mv"] = 1000 * (printed["rfout_op_v"] - printed["vref_op_v"] / ratio)
+    # signoff fails a lone max that is met only by a negative figure, so the row reads this one
+    figures["rfout_servo_error_abs_mv"] = abs(figures["rfout_servo_error_mv"])
     figures["rfout_nominal_error_mv"] = 1000 * (
         printed["rfout_op_v"] - NOMINAL_SET_POINT_OVER_VREF * printed["vref_op_v"]
     )
     figures["divider_ratio"] = ratio
+    # M2C's drain to source voltage, net level so that it reads the same on the extracted core
+    figures["rfout_cascode_room_v"] = printed["rfout_op_v"] - printed["d2_op_v"]
     figures["rfout_op_v"] = printed["rfout_op_v"]
     figures["vref_op_v"] = printed["vref_op_v"]
     return figures
