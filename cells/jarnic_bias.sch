@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 60 260 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {60 units: two M1 fingers, VREP drops 0.6 mV per uA} 70 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=MP4
 L=4
-W=322.56
-nf=160
+W=40.32
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,7 +115,7 @@ N 440 290 440 310 {lab=vb2_replica}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l15 sig_type=std_logic lab=vb2_replica}
 N 440 260 480 260 {lab=VDD}
 C {devices/lab_pin.sym} 480 260 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {10 units 0.8 % wide per M2 finger, 16 fingers at 31.8 uA} 490 200 0 0 0.2 0.2 {}
+T {10 units 0.8 % wide per M2 finger, 2 fingers at 31.8 uA} 490 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MP5
 L=4
 W=6
@@ -387,8 +387,8 @@ T {Its own replica branch, so the charge of the 100 pF block at
 RFIN is never drawn from the core and cannot stop the loop.} 1600 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 60 0 0 {name=MP15
 L=4
-W=240
-nf=120
+W=120
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -407,11 +407,11 @@ N 1700 90 1700 110 {lab=vb1_replica}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l74 sig_type=std_logic lab=vb1_replica}
 N 1700 60 1740 60 {lab=VDD}
 C {devices/lab_pin.sym} 1740 60 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {30 units per M1 finger, 4 fingers at M1 density} 1750 0 0 0 0.2 0.2 {}
+T {30 units per M1 finger, 2 fingers at M1 density} 1750 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 60 0 0 {name=MN23
 L=0.15
-W=16
-nf=4
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -430,11 +430,11 @@ N 2120 90 2120 110 {lab=VSS}
 C {devices/lab_pin.sym} 2120 110 0 1 {name=l78 sig_type=std_logic lab=VSS}
 N 2120 60 2160 60 {lab=VSS}
 C {devices/lab_pin.sym} 2160 60 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {4 M1 fingers} 2170 0 0 0 0.2 0.2 {}
+T {2 M1 fingers, the fewest: a lone finger carries 9 % less at the same VGS} 2170 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 240 0 0 {name=MN24
 L=0.15
-W=16
-nf=4
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -453,7 +453,7 @@ N 1700 270 1700 290 {lab=vb1_drain}
 C {devices/lab_pin.sym} 1700 290 0 1 {name=l82 sig_type=std_logic lab=vb1_drain}
 N 1700 240 1740 240 {lab=VSS}
 C {devices/lab_pin.sym} 1740 240 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {4 M1 cascode fingers} 1750 180 0 0 0.2 0.2 {}
+T {2 M1 cascode fingers} 1750 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2100 240 0 0 {name=R10
 L=13.5
 model=res_high_po_0p69
@@ -513,7 +513,7 @@ N 2540 70 2540 90 {lab=VSS}
 C {devices/lab_pin.sym} 2540 90 0 1 {name=l93 sig_type=std_logic lab=VSS}
 N 2540 40 2580 40 {lab=VSS}
 C {devices/lab_pin.sym} 2580 40 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {two M1 fingers} 2590 -20 0 0 0.2 0.2 {}
+T {two M1 fingers, the fewest} 2590 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 40 0 0 {name=MN6
 L=0.15
 W=8
@@ -540,8 +540,8 @@ T {two M1 cascode fingers} 3010 -20 0 0 0.2 0.2 {}
 T {VB2} 3280 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 40 0 0 {name=MN7
 L=0.15
-W=64
-nf=16
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -560,11 +560,11 @@ N 3380 70 3380 90 {lab=VSS}
 C {devices/lab_pin.sym} 3380 90 0 1 {name=l101 sig_type=std_logic lab=VSS}
 N 3380 40 3420 40 {lab=VSS}
 C {devices/lab_pin.sym} 3420 40 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {16 M2 fingers, lvt like M2} 3430 -20 0 0 0.2 0.2 {}
+T {2 M2 fingers, lvt like M2, the fewest that keep M2's finger} 3430 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3780 40 0 0 {name=MN8
 L=0.15
-W=64
-nf=16
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -583,7 +583,7 @@ N 3800 70 3800 90 {lab=vb2_drain}
 C {devices/lab_pin.sym} 3800 90 0 1 {name=l105 sig_type=std_logic lab=vb2_drain}
 N 3800 40 3840 40 {lab=VSS}
 C {devices/lab_pin.sym} 3840 40 0 1 {name=l106 sig_type=std_logic lab=VSS}
-T {16 M2 cascode fingers} 3850 -20 0 0 0.2 0.2 {}
+T {2 M2 cascode fingers} 3850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3360 220 0 0 {name=R11
 L=13.5
 model=res_high_po_0p69
