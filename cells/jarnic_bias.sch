@@ -26,8 +26,8 @@ pfet_01v8 needs 1.26 V VSG at ss_cold, which leaves no room
 at 1.62 V.} -80 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=MP1
 L=4
-W=60
-nf=30
+W=30
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,7 +46,7 @@ N 20 110 20 130 {lab=core_gate}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l3 sig_type=std_logic lab=core_gate}
 N 20 80 60 80 {lab=VDD}
 C {devices/lab_pin.sym} 60 80 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {30 units: core leg A} 70 20 0 0 0.2 0.2 {}
+T {15 units: core leg A, 47 uA} 70 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 80 0 0 {name=MP2
 L=4
 W=16
@@ -232,13 +232,13 @@ N 20 800 60 800 {lab=VDD}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {2 units: NMOS sink line} 70 740 0 0 0.2 0.2 {}
 T {Beta multiplier} 760 -200 0 0 0.5 0.5 {}
-T {MN1 and MN3 are long, equal and without cascodes, so both
-sit near VGS and their offset is small against the 75 mV
-across R. R is built from Rf units.} 760 -160 0 0 0.25 0.25 {}
+T {MN1 and MN3 are long, of one finger geometry and without
+cascodes, so both sit near VGS and their offset is small against
+the 75 mV across R. R is built from Rf units.} 760 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 80 0 0 {name=MN1
 L=1
-W=28
-nf=4
+W=14
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -257,7 +257,7 @@ N 860 110 860 130 {lab=VSS}
 C {devices/lab_pin.sym} 860 130 0 1 {name=l39 sig_type=std_logic lab=VSS}
 N 860 80 900 80 {lab=VSS}
 C {devices/lab_pin.sym} 900 80 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {diode, leg A at 3.8 times the density of MN3} 910 20 0 0 0.2 0.2 {}
+T {diode, leg A at 3.8 times the density of MN3 on half its fingers} 910 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 80 0 0 {name=MN3
 L=1
 W=28
