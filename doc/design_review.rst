@@ -154,7 +154,8 @@ column are from the schematic, in the `signoff run` of `bash .ci/run` unless ano
      - Supply current spans 6.5 to 10.2 mA in 20 samples at tt (sigma/mean 15 %).
      - serious
      - Long beta-multiplier pair, replicas of 4 and 16 fingers, 2/4 mirror units
-       (doc/failures/13-bias-mismatch.md).
+       (doc/failures/13-bias-mismatch.md). The bias cut of 2d7d3f9 took the replicas to 2
+       and 6 fingers and MN1 to 2 fingers, and idd_spread still holds (doc/failures/61-bias-budget.md).
      - Row idd_spread (sigma/mean at most 5 %).
    * - RV3
      - The noise formula took gamma = 1.30 while the gamma run gave 1.69.

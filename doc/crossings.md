@@ -168,7 +168,29 @@ The operating point is held to these budgets: VREP within 15 mV of the M1 gate b
 | sf_cold | -1.98 | 8.82 | 3.67 | 2e-07 | 2.2e-05 | 1.4e-09 | met |
 | fs_cold | 1.08 | 8.20 | 3.31 | 7.8e-06 | 0.0001 | 2.1e-08 | met |
 
-Every bias figure holds at every crossing. The bias block draws 0.87 to 1.90 mA, above the 0.5 mA that the budget gives the bias and servo at typical, and it does so at tt too (1.27 mA), so this is not a crossing effect.
+Every bias figure holds at every crossing. The tables above are from the tree of a86f119, whose replicas (VB2 on 16 of M2's fingers, VB1 on 4 of M1's) made the bias block draw 0.87 to 1.90 mA, 1.27 mA at tt.
+
+Commit 2d7d3f9 cut the replicas to the same current density on fewer fingers (VB2 on 6 fingers, VB1 and VREP on 2 each) and halved leg A of the beta multiplier (doc/failures/61-bias-budget.md). The unit benches were run again at every crossing with `python3 crossings/units.py crossings/jarnic_crossings.toml --benches bias_unit bias_startup` on that tree (schematic of jarnic_bias alone), and every budget of both benches still holds. At the six corners of signoff/jarnic.toml, VB1 and VREF move by 1.2 mV at most and not at all at tt. Over the crossings, gm1 Rf moves by 0.12 at most (sf_cold, 8.82 to 8.70, and fs_cold, 8.20 to 8.32) and M1's VDS over Vdsat by 0.03 at most. VREP less VB1 now reads -0.38 to -0.58 mV at every crossing, against -1.98 to 1.08 mV before, because VREP and VB1 come from replicas of the same two fingers and differ only by the tester's load. The bias current falls by 44 %:
+
+| Crossing | Bias current before (uA) | Bias current after (uA) | VREP less VB1 after (mV) | iref ratio 20 us after EN | Settling to 5 % (us) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1272 | 717 | -0.51 | 0.99999 | 0.03 |
+| ss_cold | 870 | 492 | -0.51 | 0.99994 | 0.40 |
+| ss_hot | 1270 | 715 | -0.58 | 0.99996 | 0.60 |
+| ff_cold | 1337 | 752 | -0.38 | 0.99997 | 0.36 |
+| ff_hot | 1897 | 1066 | -0.49 | 0.99997 | 0.46 |
+| ss_hot_rlow | 1889 | 1058 | -0.54 | 0.99999 | 0.69 |
+| ss_cold_1v98 | 919 | 520 | -0.56 | 0.99947 | 0.56 |
+| ff_hot_1v62 | 1811 | 1015 | -0.51 | 0.99999 | 0.72 |
+| ss_cold_rlow | 1272 | 717 | -0.42 | 0.99993 | 0.11 |
+| ff_cold_rhigh | 917 | 516 | -0.45 | 0.99993 | 0.54 |
+| ff_hot_rhigh | 1256 | 707 | -0.56 | 1.00000 | 0.05 |
+| ff_cold_rhigh_1v62 | 871 | 490 | -0.46 | 0.99999 | 0.34 |
+| ff_hot_rhigh_1v62 | 1208 | 679 | -0.58 | 0.99999 | 0.64 |
+| sf_cold | 1022 | 572 | -0.46 | 0.99956 | 0.04 |
+| fs_cold | 1038 | 589 | -0.47 | 0.99993 | 0.32 |
+
+The block still draws more than the 0.5 mA that the budget gives the bias and servo at typical, at tt too (0.72 mA), so this is not a crossing effect. It stands in signoff/pending as bias_current_budget.
 
 ## Detector
 
