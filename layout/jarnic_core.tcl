@@ -217,20 +217,38 @@ proc element {cell ring shapes diffusion gatepins body} {
 # transistor each finger belongs to. The diffusion columns stay in li1 with
 # one contact under their bar, because full metal1 columns couple each drain
 # strongly to the source or cascode columns beside it.
-proc mosrow {model w l gates diffs body} {
+proc mosrow {model w l gates diffs body {names {}} {back {}}} {
     global facing
     set fingers [llength $gates]
+    # a row with columns taken out the back has its gate contacts on the front only
+    set top [expr {[llength $back] == 0 || $facing > 0}]
+    set bottom [expr {[llength $back] == 0 || $facing < 0}]
     lassign [generate $model w $w l $l nf $fingers guard 1 viagl 100 viagr 0 \
-        topc 1 botc 1 viasrc 0 viadrn 0] cell ring shapes
+        topc $top botc $bottom viasrc 0 viadrn 0] cell ring shapes
     set columns [centres $shapes {ndiffc pdiffc}]
     set pads [centres $shapes {polycont}]
-    set diffusion {}
-    foreach column $columns net $diffs {lappend diffusion [list {*}$column $net]}
     set pitch [expr {([lindex $columns end 0] - [lindex $columns 0 0]) / $fingers}]
     set x0 [lindex $columns 0 0]
     set gatepins {}
-    # Every gate pad grows outwards to the minimum m1 area, used or not.
     set extra {}
+
+    # Columns of the nets in back leave in m1 on the side away from the
+    # channel, where they get lanes like the gates, so that a row of many
+    # drains needs no more lanes across its band than its width holds.
+    set diffusion {}
+    foreach column $columns net $diffs {
+        if {$net in $back} {
+            lassign $column x y y1 y2
+            set end [expr {$facing > 0 ? $y1 + 0.2 : $y2 - 0.2}]
+            lappend gatepins [list $x $end $net]
+            lappend extra [square mcon $x $end 0.085] \
+                [rect m1 [expr {$x-0.13}] [expr {$end+$facing*0.15}] [expr {$x+0.13}] $end]
+        } else {
+            lappend diffusion [list {*}$column $net]
+        }
+    }
+
+    # Every gate pad grows outwards to the minimum m1 area, used or not.
     foreach pad $pads {
         lassign $pad x y
         set sign [expr {$y > 0 ? 1 : -1}]
@@ -247,6 +265,13 @@ proc mosrow {model w l gates diffs body} {
     dict for {finger pad} $chosen {lappend gatepins [list {*}$pad [lindex $gates $finger]]}
     set element [element $cell $ring $shapes $diffusion $gatepins $body]
     lset element 1 [concat [lindex $element 1] $extra]
+
+    # finger centres by device, for the centroids of the matched groups
+    set located {}
+    foreach name $names left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+        if {$name ne ""} {lappend located [list $name [expr {([lindex $left 0] + [lindex $right 0]) / 2}]]}
+    }
+    lappend element $located
     return $element
 }
 
@@ -311,7 +336,7 @@ proc mos {name {fold 1} {parts 1}} {
     set gates [lrepeat $fingers $gate]
     set diffs {}
     for {set i 0} {$i <= $fingers} {incr i} {lappend diffs [expr {$i % 2 ? $drain : $source}]}
-    return [mosrow [param $name model] $w [param $name L] $gates $diffs $body]
+    return [mosrow [param $name model] $w [param $name L] $gates $diffs $body [lrepeat $fingers $name]]
 }
 
 # A resistor longer than the longest segment is drawn as equal segments in
@@ -364,13 +389,15 @@ proc caps {name} {
 # finger count starts the row from the drain column: the lone finger sits at
 # the left end beside dummies on its supply, and the right end gets dummies on
 # the drain net, because both ends of such a row are drain columns.
-proc cascoderow {bottom cascode {follower {}}} {
+proc cascoderow {bottom cascode {follower {}} {parts 1} {part 0}} {
     foreach name [list $bottom $cascode $follower] {if {$name ne ""} {drawn $name}}
     lassign [dict get $::dev($bottom) nodes] mid gate source body
     lassign [dict get $::dev($cascode) nodes] drain bias
     set w [expr {double([param $bottom W]) / [param $bottom nf]}]
     set units [expr {[param $bottom nf] / 2}]
+    set units [expr {$units / $parts + ($part < $units % $parts ? 1 : 0)}]
     set fingers 0
+    set input ""
     if {$follower ne ""} {
         lassign [dict get $::dev($follower) nodes] supply input
         set fingers [expr {int(round([param $follower W] / $w))}]
@@ -407,20 +434,157 @@ proc cascoderow {bottom cascode {follower {}}} {
         lappend gates $drain $drain
         lappend diffs $drain $drain
     }
-    return [mosrow [param $bottom model] $w [param $bottom L] $gates $diffs $body]
+    set names [lmap net $gates {
+        expr {$net eq $gate ? $bottom : $net eq $bias ? $cascode : $net eq $input && $follower ne "" ? $follower : ""}
+    }]
+    return [mosrow [param $bottom model] $w [param $bottom L] $gates $diffs $body $names]
+}
+
+# Common-centroid mirror over a given number of rows. Every device shares the
+# reference's gate and source. Devices with the reference's finger width and
+# an even finger count are interleaved in one array, in units of two fingers
+# around a drain column, and each row of it reads the same from both ends, so
+# every such device is centred in x. Units go in pairs of rows that sit
+# symmetrically about the middle, so the centroid is also centred in y wherever
+# the counts divide. Other devices are split into pieces at both ends of every
+# row. Each array and piece closes with two dummies on each end.
+proc mirrorplan {reference names rows} {
+    global mirror
+    lassign [dict get $::dev($reference) nodes] drain gate source body
+    set width [expr {double([param $reference W]) / [param $reference nf]}]
+    set pairs {}
+    for {set r 0} {$r < $rows / 2} {incr r} {lappend pairs [list $r [expr {$rows - 1 - $r}]]}
+    if {$rows % 2} {lappend pairs [list [expr {$rows / 2}]]}
+    for {set r 0} {$r < $rows} {incr r} {
+        set half($r) {}
+        set centre($r) {}
+        set ends($r) {}
+    }
+    set cursor 0
+    set lone 0
+    set singles {}
+    foreach name $names {
+        drawn $name
+        lassign [dict get $::dev($name) nodes] d g s b
+        if {$g ne $gate || $s ne $source || $b ne $body} {error "$name does not share the gate and source of $reference"}
+        set fingers [expr {int([param $name nf] * [param $name mult])}]
+        set own [expr {double([param $name W]) / [param $name nf]}]
+        if {abs($own - $width) < 1e-6 && $fingers % 2 == 0} {
+            # units of two fingers: quads to a pair of rows, then one pair to a row, then a centre
+            set units [expr {$fingers / 2}]
+            for {set q 0} {$q < $units / 4} {incr q} {
+                foreach r [lindex $pairs [expr {$cursor % [llength $pairs]}]] {lappend half($r) $name}
+                incr cursor
+            }
+            if {$units % 4 >= 2} {
+                lappend half([expr {$lone % $rows}]) $name
+                incr lone
+            }
+            if {$units % 2} {lappend singles [list $name $units]}
+        } else {
+            # pieces: the ends of the rows, in pairs that are point-symmetric about the middle
+            set order {}
+            foreach pair $pairs {
+                lassign $pair a b
+                if {$b eq ""} {set b $a}
+                lappend order [list $a left] [list $b right] [list $a right] [list $b left]
+            }
+            set count [llength $order]
+            foreach slot $order k [lsearch -all $order *] {
+                set size [expr {$fingers / $count + ($k < $fingers % $count ? 1 : 0)}]
+                if {$size} {lappend ends([lindex $slot 0]) [list $name $size [lindex $slot 1]]}
+            }
+        }
+    }
+
+    # A device with an odd number of units leaves one in the middle of a row,
+    # the middle rows first and the smallest devices first. A second unit in
+    # the middle of a row sits beside the first, off centre.
+    set order [lsort -integer [lmap r [lsearch -all [lrepeat $rows 0] 0] {expr {abs(2 * $r - $rows + 1) * 100 + $r}}]]
+    set order [lmap key $order {expr {$key % 100}}]
+    foreach single [lsort -integer -index 1 $singles] k [lsearch -all $singles *] {
+        lappend centre([lindex $order [expr {$k % $rows}]]) [lindex $single 0]
+    }
+
+    # each half spread evenly, so that no device gathers at one end
+    for {set r 0} {$r < $rows} {incr r} {
+        set counts [dict create]
+        foreach name $half($r) {dict incr counts $name}
+        set spread {}
+        set index 0
+        dict for {name count} $counts {
+            for {set i 0} {$i < $count} {incr i} {lappend spread [list [expr {($i + 0.5) / $count}] $index $name]}
+            incr index
+        }
+        set left [lmap unit [lsort -real -index 0 $spread] {lindex $unit 2}]
+        set units [concat $left $centre($r) [lreverse $left]]
+        dict set mirror $r [list $reference $units $ends($r)]
+    }
+}
+
+# One row of the mirror: its left pieces, the array, its right pieces
+proc mirrorrow {row} {
+    lassign [dict get $::mirror $row] reference units ends
+    lassign [dict get $::dev($reference) nodes] drain gate source body
+    set elements {}
+    # the largest pieces sit next to the array on both sides
+    set left [lsort -integer -index 1 [lsearch -all -inline -index 2 $ends left]]
+    set right [lsort -integer -decreasing -index 1 [lsearch -all -inline -index 2 $ends right]]
+    foreach piece $left {lappend elements [mirrorpiece $piece]}
+    dict set ::mirror $row [list $reference $units $ends [llength $elements]]
+    if {[llength $units]} {
+        set gates [list $source $source]
+        set diffs [list $source $source $source]
+        set names {"" ""}
+        foreach name $units {
+            lappend gates $gate $gate
+            lappend diffs [lindex [dict get $::dev($name) nodes] 0] $source
+            lappend names $name $name
+        }
+        lappend gates $source $source
+        lappend diffs $source $source
+        lappend names "" ""
+        set width [expr {double([param $reference W]) / [param $reference nf]}]
+        set drains [lsort -unique [lsearch -all -inline -not -exact $diffs $source]]
+        lappend elements [mosrow [param $reference model] $width [param $reference L] $gates $diffs $body $names $drains]
+    }
+    foreach piece $right {lappend elements [mirrorpiece $piece]}
+    return $elements
+}
+
+# A piece of odd fingers ends on its drain column, so its outer dummies sit on the drain net.
+proc mirrorpiece {piece} {
+    lassign $piece name fingers
+    lassign [dict get $::dev($name) nodes] drain gate source body
+    set gates [list $source $source]
+    set diffs [list $source $source $source]
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend gates $gate
+        lappend diffs [expr {$i % 2 ? $source : $drain}]
+    }
+    set end [lindex $diffs end]
+    lappend gates $end $end
+    lappend diffs $end $end
+    set names [concat {"" ""} [lrepeat $fingers $name] {"" ""}]
+    set width [expr {double([param $name W]) / [param $name nf]}]
+    return [mosrow [param $name model] $width [param $name L] $gates $diffs $body $names [list $drain]]
 }
 
 # Floorplan, top to bottom. Each channel has the row above it, which faces
 # down, and the row below it, which faces up. The RF devices share the first
 # channel in signal order from RFIN on the left, so that no RF net needs a
-# riser, and the servo and bias blocks follow below.
+# riser, and the servo and bias blocks follow below. The replicas that set I1
+# and I2 sit beside M1 and M2 in the same row, and the bleed's replica and
+# ladder beside MB and its degeneration.
+mirrorplan bias.MP2 {bias.MP2 bias.MP15 bias.MP4 bias.MP1 bias.MP3 bias.MP9 bias.MP7 bias.MP6 bias.MP5 bias.MP8} 4
 set plan {
     {{caps lna.CF}
      {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
      {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {bias.R10 bias.R11}} {caps lna.CC2} {res {lna.RLQ}}
-     {res {lna.RDEG1 lna.RDEG2}}}
-    {{cascoderow lna.M1 lna.M1C} {mos lna.ML 0.5} {cascoderow lna.M2 lna.M2C lna.M3}
-     {mos lna.MB 0.25 2} {mos lna.MB 0.25 2}}
+     {res {lna.RDEG1 lna.RDEG2}} {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
+    {{cascoderow lna.M1 lna.M1C} {cascoderow bias.MN23 bias.MN24} {mos lna.ML 0.5}
+     {cascoderow bias.MN7 bias.MN8 {} 2 0} {cascoderow lna.M2 lna.M2C lna.M3} {cascoderow bias.MN7 bias.MN8 {} 2 1}
+     {mos lna.MB 0.25 2} {mos bias.MP10} {mos lna.MB 0.25 2}}
 
     {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
@@ -429,19 +593,18 @@ set plan {
      {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
 
     {{res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
-     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}
-     {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
-    {{mos bias.MN1} {mos bias.MN3} {mos bias.MN23} {mos bias.MN24} {mos bias.MN5} {mos bias.MN6}
-     {mos bias.MN7} {mos bias.MN8} {mos bias.MN9} {mos bias.MN10} {mos bias.MN11} {mos bias.MN12}
+     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}}
+    {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6}
+     {mos bias.MN9} {mos bias.MN10} {mos bias.MN11} {mos bias.MN12}
      {mos bias.MN13} {mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
-     {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22} {mos bias.C1 3} {mos bias.C2 3}}
-
-    {{mos bias.MP4 1 2} {mos bias.MP15 1 2}}
-    {{mos bias.MP4 1 2} {mos bias.MP15 1 2}}
-
-    {{mos bias.MP3} {mos bias.MP1} {mos bias.MP2}}
-    {{mos bias.MP5} {mos bias.MP6} {mos bias.MP7} {mos bias.MP8} {mos bias.MP9} {mos bias.MP10}
+     {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22} {mos bias.C1 3} {mos bias.C2 3}
      {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14}}
+
+    {{mirrorrow 0}}
+    {{mirrorrow 1}}
+
+    {{mirrorrow 2}}
+    {{mirrorrow 3}}
 }
 set ports {VDD VSS RFIN RFOUT EN ENB VREP IDET SOUT LG}
 set power {VDD VSS}
@@ -449,12 +612,20 @@ set power {VDD VSS}
 # Build every element, then count the bars of each net: a net drawn as one
 # bar is finished inside its element and needs no channel.
 set rows {}
+set centred [dict create]
 foreach {above below} $plan {
     foreach row [list $above $below] facing {-1 1} {
         set elements {}
         foreach command $row {
-            if {[lindex $command 0] eq "caps"} {
+            if {[lindex $command 0] in {caps mirrorrow}} {
+                if {[lindex $command 0] eq "mirrorrow"} {
+                    set array [lindex $command 1]
+                    set first [llength $elements]
+                }
                 lappend elements {*}[eval $command]
+                if {[lindex $command 0] eq "mirrorrow"} {
+                    dict set centred [llength $rows] [expr {$first + [lindex [dict get $mirror $array] 3]}]
+                }
             } else {
                 lappend elements [eval $command]
             }
@@ -480,14 +651,29 @@ proc routed {net} {
 # a channel use gets one track there, so only nets that leave the channel
 # need a riser.
 set gap 2.0
+# The arrays of the mirror's rows share one axis, so that their centroids
+# meet. centred holds each such row and the index of its array.
+proc middle {elements core} {
+    set x 0.0
+    foreach element [lrange $elements 0 $core] {
+        lassign [lindex $element 3] xlo ylo xhi yhi
+        set x [expr {$x + $xhi - $xlo + $::gap}]
+    }
+    lassign [lindex $elements $core 3] xlo ylo xhi yhi
+    return [expr {$x - $::gap - ($xhi - $xlo) / 2}]
+}
+set axis 0.0
+dict for {index core} $centred {set axis [expr {max($axis, [middle [lindex $rows $index] $core])}]}
 set channels {}
 set placed {}
+set index 0
 foreach {above below} $rows {
     set pair {}
     set sides {}
     foreach elements [list $above $below] {
         set nets {}
-        set x 0.0
+        set x [expr {[dict exists $centred $index] ? $axis - [middle $elements [dict get $centred $index]] : 0.0}]
+        incr index
         set list {}
         foreach element $elements {
             lassign [lindex $element 3] xlo ylo xhi yhi
@@ -659,7 +845,35 @@ foreach item $instances {
         lassign $wire layer x1 y1 x2 y2
         lappend wires [list $layer [expr {$x1+$ex}] [expr {$y1+$ey}] [expr {$x2+$ex}] [expr {$y2+$ey}]]
     }
+    foreach finger [lindex $element 4] {
+        lassign $finger name fx
+        lappend fingerat($name) [list [expr {$fx + $ex}] $ey]
+    }
 }
+
+# Centroids of the matched groups, each copy against its reference, in
+# build/layout/centroids.txt for doc/layout.md
+set groups {
+    {lna.M1 bias.MN23} {lna.M1C bias.MN24} {lna.M2 bias.MN7} {lna.M2C bias.MN8} {lna.MB bias.MP10}
+    {bias.MP2 bias.MP1} {bias.MP2 bias.MP3} {bias.MP2 bias.MP4} {bias.MP2 bias.MP5} {bias.MP2 bias.MP6}
+    {bias.MP2 bias.MP7} {bias.MP2 bias.MP8} {bias.MP2 bias.MP9} {bias.MP2 bias.MP15}
+}
+proc centroid {name} {
+    set xs [lmap f $::fingerat($name) {lindex $f 0}]
+    set ys [lmap f $::fingerat($name) {lindex $f 1}]
+    return [list [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
+}
+set report [open [file join $out centroids.txt] w]
+puts $report [format "%-10s %-10s %8s %8s %8s %8s %8s" reference copy x y dx dy distance]
+foreach group $groups {
+    lassign $group reference copy
+    lassign [centroid $reference] x0 y0
+    lassign [centroid $copy] x1 y1
+    set dx [expr {$x1 - $x0}]
+    set dy [expr {$y1 - $y0}]
+    puts $report [format "%-10s %-10s %8.2f %8.2f %8.2f %8.2f %8.2f" $reference $copy $x1 $y1 $dx $dy [expr {hypot($dx, $dy)}]]
+}
+close $report
 # metals first: painting a metal over a via would take the via away
 set metals [lsearch -all -inline -regexp -index 0 $wires {^m[0-9]$}]
 set vias [lsearch -all -inline -regexp -index 0 $wires {^(via|mcon)}]
