@@ -10,12 +10,12 @@ T {servo-driven load: short, so that the least width carries M1 at ss_hot_rlow w
 T {cascode lifts R_X for the gain spread} 60 -750 0 0 0.2 0.2 {}
 T {gm1 = 1/Rs + (Rf - Rs)/(Rs R_X), 23 mS at 2.3 mA} 60 -400 0 0 0.2 0.2 {}
 T {Rf near 390 ohm, res_high_po as in the bias} -560 -820 0 0 0.2 0.2 {}
-T {7.3 pF, 73 ohm at 0.3 GHz} -560 -660 0 0 0.2 0.2 {}
-T {10.9 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN} -100 -320 0 0 0.2 0.2 {}
+T {2.7 pF, 200 ohm at 0.3 GHz against Rf: S11 at the band edge at ss_hot sets it (doc/layout.md, coupling capacitors)} -560 -660 0 0 0.2 0.2 {}
+T {10.9 pF against about 1 pF at the M2 gate, so M2 sees 90 % of RFIN; NF at ss_hot sets it, not the band edge} -100 -320 0 0 0.2 0.2 {}
 T {auxiliary path} 460 -1110 0 0 0.3 0.3 {}
 T {cascode keeps the Miller capacitance of M2 small} 660 -750 0 0 0.2 0.2 {}
 T {gm2 near 107 mS at 6.6 mA: gamma is 1.7 here, so the auxiliary term needs it} 660 -400 0 0 0.2 0.2 {}
-T {3.6 pF against 10 fF at the M3 gate; top plate on X, so the bottom plate loads G3} 400 -990 0 0 0.2 0.2 {}
+T {0.9 pF against about 0.1 pF of G3 wiring and M3 gate, a divider that is flat from 0.3 GHz; top plate on X, so the bottom plate loads G3} 400 -990 0 0 0.2 0.2 {}
 T {16.9 kohm: with C3 the G3 pole sits near 2.6 MHz (2.0 MHz at ss_hot), well above the RFOUT servo crossing of 0.09 to 0.16 MHz} 640 -1040 0 0 0.2 0.2 {}
 T {gm3 near gm2/(1 + Rf/Rs) at tt; lvt like M2 and interleaved with it, but gm2/gm3 follows the transistors and Rf the resistors, so the two part at the corners} 1140 -770 0 0 0.2 0.2 {}
 T {gate AC-coupled from X, so VGS3 no longer sits in the M1 stack} 1140 -750 0 0 0.2 0.2 {}
@@ -61,12 +61,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=ML L=0.35 W=168 nf=84 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=M1C L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=M1 L=0.15 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_2p85.sym} -240 -800 0 0 {name=RF L=2.2 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -650 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -650 0 0 {name=CF model=cap_mim_m3_1 W=22 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -330 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -700 0 0 {name=M2C L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -450 0 0 {name=M2 L=0.15 W=840 nf=210 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -900 0 0 {name=M3 L=0.15 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -900 3 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -900 3 0 {name=C3 model=cap_mim_m3_1 W=15 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 -850 2 1 {name=R3 L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MCB3 L=10 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MVB3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

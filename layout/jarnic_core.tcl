@@ -586,18 +586,18 @@ set plan {
      {cascoderow bias.MN7 bias.MN8 {} 2 0} {cascoderow lna.M2 lna.M2C lna.M3} {cascoderow bias.MN7 bias.MN8 {} 2 1}
      {mos lna.MB 0.25 2} {mos bias.MP10} {mos lna.MB 0.25 2}}
 
-    {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}}
+    {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}
+     {res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
+     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
      {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
      {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}
      {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
 
-    {{res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
-     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}}
-    {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6}
-     {mos bias.MN9} {mos bias.MN10} {mos bias.MN11} {mos bias.MN12}
-     {mos bias.MN13} {mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
-     {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22} {mos bias.C1 3} {mos bias.C2 3}
+    {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6} {mos bias.MN9} {mos bias.MN10}
+     {mos bias.MN11} {mos bias.MN12} {mos bias.MN13} {mos bias.C1 3} {mos bias.C2 3}}
+    {{mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
+     {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22}
      {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14}}
 
     {{mirrorrow 0}}
