@@ -74,6 +74,7 @@ layout: netlists
 extracted: layout $(VENV)/.done
 	signoff extract signoff/jarnic_core.toml jarnic_core
 	$(PYTHON) -m jarnic.fingers $(BUILD)/extracted/jarnic_core.spice $(BUILD)/extracted/jarnic_core.merged.spice
+	$(PYTHON) -m jarnic.wiring $(BUILD)/extracted/jarnic_core.spice RFIN G2 RFOUT X G3
 
 # One-point calibration of the test mode at tt, -35 dBm, 27 C, outside CI. It writes
 # benches/calibration.sp, which is committed. COMMIT names the tree that was run.
