@@ -462,6 +462,7 @@ proc mirrorplan {reference names rows} {
     }
     set cursor 0
     set lone 0
+    set start 0
     set singles {}
     foreach name $names {
         drawn $name
@@ -489,11 +490,14 @@ proc mirrorplan {reference names rows} {
                 if {$b eq ""} {set b $a}
                 lappend order [list $a left] [list $b right] [list $a right] [list $b left]
             }
+            # a device with fewer fingers than slots starts where the last one stopped
             set count [llength $order]
-            foreach slot $order k [lsearch -all $order *] {
+            foreach k [lsearch -all $order *] {
                 set size [expr {$fingers / $count + ($k < $fingers % $count ? 1 : 0)}]
+                set slot [lindex $order [expr {($k + $start) % $count}]]
                 if {$size} {lappend ends([lindex $slot 0]) [list $name $size [lindex $slot 1]]}
             }
+            if {$fingers < $count} {set start [expr {($start + 2 * (($fingers + 1) / 2)) % $count}]}
         }
     }
 
