@@ -577,15 +577,14 @@ proc mirrorpiece {piece} {
 # Floorplan, top to bottom. Each channel has the row above it, which faces
 # down, and the row below it, which faces up. The RF devices share the first
 # channel in signal order from RFIN on the left, so that no RF net needs a
-# riser, and the servo and bias blocks follow below. CC2 sits next to CF, which
-# keeps the RFIN track short. The replicas that set I1
+# riser, and the servo and bias blocks follow below. The replicas that set I1
 # and I2 sit beside M1 and M2 in the same row, and the bleed's replica and
 # ladder beside MB and its degeneration.
 mirrorplan bias.MP2 {bias.MP2 bias.MP15 bias.MP4 bias.MP1 bias.MP3 bias.MP9 bias.MP7 bias.MP6 bias.MP5 bias.MP8} 4
 set plan {
-    {{caps lna.CF} {res {bias.R10 bias.R11}} {caps lna.CC2}
+    {{caps lna.CF}
      {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
-     {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {lna.RLQ}}
+     {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {bias.R10 bias.R11}} {caps lna.CC2} {res {lna.RLQ}}
      {res {lna.RDEG1 lna.RDEG2}} {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
     {{cascoderow lna.M1 lna.M1C} {cascoderow bias.MN23 bias.MN24} {mos lna.ML 0.5}
      {cascoderow bias.MN7 bias.MN8 {} 2 0} {cascoderow lna.M2 lna.M2C lna.M3} {cascoderow bias.MN7 bias.MN8 {} 2 1}

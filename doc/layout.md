@@ -15,7 +15,7 @@ The rows come in pairs around a routing channel. The upper row of a pair faces d
 | 3 | MN1 to MN13 and the MOS capacitors C1 and C2 | the enables, the start-up branch, MP11 to MP14 |
 | 4 and 5 | the PMOS mirror, rows 0 and 1 | the PMOS mirror, rows 2 and 3 |
 
-The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.6523e5 um2 (jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit 95ad360), down from 1.7761e5 um2 at commit b83b47f. Most of the saving comes from the smaller CF and C3 and from moving the servo and bias resistors into the servo's capacitor row, which had room for them. The width (642 um) is now set by the mirror's rows.
+The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.4989e5 um2 (jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit c92e479), down from 1.7761e5 um2 at commit b83b47f. The saving comes from the smaller CF and C3, from moving the servo and bias resistors into the servo's capacitor row, which had room for them, and from spreading the mirror's small pieces so that its four rows have nearly the same length. The width (582 um) is set by the mirror's rows and the height is 257 um.
 
 The power-down clamps (MVB3 on VB3, MPDNE on NE and MPDSRV on ISRV) sit in the servo row beside MPD. The supply decoupling (jarnic_decap) and the pin defaults (jarnic_pins) are leaf cells of the top and are not drawn yet.
 
@@ -36,13 +36,13 @@ The script writes the centroid of every matched device against its reference to 
 | MP2 | MP4 | I2 replica (vb2_replica) | 0.16 um | 4.3 /V | below 0.01 % |
 | MP2 | MP1 | beta multiplier leg A (core_gate) | 1.4 um | 4.3 /V | below 0.01 % |
 | MP2 | MP3 | VREP | 0.24 um | 4.3 /V | below 0.01 % |
-| MP2 | MP5 | VC1 | 75.3 um | 4.3 /V | 0.32 % |
+| MP2 | MP5 | VC1 | 85.2 um | 4.3 /V | 0.36 % |
 | MP2 | MP6 | VC2 | 22.0 um | 4.3 /V | 0.09 % |
 | MP2 | MP7 | VREF | 6.8 um | 4.3 /V | 0.03 % |
-| MP2 | MP8 | IDET | 105.0 um | 4.3 /V | 0.45 % |
+| MP2 | MP8 | IDET | 85.0 um | 4.3 /V | 0.36 % |
 | MP2 | MP9 | sink_gate (ISRV, bleed) | 6.1 um | 4.3 /V | 0.03 % |
 
-The distances are from build/layout/centroids.txt at commit 95ad360. A centroid is the mean of a device's finger centres, so a cascode and the device below it have the same figure. In the layout before (commit b83b47f) the replicas of M1 and M2 sat about 138 um below their rows, which cost I2 about 2.4 % for the same gradient. MP5 and MP8 have three fingers, and MP6, MP7 and MP9 have one unit each, so they cannot be centred. Their errors stay below 0.5 % and fall on cascode gates, the servo reference, the detector's bias and the sink line. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
+The distances are from build/layout/centroids.txt at commit c92e479. A centroid is the mean of a device's finger centres, so a cascode and the device below it have the same figure. In the layout before (commit b83b47f) the replicas of M1 and M2 sat about 138 um below their rows, which cost I2 about 2.4 % for the same gradient. MP5 and MP8 have three fingers, and MP6, MP7 and MP9 have one unit each, so they cannot be centred. Their errors stay below 0.4 % and fall on cascode gates, the servo reference, the detector's bias and the sink line. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
 
 ## Coupling capacitors
 
@@ -75,7 +75,7 @@ The last row is the choice. In the schematic it is drawn as 15 by 30 um rather t
 
 The wiring figure of a net is its extracted capacitance to every other net, less the fringe between the two plates of its own MIM capacitors, which the kit's capacitor model already holds. `make extracted` prints it for the five RF nets (jarnic/wiring.py, on build/extracted/jarnic_core.spice). benches/wires.sp still puts the older budget on the schematic core for the device figures of benches/diag.sp.
 
-| Net | Budget | Before (b83b47f) | After (95ad360) | Largest parts after |
+| Net | Budget | Before (b83b47f) | After (c92e479) | Largest parts after |
 | --- | --- | --- | --- | --- |
 | RFIN | 80 fF | 169 fF | 117 fF | VSS 90 fF, VC1 13 fF |
 | G2 | 250 fF | 355 fF | 345 fF | VSS 224 fF, VC2 74 fF, G3 20 fF |
@@ -83,24 +83,24 @@ The wiring figure of a net is its extracted capacitance to every other net, less
 | X | 100 fF | 68 fF | 55 fF | VSS 21 fF, VDD 12 fF, D1 7 fF |
 | G3 | 50 fF | 111 fF | 85 fF | VSS 37 fF, G2 20 fF, VC2 18 fF |
 
-Both columns come from `make extracted` at the commit named. RFIN, X and G3 came down with the smaller CF and C3. G2, RFOUT and G3 are still over budget (doc/failures/69-rf-wiring-over-budget.md). About 230 fF of G2 is CC2's bottom plates and the poly heads and risers of M2's 210 gates, and 74 fF to VC2 is inside the M2 row.
+Both columns come from `make extracted` at the commit named (b83b47f and c92e479). RFIN and G3 came down with the smaller CF and C3. RFIN, G2, RFOUT and G3 are still over budget (doc/failures/69-rf-wiring-over-budget.md). About 230 fF of G2 is CC2's bottom plates and the poly heads and risers of M2's 210 gates, and 74 fF to VC2 is inside the M2 row.
 
 ## The whole IP on the extracted core
 
 signoff/jarnic.toml gives the core its layout, so every row of the whole IP simulates the extracted core with the detector, the test bus and the control logic as schematics. The nets that the benches probe inside the core (X, G3, D1, D2, pbias, core_gate, core_b_source) are named at jarnic_core's own level, so they keep their names in the extracted netlist, and those with a track carry a label in the layout's top cell.
 
-Magic's netlist has one instance per finger (1386 now), and a whole run on it takes too long for CI (doc/failures/21-extracted-run-time.md). `make extracted` therefore runs `signoff extract` and then jarnic/fingers.py, which merges the fingers that share model, size and nets into one instance with m and mult (mult keeps the kit's mismatch on the whole area). That leaves 172 instances and every capacitor. The merge was checked against Magic's own netlist at tt and ss_hot on the sizes of commit 0036e08, where no figure moved by more than 0.02 dB.
+Magic's netlist has one instance per finger (1386 at commit c92e479), and a whole run on it takes too long for CI (doc/failures/21-extracted-run-time.md). `make extracted` therefore runs `signoff extract` and then jarnic/fingers.py, which merges the fingers that share model, size and nets into one instance with m and mult (mult keeps the kit's mismatch on the whole area). That leaves 172 instances and every capacitor. The merge was checked against Magic's own netlist at tt and ss_hot on the sizes of commit 0036e08, where no figure moved by more than 0.02 dB.
 
-The rows on the extracted core of commit 95ad360, from `signoff sim signoff/jarnic.toml ac --corner tt,ss_cold,ss_hot --samples 0` and `noise --corner tt,ss_hot --samples 0`, and `noise --corner ss_hot --samples 20` for the samples:
+The rows on the extracted core of commit c92e479, from `signoff sim signoff/jarnic.toml ac --corner tt,ss_cold,ss_hot --samples 0` and `noise --corner tt,ss_hot --samples 0`, and `noise --corner ss_hot --samples 20` for the samples:
 
 | Figure | Before | After |
 | --- | --- | --- |
 | NF, ss_hot | 4.33 dB | 4.171 dB |
-| NF, ss_hot, worst of 20 samples | 4.43 dB | 4.287 dB |
+| NF, ss_hot, worst of 20 samples | 4.43 dB | 4.247 dB |
 | NF, tt (stretch 3.0 dB) | 3.12 dB | 2.989 dB |
-| S11, ss_hot | -9.75 dB | -9.993 dB |
-| S11, ss_cold | | -10.403 dB |
-| S11, tt (stretch -12 dB) | -11.70 dB | -11.534 dB |
-| Least gain, ss_hot | 17.12 dB | 17.093 dB |
+| S11, ss_hot | -9.75 dB | -9.988 dB |
+| S11, ss_cold | | -10.397 dB |
+| S11, tt (stretch -12 dB) | -11.70 dB | -11.525 dB |
+| Least gain, ss_hot | 17.12 dB | 17.091 dB |
 
-The before column is the CI run of commit 42b1c37 in the README. The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.09 dB. `signoff run signoff/jarnic_core.toml` passes at commit 95ad360 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
+The before column is the CI run of commit 42b1c37 in the README. The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.

@@ -2,7 +2,7 @@
 
 The release asks for RFIN 80 fF, G2 250 fF, RFOUT 150 fF, X 100 fF and G3 50 fF of wiring (doc/layout.md, Wiring). The redrawn core meets X only.
 
-| Net | Budget | Commit b83b47f | Commit 95ad360 | What is left |
+| Net | Budget | Commit b83b47f | Commit c92e479 | What is left |
 | --- | --- | --- | --- | --- |
 | RFIN | 80 fF | 169 fF | 117 fF | VSS 90 fF (CF's two bottom plates, the M1 gate lanes and the RFIN track), VC1 13 fF |
 | G2 | 250 fF | 355 fF | 345 fF | VSS 224 fF, VC2 74 fF, G3 20 fF |
@@ -21,6 +21,10 @@ The smaller CF and C3 took 52 fF off RFIN and 26 fF off G3, and nothing else in 
 - RFOUT to D2, SB and VBP (125 fF) are the li1 columns and gate lanes of the M2 and MB rows, where RFOUT alternates with D2 and SB along 880 um of drain.
 - G3 to G2 and VC2 (38 fF) come from M3's fingers, which sit among M2's, so the G3 lane runs the length of the M2 row beside the G2 lane.
 
+## The order of the top row
+
+Moving R10, R11 and CC2 next to CF (commit 94e9baf) took RFIN to 105 fF and G2 to 336 fF, but the Rf array moved right with them and X rose to 70 fF. On the whole IP, extracted, S11 at ss_hot went from -9.988 to -9.811 dB and NF at ss_hot from 4.171 to 4.156 dB (`signoff sim signoff/jarnic.toml ac` and `noise --samples 0`). S11 at ss_hot has the least margin, so that order was taken back. Two other orders gave RFIN 112 and 114 fF (`make extracted` on a copy).
+
 ## Effect and what is next
 
-The rows hold on this layout: NF 4.171 dB and S11 -9.993 dB at ss_hot, NF 4.287 dB in the worst of 20 samples at ss_hot (doc/layout.md, from the extracted core at commit 95ad360). Getting G2 and RFOUT into budget needs a different drawing of the M2 and MB rows: M2 and M2C in separate rows with D2 on a short strap, or gates strapped in poly in groups so that fewer heads and risers reach G2. Either changes D2 and the noise of M2, so it has to be judged by NF at ss_hot. Turning CC2 over would move its bottom plates from G2 to RFIN, which is further over budget.
+The rows hold on this layout: NF 4.171 dB and S11 -9.988 dB at ss_hot, NF 4.247 dB in the worst of 20 samples at ss_hot (doc/layout.md, from the extracted core at commit c92e479). Getting G2 and RFOUT into budget needs a different drawing of the M2 and MB rows: M2 and M2C in separate rows with D2 on a short strap, or gates strapped in poly in groups so that fewer heads and risers reach G2. Either changes D2 and the noise of M2, so it has to be judged by NF at ss_hot. Turning CC2 over would move its bottom plates from G2 to RFIN, which is further over budget.
