@@ -878,6 +878,7 @@ foreach group $groups {
     puts $report [format "%-10s %-10s %8.2f %8.2f %8.2f %8.2f %8.2f" $reference $copy $x1 $y1 $dx $dy [expr {hypot($dx, $dy)}]]
 }
 close $report
+
 # metals first: painting a metal over a via would take the via away
 set metals [lsearch -all -inline -regexp -index 0 $wires {^m[0-9]$}]
 set vias [lsearch -all -inline -regexp -index 0 $wires {^(via|mcon)}]
