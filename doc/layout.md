@@ -103,4 +103,4 @@ The rows on the extracted core of commit c92e479, from `signoff sim signoff/jarn
 | S11, tt (stretch -12 dB) | -11.70 dB | -11.525 dB |
 | Least gain, ss_hot | 17.12 dB | 17.091 dB |
 
-The before column is the CI run of commit 42b1c37 in the README. The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
+The before column is the CI run of commit 42b1c37 in the README. At the other corners (ss_cold, ff_cold, ff_hot and ss_hot_rlow, the same benches with `--samples 0`) the least band gain is 17.16 dB (ss_cold), S11 is at most -10.40 dB (ss_cold) and NF at most 3.80 dB (ss_hot_rlow). The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
