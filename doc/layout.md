@@ -21,7 +21,7 @@ The power-down clamps (MVB3 on VB3, MPDNE on NE and MPDSRV on ISRV) sit in the s
 
 ## Matched groups
 
-The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 are split into two rows of 8 fingers each, one at each end of the M2 row, so their centroid falls on M2's. The bleed's replica MP10 sits between the two halves of MB, and its ladder RL1 to RL6 sits beside RDEG1 and RDEG2 above it.
+The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 are split into two halves of 8 fingers each, one at each end of the M2 row, so their centroid falls on M2's. The bleed's replica MP10 sits between the two halves of MB, and its ladder RL1 to RL6 sits beside RDEG1 and RDEG2 above it.
 
 The PMOS mirror of pbias takes four rows, made by `mirrorplan` from a list of devices and a reference (MP2). Devices with MP2's finger width (2 um by 4 um) and an even finger count are interleaved in one array per row, in units of two fingers around a drain column. Each row of the array reads the same from both ends, so every such device is centred in x. Units go in pairs to rows 0 and 3 or rows 1 and 2, which sit symmetrically about the middle, so the devices are centred in y too wherever their unit count divides by four. A device with an odd number of units leaves one unit in the middle of a row. MP4 (2.016 um fingers), MP8 (2.1 um) and MP5 (three fingers) cannot join the array, so they are split into pieces at both ends of the rows, placed in pairs that are point-symmetric about the middle. Every array and piece has two dummies at each end, on VDD, or on the drain net where a piece of odd fingers ends on its drain column. The drains leave each row on the side away from the channel, and those rows have their gate contacts on the channel side only (doc/failures/68-mirror-drain-lanes.md).
 
@@ -103,4 +103,4 @@ The rows on the extracted core of commit c92e479, from `signoff sim signoff/jarn
 | S11, tt (stretch -12 dB) | -11.70 dB | -11.525 dB |
 | Least gain, ss_hot | 17.12 dB | 17.091 dB |
 
-The before column is the CI run of commit 42b1c37 in the README. At the other corners (ss_cold, ff_cold, ff_hot and ss_hot_rlow, the same benches with `--samples 0`) the least band gain is 17.16 dB (ss_cold), S11 is at most -10.40 dB (ss_cold) and NF at most 3.80 dB (ss_hot_rlow). The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
+The before column is the CI run of commit 42b1c37 in the README. At the other corners (ss_cold, ff_cold, ff_hot and ss_hot_rlow, the same benches with `--samples 0`) the least band gain is 17.16 dB (ss_cold), S11 is at most -10.40 dB (ss_cold) and NF at most 3.80 dB (ss_hot_rlow). At the open crossing of doc/crossings.md, ff_hot_rhigh_1v62, S11 moves from -8.74 to -8.92 dB and NF from 4.41 to 4.24 dB (`signoff sim crossings/jarnic_crossings.toml ac` and `noise --corner ff_hot_rhigh_1v62 --samples 0`, extracted), so that crossing is still open on S11. The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
