@@ -16,9 +16,9 @@ All figures are from `make extracted` at the commit named (jarnic/wiring.py).
 
 The smaller CF and C3 took 52 fF off RFIN and 26 fF off G3, and nothing else in this revision moved the RF nets much. What remains sits inside the RF devices rather than in the channel:
 
-- G2 to VC2 (74 fF) is in the M2 row, where every M2 finger shares its D2 column with an M2C finger. Moving VC2's gate contacts to G2's side did not change it (doc/failures/68-mirror-drain-lanes.md).
+- G2 to VC2 (74 fF) is most likely in the M2 row, where every M2 finger shares its D2 column with an M2C finger. Moving VC2's gate contacts to G2's side did not change it (doc/failures/68-mirror-drain-lanes.md).
 - G2 to VSS (224 fF) is mostly CC2's six bottom plates and the poly heads and metal1 risers of 210 gates, which the release takes as fixed at about 230 fF.
-- RFOUT to D2, SB and VBP (125 fF) are the li1 columns and gate lanes of the M2 and MB rows, where RFOUT alternates with D2 and SB along 880 um of drain.
+- RFOUT to D2, SB and VBP (125 fF) most likely comes from the li1 columns and gate lanes of the M2 and MB rows, where RFOUT alternates with D2 and SB along 880 um of drain.
 - G3 to G2 and VC2 (38 fF) come from M3's fingers, which sit among M2's, so the G3 lane runs the length of the M2 row beside the G2 lane.
 
 ## The order of the top row
