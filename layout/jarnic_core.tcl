@@ -276,7 +276,7 @@ proc mosrow {model w l gates diffs body {names {}} {back {}}} {
 }
 
 # Resistor row: one generator call, segment i from tops(i) to bottoms(i)
-proc resrow {model l tops bottoms} {
+proc resrow {model l tops bottoms {names {}}} {
     lassign [generate $model l $l nx [llength $tops] guard 1 viagl 100] cell ring shapes
     set heads [centres $shapes {xpolycontact}]
     set gatepins {}
@@ -284,7 +284,11 @@ proc resrow {model l tops bottoms} {
     set upper [lsort -real -index 0 [lrange [lsort -real -index 1 $heads] [llength $tops] end]]
     foreach head $upper net $tops {lappend gatepins [list [lindex $head 0] [lindex $head 1] $net]}
     foreach head $lower net $bottoms {lappend gatepins [list [lindex $head 0] [lindex $head 1] $net]}
-    return [element $cell $ring $shapes {} $gatepins VSS]
+    set element [element $cell $ring $shapes {} $gatepins VSS]
+    set located {}
+    foreach name $names head $upper {if {$name ne ""} {lappend located [list $name [lindex $head 0]]}}
+    lappend element $located
+    return $element
 }
 
 # MIM unit: both plates are taken out on m4 past the bottom plate and
@@ -371,6 +375,27 @@ proc res {names {longest 20}} {
     set count [expr {int(ceil(double([param $first L]) / $longest - 1e-9))}]
     lassign [segments $names $longest] tops bottoms
     return [resrow [param $first model] [ongrid [expr {double([param $first L]) / $count}]] $tops $bottoms]
+}
+# Parallel units and a series ladder of the same size, interleaved from a
+# ladder segment at each end, so both groups share their centroid. Each node
+# of the ladder stays on one side of the row and needs no channel track.
+proc ladderrow {units ladder} {
+    set tops {}
+    set bottoms {}
+    set names {}
+    foreach name [concat $units $ladder] {drawn $name}
+    foreach step $ladder unit [concat $units [list {}]] {
+        lassign [dict get $::dev($step) nodes] a b
+        if {[llength $tops] % 4 == 0} {lappend tops $a; lappend bottoms $b} else {lappend tops $b; lappend bottoms $a}
+        lappend names $step
+        if {$unit eq ""} break
+        lassign [dict get $::dev($unit) nodes] a b
+        lappend tops $a
+        lappend bottoms $b
+        lappend names $unit
+    }
+    set first [lindex $ladder 0]
+    return [resrow [param $first model] [param $first L] $tops $bottoms $names]
 }
 proc caps {name} {
     drawn $name
@@ -574,6 +599,13 @@ proc mirrorpiece {piece} {
     return [mosrow [param $name model] $width [param $name L] $gates $diffs $body $names [list $drain]]
 }
 
+# numbered devices first to last, for groups that grow
+proc names {prefix first last} {
+    set list {}
+    for {set i $first} {$i <= $last} {incr i} {lappend list $prefix$i}
+    return $list
+}
+
 # Floorplan, top to bottom. Each channel has the row above it, which faces
 # down, and the row below it, which faces up. The RF devices share the first
 # channel in signal order from RFIN on the left, so that no RF net needs a
@@ -585,24 +617,24 @@ set plan {
     {{caps lna.CF}
      {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
      {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {bias.R10 bias.R11}} {caps lna.CC2} {res {lna.RLQ}}
-     {res {lna.RDEG1 lna.RDEG2}} {res {bias.RL1 bias.RL2 bias.RL3 bias.RL4 bias.RL5 bias.RL6}}}
+     {ladderrow [names lna.RDEG 1 10] [names bias.RL 1 11]}}
     {{cascoderow lna.M1 lna.M1C} {cascoderow bias.MN23 bias.MN24} {mos lna.ML 0.5}
-     {cascoderow bias.MN7 bias.MN8 {} 2 0} {cascoderow lna.M2 lna.M2C lna.M3} {cascoderow bias.MN7 bias.MN8 {} 2 1}
+     {cascoderow lna.M2 lna.M2C lna.M3 2 0} {cascoderow bias.MN7 bias.MN8} {cascoderow lna.M2 lna.M2C {} 2 1}
      {mos lna.MB 0.25 2} {mos bias.MP10} {mos lna.MB 0.25 2}}
 
     {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}
      {res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
-     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}}}
+     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}} {res {bias.R15}} {res {bias.RREF}}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
-     {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
-     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}
-     {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2} {mos lna.MCB3 6}}
+     {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MNCPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
+     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}}
 
     {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6} {mos bias.MN9} {mos bias.MN10}
      {mos bias.MN11} {mos bias.MN12} {mos bias.MN13} {mos bias.C1 3} {mos bias.C2 3}}
     {{mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
      {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22}
-     {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14}}
+     {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14} {mos bias.MPREF}
+     {mos lna.MCB3 6} {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2}}
 
     {{mirrorrow 0}}
     {{mirrorrow 1}}
@@ -759,7 +791,9 @@ foreach pair $placed nets $channels {
         lappend lower [list $element [expr {$x + $left}] [expr {$floor - 0.5 - $yhi}]]
     }
 
-    # stubs: pins with one place first, then the narrowest spans
+    # Stubs: pins with one place first, then the narrowest spans. A stub goes
+    # beside one of its own net where it can, because the one-unit replica rows
+    # leave no room for a net whose stubs are spread over the row.
     set used {}
     set ordered [list]
     foreach item [concat $upper $lower] {
@@ -781,20 +815,28 @@ foreach pair $placed nets $channels {
             set sx $lo
         } else {
             set best {}
-            for {set s [expr {int(ceil($lo / $pitch))}]} {$s * $pitch <= $hi} {incr s} {
+            set candidates {}
+            for {set s [expr {int(ceil($lo / $pitch))}]} {$s * $pitch <= $hi} {incr s} {lappend candidates [list 1 [expr {$s * $pitch}]]}
+            foreach other $used {
+                lassign $other ox olo ohi owner
+                if {$owner eq $net && $ox >= $lo && $ox <= $hi} {lappend candidates [list 0 $ox]}
+            }
+            foreach candidate $candidates {
+                lassign $candidate apart cx
                 set free 1
                 foreach other $used {
                     lassign $other ox olo ohi owner
-                    if {abs($ox - $s * $pitch) < 0.75 && $owner ne $net && $olo < $yhi && $ohi > $ylo} {set free 0; break}
+                    set dx [expr {abs($ox - $cx)}]
+                    if {$dx < 0.75 && ($owner ne $net || $dx > 0.001) && $olo < $yhi && $ohi > $ylo} {set free 0; break}
                 }
-                if {$free} {lappend best [list [expr {abs($s * $pitch - ($lo + $hi) / 2)}] [expr {$s * $pitch}]]}
+                if {$free} {lappend best [list $apart [expr {abs($cx - ($lo + $hi) / 2)}] $cx]}
             }
             if {![llength $best]} {error "no room for a stub of $net between $lo and $hi"}
-            set sx [lindex [lsort -real -index 0 $best] 0 1]
+            set sx [lindex [lsort -integer -index 0 [lsort -real -index 1 $best]] 0 2]
         }
         foreach other $used {
             lassign $other ox olo ohi owner
-            if {abs($ox - $sx) < 0.75 && $owner ne $net && $olo < $yhi && $ohi > $ylo} {
+            if {abs($ox - $sx) < 0.75 && ($owner ne $net || abs($ox - $sx) > 0.001) && $olo < $yhi && $ohi > $ylo} {
                 error "stub of $net at $sx meets $owner"
             }
         }
@@ -858,13 +900,15 @@ foreach item $instances {
 # Centroids of the matched groups, each copy against its reference, in
 # build/layout/centroids.txt for doc/layout.md
 set groups {
-    {lna.M1 bias.MN23} {lna.M1C bias.MN24} {lna.M2 bias.MN7} {lna.M2C bias.MN8} {lna.MB bias.MP10}
+    {lna.M1 bias.MN23} {lna.M1C bias.MN24} {lna.M2 bias.MN7} {lna.M2C bias.MN8} {lna.MB bias.MP10} {lna.RDEG* bias.RL*}
     {bias.MP2 bias.MP1} {bias.MP2 bias.MP3} {bias.MP2 bias.MP4} {bias.MP2 bias.MP5} {bias.MP2 bias.MP6}
     {bias.MP2 bias.MP7} {bias.MP2 bias.MP8} {bias.MP2 bias.MP9} {bias.MP2 bias.MP15}
 }
-proc centroid {name} {
-    set xs [lmap f $::fingerat($name) {lindex $f 0}]
-    set ys [lmap f $::fingerat($name) {lindex $f 1}]
+proc centroid {pattern} {
+    set fingers {}
+    foreach name [array names ::fingerat -glob $pattern] {lappend fingers {*}$::fingerat($name)}
+    set xs [lmap f $fingers {lindex $f 0}]
+    set ys [lmap f $fingers {lindex $f 1}]
     return [list [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
 }
 set report [open [file join $out centroids.txt] w]
