@@ -15,6 +15,11 @@ def wiring(text, nets):
     The coupling between the two plates of a MIM capacitor on the net is left out, because the kit's
     capacitor model already holds that fringe. Net names compare without case, as Magic writes them.
     """
+    return {net: sum(parts.values()) for net, parts in breakdown(text, nets).items()}
+
+
+def breakdown(text, nets):
+    """Each net's extracted capacitance split by the net on the other side, in farads."""
     wanted = {net.lower() for net in nets}
     plates = {net: set() for net in wanted}
     couplings = []
@@ -29,32 +34,38 @@ def wiring(text, nets):
             for net, other in ((top, bottom), (bottom, top)):
                 if net in wanted:
                     plates[net].add(other)
-    totals = {net: 0.0 for net in wanted}
+    parts = {net: {} for net in wanted}
     found = set()
     for a, b, value in couplings:
         for net, other in ((a, b), (b, a)):
             if net in wanted and net != other:
                 found.add(net)
                 if other not in plates[net]:
-                    totals[net] += value
+                    parts[net][other] = parts[net].get(other, 0.0) + value
     missing = [net for net in nets if net.lower() not in found]
     if missing:
         raise MeasurementError(f"no capacitance on {', '.join(missing)}")
-    return {net: totals[net.lower()] for net in nets}
+    return {net: parts[net.lower()] for net in nets}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
     parser.add_argument("nets", nargs="+")
+    parser.add_argument("--parts", type=int, default=0, metavar="N",
+                        help="also print the N largest parts of each net, by the net on the other side")
     args = parser.parse_args(argv)
     try:
-        totals = wiring(args.netlist.read_text(), args.nets)
+        split = breakdown(args.netlist.read_text(), args.nets)
     except (OSError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for net, value in totals.items():
-        print(f"{net} {value * 1e15:.0f} fF")
+    for net, parts in split.items():
+        line = f"{net} {sum(parts.values()) * 1e15:.0f} fF"
+        largest = sorted(parts.items(), key=lambda item: -item[1])[:args.parts]
+        if largest:
+            line += ": " + ", ".join(f"{other} {value * 1e15:.1f}" for other, value in largest)
+        print(line)
     return 0
 
 

@@ -72,6 +72,10 @@ proc via3 {x y} {
 proc generate {model args} {
     set cell [magic::gencell_makecell sky130::$model {*}$args]
     writeall force $cell
+    lassign [readcell $cell] ring shapes
+    return [list $cell $ring $shapes]
+}
+proc readcell {cell} {
     set shapes {}
     set layer ""
     foreach line [split [read [open $cell.mag]] "\n"] {
@@ -84,7 +88,7 @@ proc generate {model args} {
             set ring [list [expr {$x1*0.005}] [expr {$y1*0.005}] [expr {$x2*0.005}] [expr {$y2*0.005}]]
         }
     }
-    return [list $cell $ring $shapes]
+    return [list $ring $shapes]
 }
 proc centres {shapes layers} {
     set found {}
@@ -212,6 +216,90 @@ proc element {cell ring shapes diffusion gatepins body} {
     return [list $cell $wires $pins [list [expr {$rx1-2.6}] $ylo [expr {$rx2+2.6}] $yhi]]
 }
 
+set sided 0
+# Short gates get one contact a finger from the generator, on alternate
+# sides, so two nets that alternate along a row (G2 and VC2 in the M2 row)
+# both reach lanes on both sides, where their risers run side by side. Here
+# the pads move so that each run of fingers on one net has its pads on one
+# side, runs alternating, with RF gates towards the channel and bias gates
+# away from it where the pattern allows, and neighbouring pads of a run are
+# joined in poly and li1.
+proc padsides {cell shapes w gates} {
+    global facing
+    set edge [expr {$w / 2}]
+    set pads [centres $shapes {polycont}]
+    set runs {}
+    set run -1
+    set previous ""
+    foreach net $gates {
+        if {$net ne $previous} {incr run}
+        lappend runs $run
+        set previous $net
+    }
+    set best -1
+    foreach parity {0 1} {
+        set score 0
+        foreach net $gates run $runs {
+            set front [expr {($run + $parity) % 2 == 0}]
+            if {$front && $net in $::rfnets} {incr score}
+            if {!$front && $net in $::backgates} {incr score}
+        }
+        if {$score > $best} {set best $score; set chosen $parity}
+    }
+    load $cell
+    set reach [expr {([lindex $pads end 0] - [lindex $pads 0 0]) / ([llength $pads] - 1) / 2 - 0.01}]
+    set wanted {}
+    foreach pad $pads net $gates run $runs {
+        lassign $pad x y
+        set sign [expr {$y > 0 ? 1 : -1}]
+        set side [expr {($run + $chosen) % 2 == 0 ? $facing : -$facing}]
+        lappend wanted [list $x $side]
+        if {$sign == $side} continue
+        set moved {}
+        foreach shape $shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer ni {poly polycont locali viali metal1}} continue
+            if {$x1 < $x - $reach || $x2 > $x + $reach} continue
+            if {min($y1 * $sign, $y2 * $sign) < $edge + 0.1 || max($y1 * $sign, $y2 * $sign) > $edge + 0.6} continue
+            lappend moved $shape
+        }
+        set far [expr {$sign > 0 ? $edge + 0.6 : -$edge - 0.6}]
+        set near [expr {$sign * ($edge + 0.05)}]
+        box values [expr {$x - $reach}]um [expr {min($near, $far)}]um [expr {$x + $reach}]um [expr {max($near, $far)}]um
+        erase poly,polycont,locali,viali,metal1
+        set cap [expr {$sign * ($edge + 0.13)}]
+        box values [expr {$x - 0.075}]um [expr {min($sign * $edge, $cap)}]um [expr {$x + 0.075}]um [expr {max($sign * $edge, $cap)}]um
+        paint poly
+        foreach layer {poly polycont locali viali metal1} {
+            foreach shape $moved {
+                lassign $shape shapelayer x1 y1 x2 y2
+                if {$shapelayer ne $layer} continue
+                box values ${x1}um [expr {-$y2}]um ${x2}um [expr {-$y1}]um
+                paint $layer
+            }
+        }
+    }
+    # join the pads of a run
+    foreach a [lrange $wanted 0 end-1] b [lrange $wanted 1 end] net [lrange $gates 0 end-1] next [lrange $gates 1 end] {
+        if {$net ne $next} continue
+        lassign $a xa side
+        lassign $b xb
+        set lo [expr {$side * ($edge + 0.11)}]
+        set hi [expr {$side * ($edge + 0.44)}]
+        box values ${xa}um [expr {min($lo, $hi)}]um ${xb}um [expr {max($lo, $hi)}]um
+        paint poly
+        set lo [expr {$side * ($edge + 0.19)}]
+        set hi [expr {$side * ($edge + 0.36)}]
+        box values ${xa}um [expr {min($lo, $hi)}]um ${xb}um [expr {max($lo, $hi)}]um
+        paint locali
+    }
+    # Saved under a name of its own, because the generator would paint a
+    # fresh row over this cell for the next device of the same size.
+    set name ${cell}_S[incr ::sided]
+    save $name
+    return [list $name {*}[readcell $name]]
+}
+
 # MOS row: gates has one net a finger, diffs one net a column (fingers + 1).
 # Every finger is drawn by one generator call, and the wiring decides which
 # transistor each finger belongs to. The diffusion columns stay in li1 with
@@ -225,8 +313,12 @@ proc mosrow {model w l gates diffs body {names {}} {back {}}} {
     set bottom [expr {[llength $back] == 0 || $facing < 0}]
     lassign [generate $model w $w l $l nf $fingers guard 1 viagl 100 viagr 0 \
         topc $top botc $bottom viasrc 0 viadrn 0] cell ring shapes
-    set columns [centres $shapes {ndiffc pdiffc}]
     set pads [centres $shapes {polycont}]
+    if {$top && $bottom && $fingers > 1 && [llength $pads] == $fingers} {
+        lassign [padsides $cell $shapes $w $gates] cell ring shapes
+        set pads [centres $shapes {polycont}]
+    }
+    set columns [centres $shapes {ndiffc pdiffc}]
     set pitch [expr {([lindex $columns end 0] - [lindex $columns 0 0]) / $fingers}]
     set x0 [lindex $columns 0 0]
     set gatepins {}

@@ -26,3 +26,8 @@ def test_plate_fringe_is_left_out_and_continuations_are_read():
 def test_a_net_with_no_capacitance_fails():
     with pytest.raises(MeasurementError, match="G3"):
         wiring.wiring(NETLIST, ["RFIN", "G3"])
+
+
+def test_parts_name_the_other_net():
+    split = wiring.breakdown(NETLIST, ["G2"])
+    assert split["G2"] == pytest.approx({"vss": 25e-15, "xbias_vb2_replica": 1e-15})
