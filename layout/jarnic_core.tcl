@@ -35,6 +35,11 @@ set drawnlist {}
 # RF nets keep their distance from other nets in lanes and channels, and
 # the gates of bias devices are taken out on the side away from them.
 set rfnets {RFIN RFOUT X G2 G3 XF}
+# Diffusion contacts on part of the finger width only, in percent. The li1
+# columns of RFOUT in the M2 and MB rows couple to the D2 and SB columns
+# beside them along their whole length, and the contacts' resistance is
+# small beside 1/gm there. MN7 and MN8 follow M2.
+array set coverage {lna.M2 50 bias.MN7 50 lna.MB 30}
 set backgates {VC1 VC2 VBP LG}
 read_netlist $root/build/jarnic_lna.spice lna \
     {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG X G3 D1 D2 ENB}
@@ -311,8 +316,10 @@ proc mosrow {model w l gates diffs body {names {}} {back {}}} {
     # a row with columns taken out the back has its gate contacts on the front only
     set top [expr {[llength $back] == 0 || $facing > 0}]
     set bottom [expr {[llength $back] == 0 || $facing < 0}]
+    set cover 100
+    foreach name [lsort -unique $names] {if {[info exists ::coverage($name)]} {set cover $::coverage($name)}}
     lassign [generate $model w $w l $l nf $fingers guard 1 viagl 100 viagr 0 \
-        topc $top botc $bottom viasrc 0 viadrn 0] cell ring shapes
+        topc $top botc $bottom viasrc 0 viadrn 0 diffcov $cover] cell ring shapes
     set pads [centres $shapes {polycont}]
     if {$top && $bottom && $fingers > 1 && [llength $pads] == $fingers} {
         lassign [padsides $cell $shapes $w $gates] cell ring shapes
