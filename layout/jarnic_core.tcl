@@ -475,23 +475,36 @@ proc res {names {longest 20}} {
     lassign [segments $names $longest] tops bottoms
     return [resrow [param $first model] [ongrid [expr {double([param $first L]) / $count}]] $tops $bottoms]
 }
-# Parallel units and a series ladder of the same size, interleaved from a
-# ladder segment at each end, so both groups share their centroid. Each node
-# of the ladder stays on one side of the row and needs no channel track.
+# Parallel units and a series ladder of the same size in one row, the ladder's
+# segments spread evenly among the units, so the two groups share their
+# centroid (to within a fraction of a pitch where both counts are odd). Each
+# node of the ladder stays on one side of the row and needs no channel track.
 proc ladderrow {units ladder} {
+    set total [expr {[llength $units] + [llength $ladder]}]
+    set at {}
+    for {set i 0} {$i < [llength $ladder]} {incr i} {
+        lappend at [expr {round(($i + 0.5) * $total / [llength $ladder] - 0.5)}]
+    }
     set tops {}
     set bottoms {}
     set names {}
-    foreach name [concat $units $ladder] {drawn $name}
-    foreach step $ladder unit [concat $units [list {}]] {
-        lassign [dict get $::dev($step) nodes] a b
-        if {[llength $tops] % 4 == 0} {lappend tops $a; lappend bottoms $b} else {lappend tops $b; lappend bottoms $a}
-        lappend names $step
-        if {$unit eq ""} break
-        lassign [dict get $::dev($unit) nodes] a b
-        lappend tops $a
-        lappend bottoms $b
-        lappend names $unit
+    set step 0
+    set unit 0
+    for {set position 0} {$position < $total} {incr position} {
+        if {$position in $at} {
+            set name [lindex $ladder $step]
+            lassign [dict get $::dev($name) nodes] a b
+            if {$step % 2 == 0} {lappend tops $a; lappend bottoms $b} else {lappend tops $b; lappend bottoms $a}
+            incr step
+        } else {
+            set name [lindex $units $unit]
+            lassign [dict get $::dev($name) nodes] a b
+            lappend tops $a
+            lappend bottoms $b
+            incr unit
+        }
+        drawn $name
+        lappend names $name
     }
     set first [lindex $ladder 0]
     return [resrow [param $first model] [param $first L] $tops $bottoms $names]
@@ -698,11 +711,9 @@ proc mirrorpiece {piece} {
     return [mosrow [param $name model] $width [param $name L] $gates $diffs $body $names [list $drain]]
 }
 
-# numbered devices first to last, for groups that grow
-proc names {prefix first last} {
-    set list {}
-    for {set i $first} {$i <= $last} {incr i} {lappend list $prefix$i}
-    return $list
+# every device named prefix and a number, in order, for groups that grow
+proc numbered {prefix} {
+    return [lsort -dictionary [array names ::dev -regexp "^[string map {. \\.} $prefix]\[0-9\]+\$"]]
 }
 
 # Floorplan, top to bottom. Each channel has the row above it, which faces
@@ -716,7 +727,7 @@ set plan {
     {{caps lna.CF}
      {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
      {res {lna.RLP}} {caps lna.C3} {res {lna.R3}} {res {bias.R10 bias.R11}} {caps lna.CC2} {res {lna.RLQ}}
-     {ladderrow [names lna.RDEG 1 10] [names bias.RL 1 11]}}
+     {ladderrow [numbered lna.RDEG] [numbered bias.RL]}}
     {{cascoderow lna.M1 lna.M1C} {cascoderow bias.MN23 bias.MN24} {mos lna.ML 0.5}
      {cascoderow lna.M2 lna.M2C lna.M3 2 0} {cascoderow bias.MN7 bias.MN8} {cascoderow lna.M2 lna.M2C {} 2 1}
      {mos lna.MB 0.25 2} {mos bias.MP10} {mos lna.MB 0.25 2}}
@@ -732,7 +743,7 @@ set plan {
      {mos bias.MN11} {mos bias.MN12} {mos bias.MN13} {mos bias.C1 3} {mos bias.C2 3}}
     {{mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
      {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22}
-     {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14} {mos bias.MPREF}
+     {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14} {mos bias.MPREF} {mos bias.MP16}
      {mos lna.MCB3 6} {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2}}
 
     {{mirrorrow 0}}
