@@ -431,11 +431,16 @@ proc capunit {w l top bottom} {
 }
 
 # Device builders on top of the rows
+# A device in parts is drawn in as many calls, and the first parts take one
+# finger more where the count does not divide.
 proc mos {name {fold 1} {parts 1}} {
+    set part [expr {[info exists ::partsdrawn($name)] ? $::partsdrawn($name) : 0}]
+    set ::partsdrawn($name) [expr {$part + 1}]
     drawn $name
     lassign [dict get $::dev($name) nodes] drain gate source body
     set w [expr {double([param $name W]) / [param $name nf] / $fold}]
-    set fingers [expr {int([param $name nf] * [param $name mult] * $fold / $parts)}]
+    set total [expr {int([param $name nf] * [param $name mult] * $fold)}]
+    set fingers [expr {$total / $parts + ($part < $total % $parts ? 1 : 0)}]
     set gates [lrepeat $fingers $gate]
     set diffs {}
     for {set i 0} {$i <= $fingers} {incr i} {lappend diffs [expr {$i % 2 ? $drain : $source}]}
@@ -734,23 +739,24 @@ set plan {
 
     {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}
      {res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
-     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}} {res {bias.R15}} {res {bias.RREF}}}
+     {res {bias.R12}} {res {bias.R13}} {res {bias.R14}} {res {bias.R15}} {res {bias.RREF}} {mos lna.MDBP 2}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
      {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MNCPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
      {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}}
 
     {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6} {mos bias.MN9} {mos bias.MN10}
-     {mos bias.MN11} {mos bias.MN12} {mos bias.MN13} {mos bias.C1 3} {mos bias.C2 3}}
+     {mos bias.MN11} {mos bias.MN12} {mos bias.MN13 1 3} {mos bias.MN13 1 3}}
     {{mos bias.MN14} {mos bias.MN15} {mos bias.MN16} {mos bias.MN17} {mos bias.MN18}
      {mos bias.MN19} {mos bias.MN25} {mos bias.MN20} {mos bias.MN21} {mos bias.MN22}
      {mos bias.MP11} {mos bias.MP12} {mos bias.MP13} {mos bias.MP14} {mos bias.MPREF} {mos bias.MP16}
-     {mos lna.MCB3 6} {mos lna.MDC1 2} {mos lna.MDC2 2} {mos lna.MDBP 2}}
+     {mos lna.MCB3 6} {mos lna.MDC1 2} {mos lna.MDC2 2}
+     {mos bias.MN13 1 3}}
 
     {{mirrorrow 0}}
     {{mirrorrow 1}}
 
-    {{mirrorrow 2}}
-    {{mirrorrow 3}}
+    {{mirrorrow 2} {mos bias.C1 3}}
+    {{mirrorrow 3} {mos bias.C2 3}}
 }
 set ports {VDD VSS RFIN RFOUT EN ENB VREP IDET SOUT LG}
 set power {VDD VSS}
