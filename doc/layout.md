@@ -1,6 +1,6 @@
 # Layout of jarnic_core
 
-The core is drawn by layout/jarnic_core.tcl from the kit's device generators in Magic, with sizes read from the netlists of jarnic_lna and jarnic_bias, and built by `make layout` into build/layout/jarnic_core.gds. A device added to a schematic stops the script with "not placed" until it has a place in the plan near the end of the script. signoff/jarnic_core.toml judges the core alone: DRC in KLayout and Magic, LVS by netgen, the core bench on the extracted netlist at the five corners, and two planted layout faults that LVS must catch (tests/faults/layout_gates_swapped.patch swaps two gates in the M2 row, and tests/faults/layout_mirror_dummy_on_pbias.patch ties two dummies of the PMOS mirror to pbias).
+The core is drawn by layout/jarnic_core.tcl from the kit's device generators in Magic, with sizes read from the netlists of jarnic_lna and jarnic_bias, and built by `make layout` into build/layout/jarnic_core.gds. A device added to a schematic stops the script with "not placed" until it has a place in the plan near the end of the script. Numbered groups that are still growing (the degeneration units RDEG and the bleed replica's ladder RL) are found by name, so a unit more or less needs no edit. signoff/jarnic_core.toml judges the core alone: DRC in KLayout and Magic, LVS by netgen, the core bench on the extracted netlist at the five corners, and two planted layout faults that LVS must catch (tests/faults/layout_gates_swapped.patch swaps two gates in the M2 row, and tests/faults/layout_mirror_dummy_on_pbias.patch ties two dummies of the PMOS mirror to pbias).
 
 ![jarnic_core](layout_jarnic_core.png)
 
@@ -10,39 +10,49 @@ The rows come in pairs around a routing channel. The upper row of a pair faces d
 
 | Channel | Upper row | Lower row |
 | --- | --- | --- |
-| 1 (RF) | CF, the Rf and R_B array, RLP, C3, R3, R10 and R11, CC2, RLQ, RDEG, the bleed ladder RL1 to RL6 | M1 and M1C, MN23 and MN24, ML, half of MN7 and MN8, the M2, M2C and M3 row, the other half of MN7 and MN8, MB, MP10, MB |
-| 2 | CCOMP, CLP, CLQ, the servo resistors, R12, R13 and R14 | the servo's transistors and the clamps |
-| 3 | MN1 to MN13 and the MOS capacitors C1 and C2 | the enables, the start-up branch, MP11 to MP14 |
-| 4 and 5 | the PMOS mirror, rows 0 and 1 | the PMOS mirror, rows 2 and 3 |
+| 1 (RF) | CF, the Rf and R_B array, RLP, C3, R3, R10 and R11, CC2, RLQ, the bleed resistors (RDEG and RL interleaved) | M1 and M1C, MN23 and MN24, ML, the first half of the M2 row with M3, MN7 and MN8, the second half of the M2 row, MB, MP10, MB |
+| 2 | CCOMP, CLP, CLQ, the servo resistors, R12 to R15, RREF, MDBP | the servo's transistors and the clamps |
+| 3 | MN1 to MN12, two parts of MN13 | the enables, the start-up branch, MP11 to MP14, MPREF, MP16, MCB3, MDC1, MDC2, the third part of MN13 |
+| 4 and 5 | the PMOS mirror, rows 0 and 1 | the PMOS mirror, rows 2 and 3, with C1 and C2 at their right ends |
 
-The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.4989e5 um2 (jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit c92e479), down from 1.7761e5 um2 at commit b83b47f. The saving comes from the smaller CF and C3, from moving the servo and bias resistors into the servo's capacitor row, which had room for them, and from spreading the mirror's small pieces so that its four rows have nearly the same length. The width (582 um) is set by the mirror's rows and the height is 257 um.
+The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.4348e5 um2 (527 by 272 um, jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit db45008), against 1.4989e5 um2 at commit c92e479. The width is set by the lower RF row, which grew with the eight-finger MP10 and the longer bleed resistors, and every other row is kept shorter than it. MN13 (188 sink fingers of 1 um) alone would make a bias row 584 um long, so it is drawn in three parts over the two bias rows with its finger size kept, which keeps its ratio to MN11 and MN12. The MOS capacitors moved out of the servo row for the same reason. C1 and C2 sit at the ends of the mirror's lower rows, where vb1_replica and vb2_replica already have tracks.
 
-The power-down clamps (MVB3 on VB3, MPDNE on NE and MPDSRV on ISRV) sit in the servo row beside MPD. The supply decoupling (jarnic_decap) and the pin defaults (jarnic_pins) are leaf cells of the top and are not drawn yet.
+The power-down clamps (MVB3 on VB3, MPDNE on NE, MPDSRV on ISRV and MNCPD on NC) sit in the servo row beside MPD. The supply decoupling (jarnic_decap) and the pin defaults (jarnic_pins) are leaf cells of the top and are not drawn yet.
+
+## Gate pads and diffusion contacts
+
+Two details of the rows matter for the RF wiring (doc/failures/71-gate-pads-both-sides.md and 72-rfout-drain-columns.md):
+
+- A gate shorter than its poly contact (L = 0.15 um) gets one contact per finger from the generator, on alternate sides. mosrow moves the pads so that every run of fingers on one net has its pads on one side, joined in poly and li1, with the runs alternating. In the M2 row G2 and G3 face the channel and VC2 faces away, so no riser of G2 runs beside one of VC2. The edited row is saved under its own name (a suffix _S and a number), because the generator would otherwise paint a fresh row over it for the next device of the same size.
+- The diffusion contacts of the M2 rows (with MN7 and MN8) cover half of each finger, and those of MB 30 %, set in the array coverage near the top of the script. Shorter li1 columns on RFOUT couple less to the D2 and SB columns beside them. A row of four lanes across the band, as in the M2 row, needs at least half coverage at 4 um fingers.
 
 ## Matched groups
 
-The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 are split into two halves of 8 fingers each, one at each end of the M2 row, so their centroid falls on M2's. The bleed's replica MP10 sits between the two halves of MB, and its ladder RL1 to RL6 sits beside RDEG1 and RDEG2 above it.
+The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 have three units, which cannot be split evenly, so they sit as one block between the two halves of the M2 row and their centroid falls near M2's. The bleed's replica MP10 sits between the two halves of MB.
 
-The PMOS mirror of pbias takes four rows, made by `mirrorplan` from a list of devices and a reference (MP2). Devices with MP2's finger width (2 um by 4 um) and an even finger count are interleaved in one array per row, in units of two fingers around a drain column. Each row of the array reads the same from both ends, so every such device is centred in x. Units go in pairs to rows 0 and 3 or rows 1 and 2, which sit symmetrically about the middle, so the devices are centred in y too wherever their unit count divides by four. A device with an odd number of units leaves one unit in the middle of a row. MP4 (2.016 um fingers), MP8 (2.1 um) and MP5 (three fingers) cannot join the array, so they are split into pieces at both ends of the rows, placed in pairs that are point-symmetric about the middle. Every array and piece has two dummies at each end, on VDD, or on the drain net where a piece of odd fingers ends on its drain column. The drains leave each row on the side away from the channel, and those rows have their gate contacts on the channel side only (doc/failures/68-mirror-drain-lanes.md).
+The bleed resistors form one row of res_high_po_5p73 segments of the same length: the degeneration units RDEG in parallel and the ladder RL in series. The ladder's segments are spread evenly among the units, so both groups have nearly the same centroid. Each node of the ladder keeps to one side of the row, so the ladder needs no channel track. With eleven units and five ladder steps an exact common centroid is impossible, and the two centroids are 0.9 um apart.
 
-The script writes the centroid of every matched device against its reference to build/layout/centroids.txt. The table gives the distance between the two centroids and what a linear threshold gradient of 1 mV per 100 um along that line does to the current the copy sets, which is gm/ID times the threshold step. The gm/ID figures are those of one finger at its working current in `ngspice -b benches/gmid.sp` (model, tt, 27 C). At ss and 125 C they are 15 to 20 % lower.
+The PMOS mirror of pbias takes four rows, made by `mirrorplan` from a list of devices and a reference (MP2). Devices with MP2's finger width (2 um by 4 um) and an even finger count are interleaved in one array per row, in units of two fingers around a drain column. Each row of the array reads the same from both ends, so every such device is centred in x. Units go in pairs to rows 0 and 3 or rows 1 and 2, which sit symmetrically about the middle, so the devices are centred in y too wherever their unit count divides by four. A device with an odd number of units leaves one unit in the middle of a row. MP4 (2.016 um fingers), MP8 (2.1 um), MP5 (three fingers) and MP7 (one finger) cannot join the array, so they are drawn as pieces at the ends of the rows, in pairs that are point-symmetric about the middle where they have more than one finger. Every array and piece has two dummies at each end, on VDD, or on the drain net where a piece of odd fingers ends on its drain column. The drains leave each row on the side away from the channel, and those rows have their gate contacts on the channel side only (doc/failures/68-mirror-drain-lanes.md).
 
-| Reference | Copy | Sets | Distance | gm/ID | Current error |
+The script writes the centroid of every matched device against its reference to build/layout/centroids.txt. The table gives the distance between the two centroids and what a linear threshold gradient of 1 mV per 100 um along that line does to the current the copy sets, which is gm/ID times the threshold step. The gm/ID figures are those of one finger at its working current in `ngspice -b benches/gmid.sp` (model, tt, 27 C), from the first cut, and were not run again on the new bias currents. At ss and 125 C they are 15 to 20 % lower. For the bleed resistors the last column is the ratio error for a sheet-resistance gradient of 1 % per 100 um.
+
+| Reference | Copy | Sets | Distance | gm/ID | Error |
 | --- | --- | --- | --- | --- | --- |
-| M1, M1C | MN23, MN24 | I1 (VB1) | 23.8 um | 10.6 /V | 0.25 % |
-| M2, M2C | MN7, MN8 | I2 (VB2) | 2.1 um | 17.1 /V | 0.04 % |
+| M1, M1C | MN23, MN24 | I1 (VB1) | 22.7 um | 10.6 /V | 0.24 % |
+| M2, M2C | MN7, MN8 | I2 (VB2) | 2.2 um | 17.1 /V | 0.04 % |
 | MB | MP10 | bleed (VBP) | 3.0 um | 4.6 /V | 0.01 % |
-| MP2 | MP15 | I1 replica (vb1_replica) | 0.17 um | 4.3 /V | below 0.01 % |
+| RDEG1 to RDEG11 | RL1 to RL5 | bleed share | 0.9 um | | below 0.01 % |
+| MP2 | MP15 | I1 replica (vb1_replica) | 1.9 um | 4.3 /V | below 0.01 % |
 | MP2 | MP4 | I2 replica (vb2_replica) | 0.16 um | 4.3 /V | below 0.01 % |
-| MP2 | MP1 | beta multiplier leg A (core_gate) | 1.4 um | 4.3 /V | below 0.01 % |
-| MP2 | MP3 | VREP | 0.24 um | 4.3 /V | below 0.01 % |
-| MP2 | MP5 | VC1 | 85.2 um | 4.3 /V | 0.36 % |
-| MP2 | MP6 | VC2 | 22.0 um | 4.3 /V | 0.09 % |
-| MP2 | MP7 | VREF | 6.8 um | 4.3 /V | 0.03 % |
-| MP2 | MP8 | IDET | 85.0 um | 4.3 /V | 0.36 % |
-| MP2 | MP9 | sink_gate (ISRV, bleed) | 6.1 um | 4.3 /V | 0.03 % |
+| MP2 | MP1 | beta multiplier leg A (core_gate) | 3.1 um | 4.3 /V | 0.01 % |
+| MP2 | MP3 | VREP | 0.43 um | 4.3 /V | below 0.01 % |
+| MP2 | MP5 | VC1 | 53.6 um | 4.3 /V | 0.23 % |
+| MP2 | MP6 | VC2 | 9.1 um | 4.3 /V | 0.04 % |
+| MP2 | MP7 | VREF | 208.9 um | 4.3 /V | 0.90 % |
+| MP2 | MP8 | IDET | 59.8 um | 4.3 /V | 0.26 % |
+| MP2 | MP9 | sink_gate (ISRV, bleed) | 9.8 um | 4.3 /V | 0.04 % |
 
-The distances are from build/layout/centroids.txt at commit c92e479. A centroid is the mean of a device's finger centres, so a cascode and the device below it have the same figure. In the layout before (commit b83b47f) the replicas of M1 and M2 sat about 138 um below their rows, which cost I2 about 2.4 % for the same gradient. MP5 and MP8 have three fingers, and MP6, MP7 and MP9 have one unit each, so they cannot be centred. Their errors stay below 0.4 % and fall on cascode gates, the servo reference, the detector's bias and the sink line. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
+The distances are from build/layout/centroids.txt at commit db45008. A centroid is the mean of a device's finger centres (of its segments' heads for a resistor), so a cascode and the device below it have the same figure. MP7 now has a single finger, which sits at the left end of row 0, and it carries the largest error of the table, about 0.9 % of VREF for this gradient. MP5 and MP8 have three fingers, and MP6 and MP9 have one unit each, so they cannot be centred either. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
 
 ## Coupling capacitors
 
@@ -73,34 +83,36 @@ The last row is the choice. In the schematic it is drawn as 15 by 30 um rather t
 
 ## Wiring
 
-The wiring figure of a net is its extracted capacitance to every other net, less the fringe between the two plates of its own MIM capacitors, which the kit's capacitor model already holds. `make extracted` prints it for the five RF nets (jarnic/wiring.py, on build/extracted/jarnic_core.spice). benches/wires.sp still puts the older budget on the schematic core for the device figures of benches/diag.sp.
+The wiring figure of a net is its extracted capacitance to every other net, less the fringe between the two plates of its own MIM capacitors, which the kit's capacitor model already holds. `make extracted` prints it for the five RF nets (jarnic/wiring.py, on build/extracted/jarnic_core.spice). `python3 -m jarnic.wiring build/extracted/jarnic_core.spice G2 --parts 6` also lists the largest parts of a net by the net on the other side, which is how the couplings below were found. benches/wires.sp still puts the older budget on the schematic core for the device figures of benches/diag.sp.
 
-| Net | Budget | Before (b83b47f) | After (c92e479) | Largest parts after |
+| Net | Budget | Commit c92e479 | Commit db45008 | Largest parts at db45008 |
 | --- | --- | --- | --- | --- |
-| RFIN | 80 fF | 169 fF | 117 fF | VSS 90 fF, VC1 13 fF |
-| G2 | 250 fF | 355 fF | 345 fF | VSS 224 fF, VC2 74 fF, G3 20 fF |
-| RFOUT | 150 fF | 214 fF | 210 fF | D2 58 fF, VSS 41 fF, VBP 38 fF, SB 29 fF |
-| X | 100 fF | 68 fF | 55 fF | VSS 21 fF, VDD 12 fF, D1 7 fF |
-| G3 | 50 fF | 111 fF | 85 fF | VSS 37 fF, G2 20 fF, VC2 18 fF |
+| RFIN | 80 fF | 117 fF | 94 fF | VSS 82 fF, SLQ 5.5 fF |
+| G2 | 250 fF | 345 fF | 228 fF | VSS 191 fF, G3 9.7 fF, D2 6.9 fF |
+| RFOUT | 150 fF | 210 fF | 141 fF | VSS 42 fF, D2 40 fF, VBP 18 fF, SB 15 fF |
+| X | 100 fF | 55 fF | 54 fF | VSS 24 fF, VDD 11 fF, D1 7.4 fF |
+| G3 | 50 fF | 85 fF | 39 fF | VSS 24 fF, G2 9.7 fF |
 
-Both columns come from `make extracted` at the commit named (b83b47f and c92e479). RFIN and G3 came down with the smaller CF and C3. RFIN, G2, RFOUT and G3 are still over budget (doc/failures/69-rf-wiring-over-budget.md). About 230 fF of G2 is CC2's bottom plates and the poly heads and risers of M2's 210 gates, and 74 fF to VC2 is inside the M2 row.
+Both columns come from `make extracted` at the commit named. G2, RFOUT, X and G3 are within budget. The gate pads took G2's 84 fF to VC2 and G3's 11 fF to VC2 to below 1 fF, and RFIN's 11 fF to VC1 to 0.6 fF. The shorter diffusion contacts took RFOUT from 207 to 140 fF. Drawing M3 in the first half of the M2 row only also halved the length of the G3 lane. RFIN is still 14 fF over. Most of its 82 fF to VSS is CF's two bottom plates, the M1 gate lane and the RFIN track, and CF's size is set by S11 (see above).
 
 ## The whole IP on the extracted core
 
 signoff/jarnic.toml gives the core its layout, so every row of the whole IP simulates the extracted core with the detector, the test bus and the control logic as schematics. The nets that the benches probe inside the core (X, G3, D1, D2, pbias, core_gate, core_b_source) are named at jarnic_core's own level, so they keep their names in the extracted netlist, and those with a track carry a label in the layout's top cell.
 
-Magic's netlist has one instance per finger (1386 at commit c92e479), and a whole run on it takes too long for CI (doc/failures/21-extracted-run-time.md). `make extracted` therefore runs `signoff extract` and then jarnic/fingers.py, which merges the fingers that share model, size and nets into one instance with m and mult (mult keeps the kit's mismatch on the whole area). That leaves 172 instances and every capacitor. The merge was checked against Magic's own netlist at tt and ss_hot on the sizes of commit 0036e08, where no figure moved by more than 0.02 dB.
+Magic's netlist has one instance per finger (1419 at commit db45008), and a whole run on it takes too long for CI (doc/failures/21-extracted-run-time.md). `make extracted` therefore runs `signoff extract` and then jarnic/fingers.py, which merges the fingers that share model, size and nets into one instance with m and mult (mult keeps the kit's mismatch on the whole area). That leaves 208 instances and every capacitor. The merge was checked against Magic's own netlist at tt and ss_hot on the sizes of commit 0036e08, where no figure moved by more than 0.02 dB.
 
-The rows on the extracted core of commit c92e479, from `signoff sim signoff/jarnic.toml ac --corner tt,ss_cold,ss_hot --samples 0` and `noise --corner tt,ss_hot --samples 0`, and `noise --corner ss_hot --samples 20` for the samples:
+The rows on the extracted core of commit db45008 come from `signoff sim signoff/jarnic.toml ac --corner tt,ss_cold,ss_hot --samples 0`, `noise --corner tt,ss_hot --samples 0` and `noise --corner ss_hot --samples 20`. The schematics changed between the two columns (the servo, bleed and bias work merged at commits 44c2150, fe29de4 and 921118f), so the difference is not the layout's alone.
 
-| Figure | Before | After |
+| Figure | Commit c92e479 | Commit db45008 |
 | --- | --- | --- |
-| NF, ss_hot | 4.33 dB | 4.171 dB |
-| NF, ss_hot, worst of 20 samples | 4.43 dB | 4.247 dB |
-| NF, tt (stretch 3.0 dB) | 3.12 dB | 2.989 dB |
-| S11, ss_hot | -9.75 dB | -9.988 dB |
-| S11, ss_cold | | -10.397 dB |
-| S11, tt (stretch -12 dB) | -11.70 dB | -11.525 dB |
-| Least gain, ss_hot | 17.12 dB | 17.091 dB |
+| NF, ss_hot | 4.171 dB | 4.106 dB |
+| NF, ss_hot, worst of 20 samples (aim 4.2 dB) | 4.247 dB | 4.155 dB |
+| NF, tt (stretch 3.0 dB) | 2.989 dB | 2.955 dB |
+| S11, ss_hot | -9.988 dB | -10.759 dB |
+| S11, ss_cold | -10.397 dB | -11.047 dB |
+| S11, tt (stretch -12 dB) | -11.525 dB | -12.175 dB |
+| Least gain, ss_hot | 17.091 dB | 17.641 dB |
 
-The before column is the CI run of commit 42b1c37 in the README. At the other corners (ss_cold, ff_cold, ff_hot and ss_hot_rlow, the same benches with `--samples 0`) the least band gain is 17.16 dB (ss_cold), S11 is at most -10.40 dB (ss_cold) and NF at most 3.80 dB (ss_hot_rlow). At the open crossing of doc/crossings.md, ff_hot_rhigh_1v62, S11 moves from -8.74 to -8.92 dB and NF from 4.41 to 4.24 dB (`signoff sim crossings/jarnic_crossings.toml ac` and `noise --corner ff_hot_rhigh_1v62 --samples 0`, extracted), so that crossing is still open on S11. The NF stretch row is met at tt and the S11 stretch row is not. The release's aim of 4.2 dB at ss_hot in 20 samples is missed by 0.05 dB. `signoff run signoff/jarnic_core.toml` passes at commit c92e479 (DRC, LVS, the core bench at the five corners and both faults). The whole of signoff/jarnic.toml was not run on this layout.
+On the schematics of the first merge, the steps of this revision can be told apart. At commit 656b9a8 (new devices placed, pads and contacts as before) NF at ss_hot was 4.169 dB and S11 at ss_hot -10.27 dB. The gate pads (commit e91eee7) gave 4.104 dB and -10.77 dB, and the shorter contacts (commit dd206f7) 4.093 dB and -10.77 dB. At dd206f7 the worst of 20 samples at ss_hot was 4.159 dB and S11 at the crossing ff_hot_rhigh_1v62 was -9.557 dB. All are `signoff sim` runs with the same commands as above on the extracted core.
+
+At the open crossing of doc/crossings.md, ff_hot_rhigh_1v62, S11 is -9.538 dB on the extracted core of commit db45008 (`signoff sim crossings/jarnic_crossings.toml ac --corner ff_hot_rhigh_1v62 --samples 0`), against -8.92 dB at commit c92e479, so that crossing now meets -9 dB. NF at the crossing, the other corners (ff_cold, ff_hot and ss_hot_rlow) and the whole of signoff/jarnic.toml were not run on this layout. `signoff run signoff/jarnic_core.toml` passes at commit db45008 (DRC, LVS, the core bench at the five corners and both faults).
