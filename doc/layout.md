@@ -115,4 +115,4 @@ The rows on the extracted core of commit db45008 come from `signoff sim signoff/
 
 On the schematics of the first merge, the steps of this revision can be told apart. At commit 656b9a8 (new devices placed, pads and contacts as before) NF at ss_hot was 4.169 dB and S11 at ss_hot -10.27 dB. The gate pads (commit e91eee7) gave 4.104 dB and -10.77 dB, and the shorter contacts (commit dd206f7) 4.093 dB and -10.77 dB. At dd206f7 the worst of 20 samples at ss_hot was 4.159 dB and S11 at the crossing ff_hot_rhigh_1v62 was -9.557 dB. All are `signoff sim` runs with the same commands as above on the extracted core.
 
-At the open crossing of doc/crossings.md, ff_hot_rhigh_1v62, S11 is -9.538 dB on the extracted core of commit db45008 (`signoff sim crossings/jarnic_crossings.toml ac --corner ff_hot_rhigh_1v62 --samples 0`), against -8.92 dB at commit c92e479, so that crossing now meets -9 dB. NF at the crossing, the other corners (ff_cold, ff_hot and ss_hot_rlow) and the whole of signoff/jarnic.toml were not run on this layout. `signoff run signoff/jarnic_core.toml` passes at commit db45008 (DRC, LVS, the core bench at the five corners and both faults).
+At the open crossing of doc/crossings.md, ff_hot_rhigh_1v62, S11 is -9.538 dB on the extracted core of commit db45008 (`signoff sim crossings/jarnic_crossings.toml ac --corner ff_hot_rhigh_1v62 --samples 0`), against -8.92 dB at commit c92e479, so that crossing now meets -9 dB. At the other corners (`ac --corner ff_cold,ff_hot,ss_hot_rlow` and `noise --corner ss_hot_rlow,ff_hot`, with `--samples 0`) the least band gain is 17.81 dB and S11 at most -11.57 dB, both at ss_hot_rlow, and NF is at most 3.78 dB (ss_hot_rlow). NF at the crossing, noise at ff_cold and the whole of signoff/jarnic.toml were not run on this layout. `signoff run signoff/jarnic_core.toml` passes at commit db45008 (DRC, LVS, the core bench at the five corners and both faults).
