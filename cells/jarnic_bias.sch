@@ -754,8 +754,8 @@ C {devices/lab_pin.sym} 6360 40 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {3 units: ISRV 2 uA} 6370 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5880 220 0 0 {name=MN13
 L=2
-W=188
-nf=188
+W=210
+nf=210
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,7 +774,7 @@ N 5900 250 5900 270 {lab=VSS}
 C {devices/lab_pin.sym} 5900 270 0 1 {name=l141 sig_type=std_logic lab=VSS}
 N 5900 220 5940 220 {lab=VSS}
 C {devices/lab_pin.sym} 5940 220 0 1 {name=l142 sig_type=std_logic lab=VSS}
-T {188 units into 8 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
+T {210 units into 8 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
 T {Bleed replica} 6640 -200 0 0 0.5 0.5 {}
 T {8 of the 440 bleed fingers with 55 times their
 degeneration.} 6640 -160 0 0 0.25 0.25 {}
@@ -858,7 +858,7 @@ N 10000 200 9960 200 {lab=VSS}
 C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
 T {5 units of 5p73/6.1 in series against MB's 11 in parallel: 55 times MB's degeneration for 8 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
-L=56
+L=30
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -868,7 +868,7 @@ N 9500 730 9500 750 {lab=VBP}
 C {devices/lab_pin.sym} 9500 750 0 1 {name=l434 sig_type=std_logic lab=VBP}
 N 9480 700 9440 700 {lab=VSS}
 C {devices/lab_pin.sym} 9440 700 0 0 {name=l435 sig_type=std_logic lab=VSS}
-T {56 um of 0p35, about 63 kohm: takes a VSG-sized current out of the replica. It moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold} 9560 660 0 0 0.2 0.2 {}
+T {30 um of 0p35, about 34 kohm: takes a VSG-sized current out of the replica. That current moves less over temperature than the sink's, so the bleed's share of I2 rises hot and M3 keeps its current cold (the intercept at the cold crossings)} 9560 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 10300 300 0 0 {name=RREF
 L=500
 model=res_high_po_0p69
@@ -905,7 +905,7 @@ C {devices/lab_pin.sym} 10340 120 0 1 {name=l442 sig_type=std_logic lab=VDD}
 T {RREF adds a share of VDD to VREF, so the set point rises less with the overdrive; MPREF opens it in power-down} 10360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9800 700 0 0 {name=MP16
 L=2
-W=4
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

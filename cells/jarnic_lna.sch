@@ -36,7 +36,7 @@ T {dominant pole of the servo loop, 10.9 pF} -900 930 0 0 0.2 0.2 {}
 T {RFOUT servo: a symmetric OTA drives the M3 gate bias so that SLQ, 0.74 of RFOUT, sits at VREF} 560 20 0 0 0.3 0.3 {}
 T {VREF is I R of the constant-gm bias plus a share of VDD, so the set point drops where the slow hot stack has no room} 560 60 0 0 0.2 0.2 {}
 T {9.5 kohm between the tails: the loop crosses at 0.3 to 0.6 MHz, under the G3 pole} 1100 930 0 0 0.2 0.2 {}
-T {W/L of 32 near weak inversion: 30 dB of loop gain with VB3 0.19 V under VDD at ss_hot_rlow, 21 dB in the worst sample. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
+T {W/L of 64 near weak inversion: 30 dB of loop gain at ss_hot_rlow, 22 dB in the worst sample, where VB3 has least room. The large pair and mirrors hold the offset near 1 mV (sigma)} 540 360 0 0 0.2 0.2 {}
 T {10.9 kohm over the 30.8 kohm of RLQ2 takes 0.74 of RFOUT (the heads keep it off 3/4), and 0.40 pF puts a pole near 49 MHz} 1880 330 0 0 0.2 0.2 {}
 T {RFOUT 0.52 V at tt and 0.44 V at ss_cold, where M2C's 0.2 V over Vdsat sets the intercept; 0.52 V at ss_hot_rlow} 1880 560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -1000 -1150 0 1 {name=p1 lab=VDD}
@@ -118,9 +118,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 1440 500 0 1 {name=MPC L=4 W=32 nf=8 mult=1 ad="'
 C {sky130_fd_pr/pfet_01v8.sym} 1140 500 0 1 {name=MPE2 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 700 0 1 {name=MNC L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 1 {name=MND L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 740 500 0 0 {name=MPO L=4 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 500 0 0 {name=MPO L=4 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 780 700 0 1 {name=MNO L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MPE L=4 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MPE L=4 W=256 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 1 {name=MNC2 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 sig_type=std_logic lab=VC1}
