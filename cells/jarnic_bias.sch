@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 60 260 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {60 units: two M1 fingers, VREP drops 0.6 mV per uA} 70 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 260 0 0 {name=MP4
 L=4
-W=120.96
-nf=60
+W=322.56
+nf=160
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,7 +115,7 @@ N 440 290 440 310 {lab=vb2_replica}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l15 sig_type=std_logic lab=vb2_replica}
 N 440 260 480 260 {lab=VDD}
 C {devices/lab_pin.sym} 480 260 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {10 units 0.8 % wide per M2 finger, 6 fingers at 31.8 uA} 490 200 0 0 0.2 0.2 {}
+T {10 units 0.8 % wide per M2 finger, 16 fingers at 31.8 uA} 490 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MP5
 L=4
 W=6
@@ -540,8 +540,8 @@ T {two M1 cascode fingers} 3010 -20 0 0 0.2 0.2 {}
 T {VB2} 3280 -200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 40 0 0 {name=MN7
 L=0.15
-W=24
-nf=6
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -560,11 +560,11 @@ N 3380 70 3380 90 {lab=VSS}
 C {devices/lab_pin.sym} 3380 90 0 1 {name=l101 sig_type=std_logic lab=VSS}
 N 3380 40 3420 40 {lab=VSS}
 C {devices/lab_pin.sym} 3420 40 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {6 M2 fingers, lvt like M2: below six, idd_spread sits within its sampling noise of 0.05} 3430 -20 0 0 0.2 0.2 {}
+T {16 M2 fingers, lvt like M2: M3 carries about a fifth of I2, so I2's spread comes back four times larger in M3 and takes the RFOUT servo's room at ss_hot_rlow in samples (12 fingers leave 20.3 dB of loop gain, 16 leave 25.1 dB)} 3430 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3780 40 0 0 {name=MN8
 L=0.15
-W=24
-nf=6
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -742,7 +742,7 @@ set plan {
      {res {bias.R12}} {res {bias.R13}} {res {bias.R14}} {res {bias.R15}} {res {bias.RREF}} {mos lna.MDBP 2}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
      {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MNCPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
-     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}}
+     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE 0.5} {mos lna.MPO 0.5} {mos lna.MNO}}
 
     {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6} {mos bias.MN9} {mos bias.MN10}
      {mos bias.MN11} {mos bias.MN12} {mos bias.MN13 1 3} {mos bias.MN13 1 3}}
