@@ -727,7 +727,7 @@ proc numbered {prefix} {
 # riser, and the servo and bias blocks follow below. The replicas that set I1
 # and I2 sit beside M1 and M2 in the same row, and the bleed's replica and
 # ladder beside MB and its degeneration.
-mirrorplan bias.MP2 {bias.MP2 bias.MP15 bias.MP4 bias.MP1 bias.MP3 bias.MP9 bias.MP7 bias.MP6 bias.MP5 bias.MP8} 4
+mirrorplan bias.MP2 {bias.MP2 bias.MP15 bias.MP4 bias.MP1 bias.MP3 bias.MP9 bias.MP7 bias.MP6 bias.MP5 bias.MP8} 6
 set plan {
     {{caps lna.CF}
      {res {dummy lna.RF bias.RB1 bias.RB2 bias.RB3 bias.RB4 bias.RB5 bias.RB6 bias.RB7 bias.RB8 bias.RB9 dummy}}
@@ -755,8 +755,11 @@ set plan {
     {{mirrorrow 0}}
     {{mirrorrow 1}}
 
-    {{mirrorrow 2} {mos bias.C1 3}}
-    {{mirrorrow 3} {mos bias.C2 3}}
+    {{mirrorrow 2}}
+    {{mirrorrow 3}}
+
+    {{mirrorrow 4} {mos bias.C1 3}}
+    {{mirrorrow 5} {mos bias.C2 3}}
 }
 set ports {VDD VSS RFIN RFOUT EN ENB VREP IDET SOUT LG}
 set power {VDD VSS}
