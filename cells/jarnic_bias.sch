@@ -776,12 +776,12 @@ N 5900 220 5940 220 {lab=VSS}
 C {devices/lab_pin.sym} 5940 220 0 1 {name=l142 sig_type=std_logic lab=VSS}
 T {210 units into 8 bleed fingers, of which R15 takes a part} 5950 160 0 0 0.2 0.2 {}
 T {Bleed replica} 6640 -200 0 0 0.5 0.5 {}
-T {8 of the 440 bleed fingers with 55 times their
+T {2 of the 110 bleed fingers (8 um, as MB) with 55 times their
 degeneration.} 6640 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 60 0 0 {name=MP10
 L=1
 W=16
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -856,7 +856,7 @@ N 10020 230 10020 250 {lab=bleed_source}
 C {devices/lab_pin.sym} 10020 250 0 1 {name=l413 sig_type=std_logic lab=bleed_source}
 N 10000 200 9960 200 {lab=VSS}
 C {devices/lab_pin.sym} 9960 200 0 0 {name=l414 sig_type=std_logic lab=VSS}
-T {5 units of 5p73/6.1 in series against MB's 11 in parallel: 55 times MB's degeneration for 8 of its 440 fingers} 9500 60 0 0 0.2 0.2 {}
+T {5 units of 5p73/6.1 in series against MB's 11 in parallel: 55 times MB's degeneration for 2 of its 110 fingers} 9500 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 9500 700 0 0 {name=R15
 L=30
 model=res_high_po_0p35

@@ -38,8 +38,8 @@ set rfnets {RFIN RFOUT X G2 G3 XF}
 # Diffusion contacts on part of the finger width only, in percent. The li1
 # columns of RFOUT in the M2 and MB rows couple to the D2 and SB columns
 # beside them along their whole length, and the contacts' resistance is
-# small beside 1/gm there. MN7 and MN8 follow M2.
-array set coverage {lna.M2 50 bias.MN7 50 lna.MB 30}
+# small beside 1/gm there. MN7 and MN8 follow M2, and MP10 follows MB.
+array set coverage {lna.M2 50 bias.MN7 50 lna.MB 30 bias.MP10 30}
 set backgates {VC1 VC2 VBP LG}
 read_netlist $root/build/jarnic_lna.spice lna \
     {VDD VSS RFIN RFOUT G2 VC1 VC2 VBP VREF ISRV EN SOUT LG X G3 D1 D2 ENB}
@@ -735,14 +735,14 @@ set plan {
      {ladderrow [numbered lna.RDEG] [numbered bias.RL]}}
     {{cascoderow lna.M1 lna.M1C} {cascoderow bias.MN23 bias.MN24} {mos lna.ML 0.5}
      {cascoderow lna.M2 lna.M2C lna.M3 2 0} {cascoderow bias.MN7 bias.MN8} {cascoderow lna.M2 lna.M2C {} 2 1}
-     {mos lna.MB 0.25 2} {mos bias.MP10} {mos lna.MB 0.25 2}}
+     {mos lna.MB 1 2} {mos bias.MP10} {mos lna.MB 1 2}}
 
     {{caps lna.CCOMP} {caps lna.CLP} {caps lna.CLQ} {res {lna.RLP2}} {res {lna.RLQ2}}
      {res {lna.RDG}} {res {lna.RX1 lna.RX2 lna.RX3 lna.RX4}} {res {lna.RDG2}}
      {res {bias.R12}} {res {bias.R13}} {res {bias.R14}} {res {bias.R15}} {res {bias.RREF}} {mos lna.MDBP 2}}
     {{mos lna.MSD} {mos lna.MSTA} {mos lna.MSTB} {mos lna.MPA} {mos lna.MPB} {mos lna.MNA} {mos lna.MNB}
      {mos lna.MPD} {mos lna.MVB3} {mos lna.MPDNE} {mos lna.MPDSRV} {mos lna.MNCPD} {mos lna.MXSW} {mos lna.MSTC} {mos lna.MSTD} {mos lna.MPC} {mos lna.MPE2} {mos lna.MNC}
-     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE 0.5} {mos lna.MPO 0.5} {mos lna.MNO}}
+     {mos lna.MND} {mos lna.MNC2} {mos lna.MPE} {mos lna.MPO} {mos lna.MNO}}
 
     {{mos bias.MN1} {mos bias.MN3} {mos bias.MN5} {mos bias.MN6} {mos bias.MN9} {mos bias.MN10}
      {mos bias.MN11} {mos bias.MN12} {mos bias.MN13 1 3} {mos bias.MN13 1 3}}
