@@ -1240,3 +1240,119 @@ C {devices/lab_pin.sym} 8420 470 0 1 {name=l219 sig_type=std_logic lab=VSS}
 N 8420 420 8460 420 {lab=VSS}
 C {devices/lab_pin.sym} 8460 420 0 1 {name=l220 sig_type=std_logic lab=VSS}
 T {start-up device} 8470 360 0 0 0.2 0.2 {}
+T {Mirror dummies on a drain net: the outer dummy of each piece that ends on its drain column, gated off from VDD (one finger a piece)} -60 1310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1430 0 0 {name=DUM_MP1
+L=4
+W=18
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 20 1400 20 1380 {lab=VDD}
+C {devices/lab_pin.sym} 20 1380 0 1 {name=l900 sig_type=std_logic lab=VDD}
+N -20 1430 -60 1430 {lab=VDD}
+C {devices/lab_pin.sym} -60 1430 0 0 {name=l901 sig_type=std_logic lab=VDD}
+N 20 1460 20 1480 {lab=core_gate}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l902 sig_type=std_logic lab=core_gate}
+N 20 1430 60 1430 {lab=VDD}
+C {devices/lab_pin.sym} 60 1430 0 1 {name=l903 sig_type=std_logic lab=VDD}
+T {MP1 (9 pieces)} 70 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1430 0 0 {name=DUM_MP4
+L=4
+W=16.128
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 440 1400 440 1380 {lab=VDD}
+C {devices/lab_pin.sym} 440 1380 0 1 {name=l904 sig_type=std_logic lab=VDD}
+N 400 1430 360 1430 {lab=VDD}
+C {devices/lab_pin.sym} 360 1430 0 0 {name=l905 sig_type=std_logic lab=VDD}
+N 440 1460 440 1480 {lab=vb2_replica}
+C {devices/lab_pin.sym} 440 1480 0 1 {name=l906 sig_type=std_logic lab=vb2_replica}
+N 440 1430 480 1430 {lab=VDD}
+C {devices/lab_pin.sym} 480 1430 0 1 {name=l907 sig_type=std_logic lab=VDD}
+T {MP4 (8 pieces)} 490 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1430 0 0 {name=DUM_MP5
+L=4
+W=6
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 860 1400 860 1380 {lab=VDD}
+C {devices/lab_pin.sym} 860 1380 0 1 {name=l908 sig_type=std_logic lab=VDD}
+N 820 1430 780 1430 {lab=VDD}
+C {devices/lab_pin.sym} 780 1430 0 0 {name=l909 sig_type=std_logic lab=VDD}
+N 860 1460 860 1480 {lab=VC1}
+C {devices/lab_pin.sym} 860 1480 0 1 {name=l910 sig_type=std_logic lab=VC1}
+N 860 1430 900 1430 {lab=VDD}
+C {devices/lab_pin.sym} 900 1430 0 1 {name=l911 sig_type=std_logic lab=VDD}
+T {MP5 (3 pieces)} 910 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1430 0 0 {name=DUM_MP7
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1280 1400 1280 1380 {lab=VDD}
+C {devices/lab_pin.sym} 1280 1380 0 1 {name=l912 sig_type=std_logic lab=VDD}
+N 1240 1430 1200 1430 {lab=VDD}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l913 sig_type=std_logic lab=VDD}
+N 1280 1460 1280 1480 {lab=VREF}
+C {devices/lab_pin.sym} 1280 1480 0 1 {name=l914 sig_type=std_logic lab=VREF}
+N 1280 1430 1320 1430 {lab=VDD}
+C {devices/lab_pin.sym} 1320 1430 0 1 {name=l915 sig_type=std_logic lab=VDD}
+T {MP7} 1330 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1430 0 0 {name=DUM_MP8
+L=4
+W=6.3
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1700 1400 1700 1380 {lab=VDD}
+C {devices/lab_pin.sym} 1700 1380 0 1 {name=l916 sig_type=std_logic lab=VDD}
+N 1660 1430 1620 1430 {lab=VDD}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l917 sig_type=std_logic lab=VDD}
+N 1700 1460 1700 1480 {lab=IDET}
+C {devices/lab_pin.sym} 1700 1480 0 1 {name=l918 sig_type=std_logic lab=IDET}
+N 1700 1430 1740 1430 {lab=VDD}
+C {devices/lab_pin.sym} 1740 1430 0 1 {name=l919 sig_type=std_logic lab=VDD}
+T {MP8 (3 pieces)} 1750 1370 0 0 0.2 0.2 {}

@@ -698,7 +698,10 @@ proc mirrorrow {row} {
     return $elements
 }
 
-# A piece of odd fingers ends on its drain column, so its outer dummies sit on the drain net.
+# A piece of odd fingers ends on its drain column. Its outer dummies keep their gates and far
+# columns on VDD, because a dummy gated by the drain net would tie that net to the n-well through
+# its whole gate capacitance (core_gate rose to 0.5 V in the supply ramp). The first of them is
+# then an off device on the drain net, and the schematic carries it as DUM_<device>.
 proc mirrorpiece {piece} {
     lassign $piece name fingers
     lassign [dict get $::dev($name) nodes] drain gate source body
@@ -708,9 +711,8 @@ proc mirrorpiece {piece} {
         lappend gates $gate
         lappend diffs [expr {$i % 2 ? $source : $drain}]
     }
-    set end [lindex $diffs end]
-    lappend gates $end $end
-    lappend diffs $end $end
+    lappend gates $source $source
+    lappend diffs $source $source
     set names [concat {"" ""} [lrepeat $fingers $name] {"" ""}]
     set width [expr {double([param $name W]) / [param $name nf]}]
     return [mosrow [param $name model] $width [param $name L] $gates $diffs $body $names [list $drain]]
@@ -788,7 +790,9 @@ foreach {above below} $plan {
         lappend rows $elements
     }
 }
-# a device added to a schematic needs its place here
+# a device added to a schematic needs its place here; the mirror's gated-off dummies
+# (DUM_<device>) are drawn with the pieces of their device
+foreach name [array names dev bias.DUM_*] {drawn $name}
 set missing [lmap name [lsort [array names dev]] {expr {$name in $drawnlist ? [continue] : $name}}]
 if {[llength $missing]} {error "not placed: $missing"}
 
