@@ -37,7 +37,7 @@ NOISE_SOURCES = (
 NOISE_HZ = 0.9e9
 
 PARAMETERS = (
-    "gin_s", "gin_pole_hz", "cin_f", "cfb_f", "gm_s", "pole_hz", "pole2_hz", "rout_ohm", "cout_f",
+    "gin_s", "gin_pole_hz", "gin_zero_hz", "cin_f", "cfb_f", "gm_s", "pole_hz", "pole2_hz", "rout_ohm", "cout_f",
     "a3_over_a1", "en_v2_hz", "in_a2_hz", "zcor_ohm",
 )
 
@@ -92,24 +92,27 @@ def fit_admittance(frequency, y) -> dict[str, float]:
     y11 = y[:, 0, 0] - feedback
 
     # The pole is fitted as its inverse, so a plain conductance ends at zero rather than at infinity.
+    # The zero is Rf's coupling capacitor: below it the feedback conductance falls away.
     def input_model(values):
-        conductance, inverse_pole, capacitance_pf = values
-        return conductance / (1 + 1j * frequency / 1e9 * inverse_pole) + 1j * omega * capacitance_pf * 1e-12
+        conductance, inverse_pole, capacitance_pf, zero_ghz = values
+        return (conductance * _coupling(frequency, zero_ghz * 1e9) / (1 + 1j * frequency / 1e9 * inverse_pole)
+                + 1j * omega * capacitance_pf * 1e-12)
 
     def input_residual(values):
         difference = (input_model(values) - y11) / np.abs(y11)
         return np.concatenate([difference.real, difference.imag])
 
-    start = [y11[0].real, 0.5, max(_capacitance(omega, y11.imag) * 1e12, 0.01)]
-    solution = least_squares(input_residual, start, bounds=([0, 0, 0], [np.inf, 20, 1e3]))
+    start = [y11[0].real, 0.5, max(_capacitance(omega, y11.imag) * 1e12, 0.01), 0.01]
+    solution = least_squares(input_residual, start, bounds=([0, 0, 0, 0], [np.inf, 20, 1e3, frequency[0] / 1e9]))
     if not solution.success:
         raise MeasurementError(f"the input admittance fit did not converge ({solution.message})")
-    conductance, inverse_pole, capacitance_pf = solution.x
+    conductance, inverse_pole, capacitance_pf, zero_ghz = solution.x
     if conductance <= 0:
         raise MeasurementError("the input admittance has no positive conductance")
     _check("input admittance", y11, input_model(solution.x))
     pole_hz = 1e9 / inverse_pole if inverse_pole > 1e-3 else 1e3 * frequency[-1]
-    parameters.update(gin_s=conductance, gin_pole_hz=pole_hz, cin_f=capacitance_pf * 1e-12)
+    parameters.update(gin_s=conductance, gin_pole_hz=pole_hz, gin_zero_hz=max(zero_ghz * 1e9, 1.0),
+                      cin_f=capacitance_pf * 1e-12)
 
     # transfer: magnitude with two real poles, 1/|y21|^2 = a + b f^2 + c f^4
     y21 = y[:, 1, 0] + feedback
@@ -153,12 +156,18 @@ def model_y(parameters, frequency) -> np.ndarray:
     feedback = 1j * omega * parameters["cfb_f"]
     transfer = _intrinsic_transfer(parameters, frequency)
     y = np.empty((frequency.size, 2, 2), dtype=complex)
-    y[:, 0, 0] = (parameters["gin_s"] / (1 + 1j * frequency / parameters["gin_pole_hz"])
+    y[:, 0, 0] = (parameters["gin_s"] * _coupling(frequency, parameters["gin_zero_hz"])
+                  / (1 + 1j * frequency / parameters["gin_pole_hz"])
                   + 1j * omega * parameters["cin_f"] + feedback)
     y[:, 0, 1] = -feedback
     y[:, 1, 0] = transfer - feedback
     y[:, 1, 1] = 1 / parameters["rout_ohm"] + 1j * omega * parameters["cout_f"] + feedback
     return y
+
+
+def _coupling(frequency, zero_hz):
+    """High pass of the AC-coupled feedback, j f / (zero + j f)."""
+    return 1j * frequency / (zero_hz + 1j * frequency)
 
 
 def _intrinsic_transfer(parameters, frequency):

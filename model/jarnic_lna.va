@@ -5,11 +5,12 @@
 module jarnic_lna(rfin, rfout);
     inout rfin, rfout;
     electrical rfin, rfout;
-    electrical match, noise, drive, inner, outer;
+    electrical slow, match, noise, drive, inner, outer;
 
     // input admittance with RFOUT shorted, less the feedback capacitance
     parameter real gin_s = 20m from (0:inf);
     parameter real gin_pole_hz = 2G from (0:inf);
+    parameter real gin_zero_hz = 1 from (0:inf);
     parameter real cin_f = 1p from [0:inf);
 
     // feedback capacitance from RFOUT to RFIN (y12)
@@ -38,7 +39,10 @@ module jarnic_lna(rfin, rfout);
         // Internal nodes are 1 ohm branches, so a noise current there in A^2/Hz is a voltage in V^2/Hz.
 
         // input
-        I(match) <+ V(match) - V(rfin) + ddt(V(match)) / (`M_TWO_PI * gin_pole_hz);
+        // Rf's coupling capacitor takes the conductance away below gin_zero_hz; a thousandth
+        // stays at DC, so that RFIN keeps an operating point behind its block capacitor
+        I(slow) <+ V(slow) - V(rfin) + ddt(V(slow)) / (`M_TWO_PI * gin_zero_hz);
+        I(match) <+ V(match) - (V(rfin) - 0.999 * V(slow)) + ddt(V(match)) / (`M_TWO_PI * gin_pole_hz);
         I(rfin) <+ gin_s * V(match) + cin_f * ddt(V(rfin));
         I(rfin, rfout) <+ cfb_f * ddt(V(rfin, rfout));
 

@@ -51,6 +51,20 @@ def test_model_equations_give_back_the_record(known):
     assert np.allclose(model_y(parameters, frequency), y, rtol=0.01, atol=1e-5)
 
 
+def test_coupling_zero_is_found(known):
+    frequency, y, _ = known
+    coupled = y.copy()
+    coupled[:, 0, 0] += 0.02 * (1j * frequency / (20e6 + 1j * frequency) - 1)
+    parameters = fit_admittance(frequency, coupled)
+    assert parameters["gin_zero_hz"] == pytest.approx(20e6, rel=0.05)
+    assert parameters["gin_s"] == pytest.approx(0.02, rel=0.01)
+
+
+def test_plain_conductance_has_no_coupling_zero(known):
+    _, _, parameters = known
+    assert parameters["gin_zero_hz"] < 1e6
+
+
 def test_inverted_transfer_keeps_its_sign():
     frequency, y = two_port(*admittance_records("inverted", gm=-0.1))
     parameters = fit_admittance(frequency, y)

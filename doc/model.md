@@ -8,7 +8,7 @@ With x = V(rfin), f the frequency and s = j 2 pi f:
 
 | Part | Equation |
 | --- | --- |
-| Input | I(rfin) = gin_s x / (1 + j f / gin_pole_hz) + s cin_f x + s cfb_f (x - V(rfout)) + n |
+| Input | I(rfin) = gin_s x (j f / (gin_zero_hz + j f)) / (1 + j f / gin_pole_hz) + s cin_f x + s cfb_f (x - V(rfout)) + n |
 | Drive | d = x + a3_over_a1 x^3 + en + zcor_ohm n |
 | Roll-off | d' = d / ((1 + j f / pole_hz) (1 + j f / pole2_hz)) |
 | Output | I(rfout) = gm_s d' + V(rfout) / rout_ohm + s cout_f V(rfout) + s cfb_f (V(rfout) - x) |
@@ -22,7 +22,7 @@ The voltage gain is never a parameter. In any surroundings it is -y21 / (y22 + Y
 | Parameter | Unit | From |
 | --- | --- | --- |
 | cfb_f | F | least squares of -Im(y12) / omega over 0.3 to 0.96 GHz |
-| gin_s, gin_pole_hz, cin_f | S, Hz, F | y11 less the feedback capacitance, complex least squares over the band |
+| gin_s, gin_pole_hz, gin_zero_hz, cin_f | S, Hz, F | y11 less the feedback capacitance, complex least squares over the band; gin_zero_hz is the corner of Rf's coupling capacitor CF, 13 to 36 MHz on the redrawn core |
 | gm_s, pole_hz, pole2_hz | S, Hz, Hz | abs(y21) plus the feedback capacitance, 1/abs(y21)^2 fitted as a + b f^2 + c f^4. Where c is not positive a single pole is fitted and pole2_hz is put at 1000 times the top of the band |
 | rout_ohm, cout_f | ohm, F | y22 less the feedback capacitance, mean of the real part and least squares of the imaginary part |
 | a3_over_a1 | 1/V^2 | two-tone of the core, (4/3) r / A^2 from the IM3 under the tones r and the RFIN tone amplitude A, scaled by the model's own transfers so that its IM3 at RFOUT matches (doc/failures/31-model-intercept-feedback.md) |
@@ -77,3 +77,5 @@ The model's gain reads about 0.05 dB under the transistors' at every corner. The
 ## Planted fault
 
 tests/faults/rfout_sense_short.patch types RLQ, the upper leg of the RFOUT servo's sense divider, 1 um long in place of 10 um. RFOUT then sits near VREF and M2's cascode compresses on the two-tone peaks. The model reads -11.14 dBm at ss_cold (transistors -11.09 dBm), so spec:iip3 fails, while the gain stays at 16.9 dB. At tt it reads -8.94 dBm. doc/failures/32-model-fault-slip.md has the first slip tried, which the model rows did not catch.
+
+The coupling zero came with the redrawn core. CF fell from 7.3 to 2.7 pF, so the feedback conductance rolls off near 20 to 35 MHz, and its tail reaches into the band: the input susceptance falls from 0.3 to 0.45 GHz before the capacitance takes over. Without the zero the fit missed the record by 5.4 % at tt and up to 9.2 % at ff_hot, and the model bench refused it. With it the model's gain at 900 MHz is within 0.06 dB of the transistors at every corner (`signoff sim signoff/jarnic.toml model --samples 0`, extracted core of commit 49d5312 with the new model). In the Verilog-A module a thousandth of the conductance stays at DC, so that RFIN keeps an operating point behind the block capacitor.
