@@ -259,9 +259,10 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        near M2C's need at ss_hot_rlow. The OTA's pair and mirrors are larger and its output mirror
        runs near weak inversion. The bleed's replica is drawn in MB's own 5p73 units, and R15 makes
        the bleed's share of I2 rise with temperature, which lowers VGS3 hot and keeps M3's overdrive
-       cold. On the schematic at ss_hot_rlow the loop has 29.7 dB (21.2 dB at worst in 20 samples)
-       and RFOUT sits 4.7 mV under its set point (6.4 mV at worst). The extracted core waits for the
-       redraw.
+       cold. On the extracted core the loop keeps 25.6 dB in the worst of 20 samples (ss_hot_rlow)
+       and RFOUT stays within 7.1 mV of its set point in every sample at every corner, with a phase
+       margin of 60.0 deg or more; every crossing of `make crossings` regulates too (doc/crossings.md).
+       The VB2 replica stays on 16 fingers for that room (doc/failures/53).
      - Own rows rfout_servo_pm and rfout_servo_pm_mismatch at every corner, rfout_servo_gain_mismatch,
        rfout_servo_error_mismatch, rfout_cascode_room and cancel_mismatch_corners (core revision).
    * - RV14
@@ -298,10 +299,14 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
        so no row in samples can see it; with gm/ID of M2 near 13 /V, 1 mV across that distance
        moves I2 by about 1.3 %.
      - note
-     - Left for the next revision of the layout, which will place the replica fingers beside the
-       M1 and M2 rows and draw the PMOS mirror in common centroid with dummies. Recorded in
-       doc/layout.md.
-     - None yet.
+     - Mended in the core revision. The replicas of I1 and I2 sit in the RF row beside M1 and M2,
+       with their finger and orientation, 22.7 and 2.2 um from their centroids. MP10 sits between
+       the halves of MB with MB's finger, and the bleed's ladder is cut from MB's own 5p73 units.
+       The PMOS mirror is a six-row common-centroid array with dummies. doc/layout.md gives each
+       group's centroid and what 1 mV per 100 um costs (0.24 % of I1 at most among the replicas,
+       0.87 % of VREF for the one-finger MP7).
+     - LVS in signoff/jarnic_core.toml; the planted layout fault layout_mirror_dummy_on_pbias
+       (core revision).
    * - RV18
      - Row testmode did not run at ss_hot_rlow. There (27 C) the bench reads 1.19 dB at both
        levels, above the 0.99 dB worst of the locked corners, with the detector term at -1.36 dB.
@@ -405,3 +410,75 @@ estimate, against which S11 at ss_hot has 0.75 dB of margin.
      - The generators are gone and the schematics are the sources. The planted faults patch the
        schematics directly.
      - `make netlists` from the schematics; the faults startup_removed and rfout_sense_short (0.4).
+
+Core revision
+-------------
+
+The plan of the core revision took the open findings RV13 and RV17, the plan review's PR6, and
+budgets of its own for the RF wiring, the crossings and the noise margin. Figures are from the
+extracted core unless a row says otherwise, in the `signoff run` of `bash .ci/run` named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, release
+   * - PR6
+     - A servo that raises RFOUT through the bleed would cut M3's current by 20 to 60 % at
+       ss_hot_rlow and move gm2/gm3 away from the cancellation, and the cancellation row ran at tt
+       only.
+     - serious
+     - The RFOUT servo moves only VB3. The bleed's share of I2 comes from the bias alone.
+     - Row cancel_mismatch_corners, the residual in 20 samples at every corner (core revision).
+   * - CR1
+     - The RF nets were over their wiring budget: RFIN 169, G2 355, RFOUT 214 and G3 111 fF
+       against 80, 250, 150 and 50 fF.
+     - serious
+     - Gate pads of each finger run on one side, half contacts in the M2 rows and 30 % in MB, a
+       smaller CF and C3. Now RFIN 94, G2 228, RFOUT 141, X 54 and G3 39 fF (doc/layout.md). RFIN
+       stays 14 fF over, most of it CF's bottom plates and M1's gate lane.
+     - `make extracted` prints the five nets; rfin_wiring_budget in signoff/pending.
+   * - CR2
+     - Two crossings missed a row outside CI: S11 -8.74 dB at ff_hot_rhigh_1v62 and the
+       intercept -10.48 dBm at ff_cold_rhigh.
+     - serious
+     - The wiring of CR1 and the bleed shaped over temperature and supply (doc/failures/53):
+       S11 -9.60 dB and an intercept of -8.10 dBm (model) and -8.07 dBm (transistors) there. The
+       model needed the zero of CF in its input admittance to fit the smaller CF (doc/model.md).
+     - `make crossings` and `make crossing-iip3`, recorded in doc/crossings.md.
+   * - CR3
+     - NF at ss_hot had 0.17 dB to its limit, 0.07 dB in samples.
+     - serious
+     - The wiring of CR1 and the bleed of RV13. nf_mismatch_corners is tightened to 4.2 dB.
+     - Row nf_mismatch_corners (core revision).
+   * - CR4
+     - The stretch rows missed at tt: NF 3.12 dB, S11 -11.70 dB.
+     - note
+     - The wiring of CR1. Figures in the README.
+     - Stretch rows nf_900_stretch and s11_band_stretch.
+   * - CR5
+     - gm2/gm3 follows the transistors while 1 + Rf/Rs follows the resistors.
+     - note
+     - Partly mended. The bleed's share now follows temperature and supply, which brings the ratio
+       closer at ss_hot, ff_cold and ff_hot, and further at ss_cold and ss_hot_rlow, where the
+       intercept and VB3's room win (doc/diagnostics.md).
+     - `make diagnostics`; row cancel_mismatch_corners.
+   * - CR6
+     - The bias block drew 1.27 mA against a 0.5 mA share.
+     - note
+     - The VB1 and VREP replicas on two fingers and leg A at half its current. The VB2 replica
+       stays on 16 fingers for the servo's room in samples (doc/failures/53 and 61). 1.14 mA at tt.
+     - bias_current_budget in signoff/pending.
+   * - CR7
+     - A mirror dummy gated by its drain net coupled core_gate to the n-well and lifted the
+       multiplier during the supply ramp (found on the redrawn core).
+     - serious
+     - Outer dummies of odd pieces are gated off from VDD, and the schematic carries them
+       (doc/failures/54).
+     - Rows startup and startup_mismatch; LVS.
+

@@ -13,9 +13,9 @@ The rows come in pairs around a routing channel. The upper row of a pair faces d
 | 1 (RF) | CF, the Rf and R_B array, RLP, C3, R3, R10 and R11, CC2, RLQ, the bleed resistors (RDEG and RL interleaved) | M1 and M1C, MN23 and MN24, ML, the first half of the M2 row with M3, MN7 and MN8, the second half of the M2 row, MB, MP10, MB |
 | 2 | CCOMP, CLP, CLQ, the servo resistors, R12 to R15, RREF, MDBP | the servo's transistors and the clamps |
 | 3 | MN1 to MN12, two parts of MN13 | the enables, the start-up branch, MP11 to MP14, MPREF, MP16, MCB3, MDC1, MDC2, the third part of MN13 |
-| 4 and 5 | the PMOS mirror, rows 0 and 1 | the PMOS mirror, rows 2 and 3, with C1 and C2 at their right ends |
+| 4 to 6 | the PMOS mirror, rows 0, 2 and 4 | the PMOS mirror, rows 1, 3 and 5, with C1 and C2 at the right ends of rows 4 and 5 |
 
-The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.4348e5 um2 (527 by 272 um, jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit db45008), against 1.4989e5 um2 at commit c92e479. The width is set by the lower RF row, which grew with the eight-finger MP10 and the longer bleed resistors, and every other row is kept shorter than it. MN13 (188 sink fingers of 1 um) alone would make a bias row 584 um long, so it is drawn in three parts over the two bias rows with its finger size kept, which keeps its ratio to MN11 and MN12. The MOS capacitors moved out of the servo row for the same reason. C1 and C2 sit at the ends of the mirror's lower rows, where vb1_replica and vb2_replica already have tracks.
+The RF devices sit in signal order from RFIN on the left, so no RF net needs a riser. The area is 1.6121e5 um2 (529 by 305 um, jarnic_core.area_um2 in `signoff run signoff/jarnic_core.toml` at commit ffca440), against 1.7761e5 um2 in the release before and 1.4348e5 um2 at commit db45008, before the VB2 replica went back to 16 fingers (doc/failures/53) and the servo's output mirror doubled. The width is set by the lower RF row, and every other row is kept shorter than it: the PMOS mirror takes six rows rather than four, because MP4 grew with the replica, and MN13 (210 sink fingers of 1 um) is drawn in three parts over the two bias rows with its finger size kept, which keeps its ratio to MN11 and MN12. C1 and C2 sit at the ends of the mirror's two lowest rows, where vb1_replica and vb2_replica already have tracks.
 
 The power-down clamps (MVB3 on VB3, MPDNE on NE, MPDSRV on ISRV and MNCPD on NC) sit in the servo row beside MPD. The supply decoupling (jarnic_decap) and the pin defaults (jarnic_pins) are leaf cells of the top and are not drawn yet.
 
@@ -28,11 +28,11 @@ Two details of the rows matter for the RF wiring (doc/failures/71-gate-pads-both
 
 ## Matched groups
 
-The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 have three units, which cannot be split evenly, so they sit as one block between the two halves of the M2 row and their centroid falls near M2's. The bleed's replica MP10 sits between the two halves of MB.
+The replicas that set I1 and I2 are drawn in the RF row with the devices they copy, from the same generator, in the same orientation and with the same finger (4 um by 0.15 um). Each replica is a cascode row like the one it copies, with two dummies on VSS at each end. MN23 and MN24 sit right of M1 and M1C. MN7 and MN8 (16 fingers, eight units) sit as one block between the two halves of the M2 row, and their centroid falls 2.2 um from M2's. The bleed's replica MP10 sits between the two halves of MB, with MB's finger (8 um by 1 um, 110 fingers in the schematic as drawn) and MB's 30 % contact coverage, so its centroid is MB's.
 
 The bleed resistors form one row of res_high_po_5p73 segments of the same length: the degeneration units RDEG in parallel and the ladder RL in series. The ladder's segments are spread evenly among the units, so both groups have nearly the same centroid. Each node of the ladder keeps to one side of the row, so the ladder needs no channel track. With eleven units and five ladder steps an exact common centroid is impossible, and the two centroids are 0.9 um apart.
 
-The PMOS mirror of pbias takes four rows, made by `mirrorplan` from a list of devices and a reference (MP2). Devices with MP2's finger width (2 um by 4 um) and an even finger count are interleaved in one array per row, in units of two fingers around a drain column. Each row of the array reads the same from both ends, so every such device is centred in x. Units go in pairs to rows 0 and 3 or rows 1 and 2, which sit symmetrically about the middle, so the devices are centred in y too wherever their unit count divides by four. A device with an odd number of units leaves one unit in the middle of a row. MP4 (2.016 um fingers), MP8 (2.1 um), MP5 (three fingers) and MP7 (one finger) cannot join the array, so they are drawn as pieces at the ends of the rows, in pairs that are point-symmetric about the middle where they have more than one finger. Every array and piece has two dummies at each end, on VDD, or on the drain net where a piece of odd fingers ends on its drain column. The drains leave each row on the side away from the channel, and those rows have their gate contacts on the channel side only (doc/failures/68-mirror-drain-lanes.md).
+The PMOS mirror of pbias takes six rows, made by `mirrorplan` from a list of devices and a reference (MP2). Devices with MP2's finger width (2 um by 4 um) and an even finger count are interleaved in one array per row, in units of two fingers around a drain column. Each row of the array reads the same from both ends, so every such device is centred in x. Units go in pairs to rows that sit symmetrically about the middle (0 and 5, 1 and 4, 2 and 3), so the devices are centred in y too wherever their unit count divides by four. A device with an odd number of units leaves one unit in the middle of a row. MP4 (2.016 um fingers), MP8 (2.1 um), MP1 (15 fingers), MP5 (three fingers) and MP7 (one finger) cannot join the array, so they are drawn as pieces at the ends of the rows, in pairs that are point-symmetric about the middle where they have more than one finger. Every array and piece has two dummies at each end with their gates on VDD. A piece of odd fingers ends on its drain column, so the first dummy there is an off PMOS from the drain net to VDD, which LVS counts: the schematic carries these as DUM_MP1, DUM_MP4, DUM_MP5, DUM_MP7 and DUM_MP8, one finger a piece. A dummy gated by its drain net instead coupled that net to the n-well and lifted the multiplier during the supply ramp (doc/failures/54-mirror-dummy-gate.md). The drains leave each row on the side away from the channel, and those rows have their gate contacts on the channel side only (doc/failures/68-mirror-drain-lanes.md).
 
 The script writes the centroid of every matched device against its reference to build/layout/centroids.txt. The table gives the distance between the two centroids and what a linear threshold gradient of 1 mV per 100 um along that line does to the current the copy sets, which is gm/ID times the threshold step. The gm/ID figures are those of one finger at its working current in `ngspice -b benches/gmid.sp` (model, tt, 27 C), from the first cut, and were not run again on the new bias currents. At ss and 125 C they are 15 to 20 % lower. For the bleed resistors the last column is the ratio error for a sheet-resistance gradient of 1 % per 100 um.
 
@@ -40,19 +40,19 @@ The script writes the centroid of every matched device against its reference to 
 | --- | --- | --- | --- | --- | --- |
 | M1, M1C | MN23, MN24 | I1 (VB1) | 22.7 um | 10.6 /V | 0.24 % |
 | M2, M2C | MN7, MN8 | I2 (VB2) | 2.2 um | 17.1 /V | 0.04 % |
-| MB | MP10 | bleed (VBP) | 3.0 um | 4.6 /V | 0.01 % |
+| MB | MP10 | bleed (VBP) | 0.0 um | 4.6 /V | 0 |
 | RDEG1 to RDEG11 | RL1 to RL5 | bleed share | 0.9 um | | below 0.01 % |
-| MP2 | MP15 | I1 replica (vb1_replica) | 1.9 um | 4.3 /V | below 0.01 % |
-| MP2 | MP4 | I2 replica (vb2_replica) | 0.16 um | 4.3 /V | below 0.01 % |
-| MP2 | MP1 | beta multiplier leg A (core_gate) | 3.1 um | 4.3 /V | 0.01 % |
-| MP2 | MP3 | VREP | 0.43 um | 4.3 /V | below 0.01 % |
-| MP2 | MP5 | VC1 | 53.6 um | 4.3 /V | 0.23 % |
-| MP2 | MP6 | VC2 | 9.1 um | 4.3 /V | 0.04 % |
-| MP2 | MP7 | VREF | 208.9 um | 4.3 /V | 0.90 % |
-| MP2 | MP8 | IDET | 59.8 um | 4.3 /V | 0.26 % |
-| MP2 | MP9 | sink_gate (ISRV, bleed) | 9.8 um | 4.3 /V | 0.04 % |
+| MP2 | MP15 | I1 replica (vb1_replica) | 3.7 um | 4.3 /V | 0.02 % |
+| MP2 | MP4 | I2 replica (vb2_replica) | 1.4 um | 4.3 /V | below 0.01 % |
+| MP2 | MP1 | beta multiplier leg A (core_gate) | 4.6 um | 4.3 /V | 0.02 % |
+| MP2 | MP3 | VREP | 3.1 um | 4.3 /V | 0.01 % |
+| MP2 | MP5 | VC1 | 40.0 um | 4.3 /V | 0.17 % |
+| MP2 | MP6 | VC2 | 3.8 um | 4.3 /V | 0.02 % |
+| MP2 | MP7 | VREF | 202.4 um | 4.3 /V | 0.87 % |
+| MP2 | MP8 | IDET | 39.5 um | 4.3 /V | 0.17 % |
+| MP2 | MP9 | sink_gate (ISRV, bleed) | 11.4 um | 4.3 /V | 0.05 % |
 
-The distances are from build/layout/centroids.txt at commit db45008. A centroid is the mean of a device's finger centres (of its segments' heads for a resistor), so a cascode and the device below it have the same figure. MP7 now has a single finger, which sits at the left end of row 0, and it carries the largest error of the table, about 0.9 % of VREF for this gradient. MP5 and MP8 have three fingers, and MP6 and MP9 have one unit each, so they cannot be centred either. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
+The distances are from build/layout/centroids.txt at commit ffca440. A centroid is the mean of a device's finger centres (of its segments' heads for a resistor), so a cascode and the device below it have the same figure. MP7 now has a single finger, which sits at the left end of row 0, and it carries the largest error of the table, about 0.9 % of VREF for this gradient. At most that moves RFOUT's set point by about 5 mV (0.39 V of VREF over the sense ratio of 0.74), well inside the 30 mV that rfout_cascode_room keeps at ss_hot_rlow. MP5 and MP8 have three fingers, and MP6 and MP9 have one unit each, so they cannot be centred either. The kit's mismatch model has no gradient, so the rows in samples cannot show these figures.
 
 ## Coupling capacitors
 

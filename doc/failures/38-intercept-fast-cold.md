@@ -91,3 +91,7 @@ signoff sim crossings/jarnic_crossings.toml BENCH --corner CORNER --schematic --
 ```
 
 with BENCH one of twotone (iip3_dbm), ac (gain_min_db, s11_max_db, rfout_op_v, m2_vds_v, m2c_vds_v), noise (nf_900_db, cancel_residual), diag (vov3_v, ratio_gm2_gm3, ratio_target, the saturation margins, vb3_headroom_v) and servo_rfout (dc_gain_db).
+
+## Outcome in the core revision
+
+The servo redesign first made the cold crossings worse (ff_cold_rhigh -11.11 dBm on the schematic, and ff_cold_rhigh_1v62 and fs_cold under -10 dBm too). Shaping the bleed's share harder with temperature and supply (R15 30 um, MN13 210 units, MP16 W = 6) gives M3 its current back where it is cold, and the table of doc/failures/53-servo-room-in-samples.md records the steps. On the extracted core the model reads -8.05 dBm at ff_cold_rhigh and the transistors -8.07 dBm (`signoff sim crossings/jarnic_crossings.toml model --corner ff_cold_rhigh --samples 0`, commit 7c23545), so crossing_iip3_fast_cold has left signoff/pending. doc/crossings.md has every cold crossing.

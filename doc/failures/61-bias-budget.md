@@ -54,3 +54,7 @@ VREP is held by no sampled row. Its distance from RFIN in the startup bench's 20
 ## What is left
 
 The block draws 0.72 mA at tt, and the two servos' tails and ISRV add about 15 uA (doc/failures/46-servo-tail-headroom.md), so the row bias_current_budget stays in signoff/pending. What remains is the two 2-finger replicas of M1 (190 and 189 uA), the six-finger replica of M2 (191 uA), leg A (47 uA), leg B (25 uA) and the small legs (cascode gates, VREF, IDET and the sink line, about 75 uA). Fewer fingers cannot take it further. VREP could be taken from the VB1 replica through a switch that closes only in the replica mode, which saves 189 uA but lets the test bus load the LNA bias. That was not tried.
+
+## After the merge with the servo redesign
+
+The six-finger VB2 replica spread I2 enough, in samples, to take the RFOUT servo's room at ss_hot_rlow on the extracted core (11.3 and 18.3 dB of loop gain in the worst of 20 samples against the row's 20 dB, doc/failures/53-servo-room-in-samples.md). The VB2 replica is back on 16 fingers, and the bias block draws 1.14 mA at tt (0.78 to 1.70 mA over the six corners, `python3 crossings/units.py crossings/jarnic_crossings.toml --benches bias_unit`, schematic, commit 3a28d00), including the bleed replica's chain of the servo redesign. bias_current_budget stays in signoff/pending with that figure.
