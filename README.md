@@ -2,7 +2,7 @@
 
 Jarnic is a wideband noise-cancelling low-noise amplifier for the 433, 868 and 915 MHz bands, built as a SKY130 hard macro on one supply of 1.62 to 1.98 V for -40 to 125 C. A common-source stage with resistive shunt feedback sets the 50 ohm input. An auxiliary common-source stage and a source follower sense the input and the matching stage's drain and add them at RFOUT, so the channel noise of the matching transistor cancels while the signal adds. A constant-gm bias holds the transconductances over temperature, and a square-law detector with a matched dummy lets a tester read the gain as a DC level on one pin. doc/datasheet.md is the datasheet.
 
-This is release 0.4, which puts Jarnic in its system. Power-down is reached from every state with the same current, because every node that could hold a charge is clamped. The static pins have defaults. The rows hold on a package of one bond wire on each rail, with a damped decoupling capacitor on the die. The noise figure is run at every crossing, and the schematics are the sources. Release 0.3 added the Verilog-A model, the synthesised control logic with its flow, the production test procedure and the datasheet. Every binding row of the specification is met with the core drawn and extracted, at the five locked corners and at the crossing ss_hot_rlow. What is not met stands in `signoff/pending` with its reason: two crossings of the specification's ranges run outside CI (S11 at ff_hot_rhigh_1v62 and the intercept at ff_cold_rhigh), the RFOUT servo's range at the slow hot corners, the two stretch rows, and the bias block's current against its share of the budget.
+This is release 0.5, the core redrawn for margin. The RFOUT servo regulates at every corner and crossing, with M3's body still on VSS: its set point follows a share of VDD as well as the bias, its OTA reaches closer to VDD, and the bleed's share of I2 is shaped over temperature and supply by the bias alone. The replicas that set the LNA's currents sit beside the devices they copy, the PMOS mirror is a common-centroid array with dummies, and the RF nets are within their wiring budget except RFIN. Every crossing of the specification's ranges meets every binding row, NF at ss_hot holds 4.2 dB in 20 samples, and both stretch rows are met at tt. Release 0.4 put Jarnic in its system (power-down from every state, pin defaults, a package with damped decoupling), and release 0.3 added the Verilog-A model, the synthesised control logic, the production test procedure and the datasheet. Every binding row of the specification is met with the core drawn and extracted, at the five locked corners and at ss_hot_rlow. What is not met stands in `signoff/pending` with its reason: the bias block's current against its share of the budget, and RFIN's wiring, 14 fF over its budget.
 
 ## Block diagram
 
@@ -30,47 +30,51 @@ This is release 0.4, which puts Jarnic in its system. Power-down is reached from
 
 ## Results
 
-The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 42b1c37 on this machine, with nothing else running, read from that run's spec/values.csv; it ended in SIGNOFF PASS for jarnic and jarnic_core. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus, the control logic, the pin defaults and the decoupling are schematics, so "extracted core" below means the whole IP on that netlist. "Model" is the Verilog-A model fitted at the corner from block runs of the extracted core. The worst corner is the worst of the five locked corners, ss_hot_rlow, the temperature sweeps and, where the row has them, 20 mismatch samples. doc/datasheet.md has every row at every corner. The clamps of this release add devices to the core, so the mismatch samples draw differently from those of release 0.3, and the figures in samples moved by a few hundredths of a dB.
+The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run` in a fresh clone of commit 0a30364 on this machine, with nothing else running, read from that run's spec/values.csv; it ended in SIGNOFF PASS for jarnic and jarnic_core. In that run jarnic_core is the extracted layout (Magic's netlist with its fingers merged), while the detector, the test bus, the control logic, the pin defaults and the decoupling are schematics, so "extracted core" below means the whole IP on that netlist. "Model" is the Verilog-A model fitted at the corner from block runs of the extracted core. The worst corner is the worst of the five locked corners, ss_hot_rlow, the temperature sweeps and, where the row has them, 20 mismatch samples. doc/datasheet.md has every row at every corner. The redrawn core has new devices and a new netlist, so its mismatch samples draw differently from those of release 0.4.
 
 | Row | Figure | Typical | Worst | Limit | From |
 | --- | --- | --- | --- | --- | --- |
-| gain_band | gain from RFIN, least over 0.3 to 0.96 GHz | 17.95 dB | 17.12 dB (ss_hot) | 14 dB or more | extracted core |
-| gain_900 | gain at 900 MHz, -40, 27 and 125 C | 17.97 dB | 17.36 dB (ss_cold, 125 C) | 14 dB or more | extracted core |
-| gain_900_ceiling | the same, greatest | 18.12 dB | 18.22 dB (ff_hot, -40 C) | 60 dB or less | extracted core |
-| function_tt, function | gain at 900 MHz from power-up, -30 dBm in | 18.07 dB | 17.23 dB (ss_hot) | 14 dB or more | extracted core |
-| s11_band | S11, greatest over the band, 0.5 pF pad | -11.70 dB | -9.75 dB (ss_hot) | -9 dB or less | extracted core |
-| nf_900 | NF at 900 MHz | 3.12 dB | 4.33 dB (ss_hot) | 4.5 dB or less | extracted core |
-| nf_mismatch | NF at 900 MHz in 20 samples | 3.22 dB (tt) | 4.43 dB (ss_hot, own row at every corner) | 4.5 dB or less | extracted core |
-| gain_mismatch | band gain in 20 samples | 17.64 dB (tt) | 16.76 dB (ss_cold, own row at every corner) | 14 dB or more | extracted core |
-| iip3 | input intercept, two tones at 900 and 910 MHz | -5.43 dBm | -8.49 dBm (ss_cold) | -10 dBm or more | model |
-| iip3_transistors | the same, whole IP (own row) | -5.42 dBm | -8.46 dBm (ss_cold) | -10 dBm or more | extracted core |
-| iip3_model_agreement | model against transistors (own row) | 0.012 dB | 0.046 dB (ff_hot) | 1 dB or less | model |
-| model_gain | the model's gain at 900 MHz against the whole IP's | 0.052 dB | 0.055 dB (ss_cold) | 0.5 dB or less | model |
-| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 1.03 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
-| testmode_crossing | the same at ss_hot_rlow (own row) | | 1.29 dB (-30 dBm) | 2 dB or less | extracted core |
-| idd | supply current, normal mode | 10.18 mA | | 11 mA or less at tt | extracted core |
-| rollett_k | Rollett K, least from 10 MHz to 10 GHz | 2.31 | 2.13 (ff_cold) | 1 or more | extracted core |
-| rollett_delta | abs(Delta), greatest | 0.86 | 0.88 (ss_hot) | 1 or less | extracted core |
-| servo_pm | X servo phase margin | 68.4 deg | 64.8 deg (ss_cold), 64.0 deg in 20 samples | 45 deg or more | extracted core |
-| rfout_servo_pm | RFOUT servo phase margin (own row) | 88.9 deg | 88.5 deg (ss_cold), 88.1 deg in 20 samples | 45 deg or more, not at ss_hot_rlow | extracted core |
+| gain_band | gain from RFIN, least over 0.3 to 0.96 GHz | 18.42 dB | 17.55 dB (ss_cold) | 14 dB or more | extracted core |
+| gain_900 | gain at 900 MHz, -40, 27 and 125 C | 18.25 dB | 17.71 dB (ss_cold, -40 C) | 14 dB or more | extracted core |
+| gain_900_ceiling | the same, greatest | 18.25 dB | 18.56 dB (tt, 27 C) | 60 dB or less | extracted core |
+| function_tt, function | gain at 900 MHz from power-up, -30 dBm in | 18.48 dB | 17.59 dB (ss_cold) | 14 dB or more | extracted core |
+| s11_band | S11, greatest over the band, 0.5 pF pad | -12.17 dB | -10.77 dB (ss_hot) | -9 dB or less | extracted core |
+| nf_900 | NF at 900 MHz | 2.96 dB | 4.09 dB (ss_hot) | 4.5 dB or less | extracted core |
+| nf_mismatch | NF at 900 MHz in 20 samples | 2.99 dB (tt) | 4.15 dB (ss_hot, own row at every corner, held to 4.2 dB) | 4.5 dB or less | extracted core |
+| gain_mismatch | band gain in 20 samples | 18.21 dB (tt) | 17.33 dB (ss_cold, own row at every corner) | 14 dB or more | extracted core |
+| iip3 | input intercept, two tones at 900 and 910 MHz | -6.37 dBm | -8.56 dBm (ss_hot_rlow) | -10 dBm or more | model |
+| iip3_transistors | the same, whole IP (own row) | -6.33 dBm | -8.54 dBm (ss_hot_rlow) | -10 dBm or more | extracted core |
+| iip3_model_agreement | model against transistors (own row) | 0.035 dB | 0.035 dB (tt) | 1 dB or less | model |
+| model_gain | the model's gain at 900 MHz against the whole IP's | 0.049 dB | 0.063 dB (ff_cold) | 0.5 dB or less | model |
+| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 0.98 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
+| testmode_crossing | the same at ss_hot_rlow (own row) | | 1.26 dB (-30 dBm) | 2 dB or less | extracted core |
+| idd | supply current, normal mode | 10.05 mA | | 11 mA or less at tt | extracted core |
+| rollett_k | Rollett K, least from 10 MHz to 10 GHz | 2.51 | 2.32 (ff_hot) | 1 or more | extracted core |
+| rollett_delta | abs(Delta), greatest | 0.85 | 0.87 (ss_hot) | 1 or less | extracted core |
+| servo_pm | X servo phase margin | 76.0 deg | 73.1 deg (ss_cold), 72.9 deg in 20 samples | 45 deg or more | extracted core |
+| rfout_servo_pm | RFOUT servo phase margin (own row, every corner) | 62.7 deg | 60.6 deg (ss_cold), 60.0 deg in 20 samples | 45 deg or more | extracted core |
+| rfout_servo_gain_mismatch | RFOUT servo DC loop gain in 20 samples (own row, every corner) | 48.0 dB (tt) | 25.6 dB (ss_hot_rlow) | 20 dB or more | extracted core |
+| rfout_servo_error_mismatch | RFOUT against the servo's set point in 20 samples (own row, every corner) | | 7.1 mV (ss_hot_rlow) | 10 mV or less | extracted core |
+| rfout_cascode_room | RFOUT less D2, M2C's room (own row) | 0.297 V | 0.252 V (ss_hot_rlow) | 0.22 V or more | extracted core |
+| cancel_mismatch_corners | RFOUT over X for a current into X, 20 samples (own row, every corner) | 0.30 (tt) | 0.40 (ss_cold) | 0.45 or less | extracted core |
 | startup | iref 20 us after PD releases the dead state | 1.000 | 1.000 (every corner and sample) | 0.95 or more | extracted core |
-| wake_up | PD falling to RFOUT and X within 10 mV, after the ramp and after power-down from normal mode (own row) | 9.29 us | 11.9 us (ss_cold, 20 samples) | 20 us or less | extracted core |
-| pd_entry | power-down current entered from normal, detector and replica modes against the ramp's, over its allowance (own row) | 0.029 | 0.418 (ss_cold) | 1 or less | extracted core |
-| pins_open_pd, tsel_open_pd | power-down current with every pin open, and with TSEL open, over the same allowance (own rows) | 0.009, 0.0006 | 0.009, 0.0006 (tt) | 1 or less | extracted core |
+| wake_up | PD falling to RFOUT and X within 10 mV, after the ramp and after power-down from normal mode (own row) | 9.03 us | 10.4 us (ss_cold, 20 samples) | 20 us or less | extracted core |
+| pd_entry | power-down current entered from normal, detector and replica modes against the ramp's, over its allowance (own row) | 0.13 | 0.38 (ss_cold) | 1 or less | extracted core |
+| pins_open_pd, tsel_open_pd | power-down current with every pin open, and with TSEL open, over the same allowance (own rows) | 0.002, 0.0007 | 0.005 (ss_hot), 0.0007 (tt) | 1 or less | extracted core |
 | tsel_open_normal, test_tsel_open | normal mode with TSEL open: change of supply current, TEST (own rows) | 0 uA, 0.13 mV | 0 uA, 0.16 mV (ff_hot) | 1 uA, 1 mV or less | extracted core |
-| package_nf_900 | NF at 900 MHz on the package's bond wires (own row) | 3.11 dB | 4.34 dB (ss_hot), 4.45 dB in 20 samples | 4.5 dB or less | extracted core |
-| package_gain_band, package_s11_band | band gain and S11 on the package (own rows) | 17.96 dB, -11.84 dB | 17.13 dB, -9.78 dB (ss_hot) | 14 dB or more, -9 dB or less | extracted core |
-| package_rollett_k, package_rollett_delta | K and abs(Delta) on the package, 10 MHz to 10 GHz (own rows) | 3.70, 0.83 | 3.37 (ff_cold), 0.85 (ss_hot) | 1 or more, 1 or less | extracted core |
-| package_function, package_quiet | chain gain on the package, RFOUT before the tone (own rows) | 18.08 dB, 0.00003 mV | 17.24 dB (ss_hot), 0.0013 mV (ss_cold) | 14 dB or more, 1 mV or less | extracted core |
+| package_nf_900 | NF at 900 MHz on the package's bond wires (own row) | 2.95 dB | 4.10 dB (ss_hot), 4.16 dB in 20 samples | 4.5 dB or less | extracted core |
+| package_gain_band, package_s11_band | band gain and S11 on the package (own rows) | 18.43 dB, -12.33 dB | 17.57 dB (ss_cold), -10.81 dB (ss_hot) | 14 dB or more, -9 dB or less | extracted core |
+| package_rollett_k, package_rollett_delta | K and abs(Delta) on the package, 10 MHz to 10 GHz (own rows) | 3.99, 0.82 | 3.62 (ss_hot_rlow), 0.84 (ss_hot) | 1 or more, 1 or less | extracted core |
+| package_function, package_quiet | chain gain on the package, RFOUT before the tone (own rows) | 18.49 dB, 0.0000003 mV | 17.60 dB (ss_cold), 0.00001 mV (ss_hot) | 14 dB or more, 1 mV or less | extracted core |
 | logic_bench | failures of the decode, every vector and PD edge | 0 | | 0 | RTL and gate netlist |
 | logic_reset | unknown outputs with PD high and TSEL floating | 0 | | 0 | RTL and gate netlist |
 | flow_slack_slow | slack at ss_100C_1v60, 5 % derate | 3.17 ns | | 0 ns or more | routed jarnic_ctrl |
 | flow_slack_fast | slack at ff_n40C_1v95, 5 % derate | 4.50 ns | | 0 ns or more | routed jarnic_ctrl |
 | flow_violations | routing violations | 0 | | 0 | routed jarnic_ctrl |
-| nf_900_stretch | NF at 900 MHz, stretch | 3.12 dB | | 3 dB (missed, gates nothing) | extracted core |
-| s11_band_stretch | S11 over the band, stretch | -11.70 dB | | -12 dB (missed, gates nothing) | extracted core |
+| nf_900_stretch | NF at 900 MHz, stretch | 2.96 dB | | 3 dB (met, gates nothing) | extracted core |
+| s11_band_stretch | S11 over the band, stretch | -12.17 dB | | -12 dB (met, gates nothing) | extracted core |
 
-The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread and the cancellation residual in samples, the start-up from the old latched state) are met too, and the datasheet lists them. The noise figure with the auxiliary path is 5.4 dB below that of the matching stage alone at tt (8.48 dB at node X), which is the noise cancellation at work. The intercept is extrapolated only where the IM3 slope is 3: the benches refuse a slope outside 3 +/- 0.3, and at tt it was 2.995 on the whole IP. The five planted faults are caught: startup_removed fails spec:startup, rfout_sense_short fails spec:iip3, logic_det_dum_swapped fails spec:logic_bench, vb3_clamp_removed fails spec:pd_entry, and layout_gates_swapped fails LVS in signoff/jarnic_core.toml.
+The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread and the cancellation residual in samples at tt, the start-up from the old latched state) are met too, and the datasheet lists them. The noise figure with the auxiliary path is 5.3 dB below that of the matching stage alone at tt (8.30 dB at node X), which is the noise cancellation at work. The intercept is extrapolated only where the IM3 slope is 3: the benches refuse a slope outside 3 +/- 0.3. The seven planted faults are caught: startup_removed fails spec:startup, rfout_sense_short fails spec:rfout_cascode_room, bleed_sink_miscount fails the model's spec:iip3, logic_det_dum_swapped fails spec:logic_bench, vb3_clamp_removed fails spec:pd_entry, and layout_gates_swapped and layout_mirror_dummy_on_pbias fail LVS in signoff/jarnic_core.toml.
 
 ## Power-down and pin defaults
 
@@ -80,13 +84,13 @@ jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so 
 
 ## How the core holds its levels
 
-M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares about 3/4 of RFOUT with VREF (0.744 on the extracted core, because the resistor heads do not scale with length) and drives M3's gate bias VB3. VREF is I R of the constant-gm bias, which follows M2's overdrive, so where the servo regulates RFOUT keeps M2 and its cascode about 0.1 and 0.2 V above saturation. M2, its cascode and M3 are nfet_01v8_lvt and interleave in one row, but gm2/gm3 does not track the 1 + Rf/Rs that the cancellation needs. The ratio follows the transistors while Rf follows the resistors, so on the schematic gm2/gm3 runs from 7.53 at ss_cold to 9.48 at ff_cold (doc/diagnostics.md) while 1 + Rf/Rs runs the other way, from 9.72 to 7.65 with the resistor's temperature coefficient (doc/values.md). The cancellation residual of the noise bench stays between 0.28 and 0.39 over every crossing (extracted core, doc/crossings.md), and it is highest with high resistors (0.34 to 0.39), which at 125 C give the thinnest noise margins.
+M3's gate is AC-coupled from node X, so the stack of M1 under the load and the stack of M2 under M3 no longer share a threshold. Two slow servos set the DC levels. The X servo compares X/2 with VDD/4 and drives the load gate, so X sits at VDD/2 and the M1 stack and the load each keep about 0.8 V. The RFOUT servo, a symmetric OTA, compares about 3/4 of RFOUT with VREF and drives M3's gate bias VB3. VREF is I R of the constant-gm bias plus a share of VDD through RREF, so the set point rises by 87 mV from ss_cold to ss_hot_rlow where I R alone rose by 290 mV, and it lands near what M2's cascode needs where the stack is shortest. The OTA's output mirror runs near weak inversion, so it keeps its gain with VB3 0.18 V under VDD (ss_hot_rlow). The servo moves only VB3. M3's current is I2 less the bleed, whose share of I2 the bias sets alone: R15 takes a current out of the bleed's replica that falls less with temperature than the sink's, and MP16 adds one at 1.98 V, so M3 keeps its overdrive cold, where the intercept needs it, and VGS3 stays low hot, where VB3 has the least room (doc/failures/52 and 53).
 
-At the slow hot corners the RFOUT servo runs out of range. M3's body sits on VSS, so VGS3 carries the body effect, and at ss, 1.62 V, 125 C its gate would need more than VDD. There VB3 rests at the top of the OTA's swing, and RFOUT is set by M3's VGS rather than by the loop. On the extracted core, RFOUT sits 30 mV under 4/3 VREF at ss_hot (bench servo_rfout in the CI run of 9952df9) and 128 mV under it at ss_hot_rlow (the same bench alone, doc/failures/34). On the schematic at ss_hot_rlow, M2's cascode keeps 0.109 V over saturation (doc/failures/37). Every row holds there, in 20 mismatch samples too (CI run of 9952df9, extracted core). The bench servo_rfout prints the loop's DC gain, VB3's headroom and RFOUT's error at every corner, and doc/failures/34-rfout-servo-headroom.md and doc/failures/37-rfout-servo-range.md have the figures and the attempts to restore the range.
+On the extracted core the servo's DC loop gain is 25.6 dB or more in every one of 20 samples at every corner (least at ss_hot_rlow), RFOUT stays within 7.1 mV of its set point, and the phase margin is 60.0 deg or more (CI run of 0a30364). It regulates at every crossing too (doc/crossings.md). gm2/gm3 still does not follow the 1 + Rf/Rs that the cancellation needs, because it follows temperature and supply while Rf follows the resistors: on the schematic it runs from 6.64 at ss_cold to 9.56 at ss_hot_rlow (doc/diagnostics.md). The cancellation residual of the noise bench stays at 0.40 or less in 20 samples at every corner (row cancel_mismatch_corners).
 
 ## The Verilog-A model
 
-model/jarnic_lna.va models the LNA from RFIN to RFOUT as a two-port with input conductance and capacitance, a transconductance with two poles, output resistance and capacitance, a feedback capacitance, a cubic term and correlated input noise (doc/model.md). The model bench fits it at each corner from block runs of the core alone (its admittances, its noise and a two-tone where the IM3 slope is 3), compiles it with OpenVAF and runs it behind the source, block and pad with the detector and the mixer input on RFOUT. The model's gain at 900 MHz comes out of its equations and is compared with an .ac of the whole IP, and its intercept with the whole IP's own two-tone at the same corner.
+model/jarnic_lna.va models the LNA from RFIN to RFOUT as a two-port with an input conductance (with a pole, and the zero of Rf's coupling capacitor) and capacitance, a transconductance with two poles, output resistance and capacitance, a feedback capacitance, a cubic term and correlated input noise (doc/model.md). The model bench fits it at each corner from block runs of the core alone (its admittances, its noise and a two-tone where the IM3 slope is 3), compiles it with OpenVAF and runs it behind the source, block and pad with the detector and the mixer input on RFOUT. The model's gain at 900 MHz comes out of its equations and is compared with an .ac of the whole IP, and its intercept with the whole IP's own two-tone at the same corner.
 
 ## Control logic
 
@@ -96,9 +100,9 @@ flow/run_flow.py places and routes that same gate netlist with the stock OpenROA
 
 ## Test mode
 
-The tester reads DUM and DET on TEST with the tone off and on, and takes the gain as G = sqrt(dV / k) / A (doc/test_procedure.md). The first reading waits 20 us after power-up, the wake_up limit. The calibration constant k = 16.426 /V in benches/calibration.sp was written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm, on commit 73f695c with the whole IP on the extracted core. doc/testmode_budget.md splits the error into its terms at each corner.
+The tester reads DUM and DET on TEST with the tone off and on, and takes the gain as G = sqrt(dV / k) / A (doc/test_procedure.md). The first reading waits 20 us after power-up, the wake_up limit. The calibration constant k = 15.894 /V in benches/calibration.sp was written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm, on commit 7c23545 with the whole IP on the extracted core. doc/testmode_budget.md splits the error into its terms at each corner.
 
-`make testmode-mismatch JOBS=8` ran the testmode bench in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core and k = 16.426 /V. It is outside CI because one run takes 6 to 9 minutes (40 runs). The worst sample reads 0.230 dB from the .ac gain (sample 19, -30 dBm) against the 2 dB limit, and the worst at -40 dBm is 0.166 dB (sample 4):
+`make testmode-mismatch JOBS=8` ran the testmode bench in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core and k = 16.426 /V, before the core revision; it was not run again on the redrawn core. It is outside CI because one run takes 6 to 9 minutes (40 runs). The worst sample reads 0.230 dB from the .ac gain (sample 19, -30 dBm) against the 2 dB limit, and the worst at -40 dBm is 0.166 dB (sample 4):
 
 | Pin | Samples | Mean | Sigma | Worst | Worst sample |
 | --- | --- | --- | --- | --- | --- |
@@ -109,11 +113,11 @@ Mismatch moves the pair's offset, DET_off minus DUM_off, from -63.7 to +58.4 mV 
 
 ## Crossings
 
-`make crossings` ran the core, its noise and the servo (extracted core) and each unit bench (schematic) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes (doc/crossings.md). `make crossing-iip3` ran the model bench at the six cold crossings. Two crossings miss a row. S11 at ff, 125 C, 1.62 V with high resistors reads -8.74 dB against -9 dB (extracted core, `make crossings` in the tree of 37957da) after five recorded attempts (doc/failures/22-crossing-match.md). The intercept at ff, -40 C, 1.98 V with high resistors reads -10.48 dBm on the model and on the transistors, both on the extracted core, against -10 dBm (`make crossing-iip3` in the tree of 9b484ee) (doc/failures/38-intercept-fast-cold.md). Both stand in signoff/pending. The noise figure holds at every crossing. Its least margin is at ff, 125 C, 1.62 V with high resistors, 4.41 dB and 4.49 dB in the worst of 20 mismatch samples against 4.5 dB (extracted core, `make crossings CROSSING_JOBS=2` and the noise bench in samples, both in the tree of a86f119), so that crossing and not ss_hot is now the one to watch. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
+The commands of `make crossings` ran the core, its noise and both servos (extracted core) at fifteen corners, the locked ones and the crossings of slow and cold, fast and hot at low supply, both resistor corners against each process, and the two skewed processes, and those of `make crossing-iip3` ran the model bench at the six cold crossings (doc/crossings.md, trees of 7c23545 and 3a28d00). Every crossing meets every binding row. S11 at ff, 125 C, 1.62 V with high resistors, which missed in release 0.4, reads -9.60 dB, and the intercept at ff, -40 C, 1.98 V with high resistors reads -8.10 dBm on the model and -8.07 dBm on the transistors. The noise figure's least margin is at ff, 125 C, 1.98 V with high resistors, 4.17 dB. The unit benches of the blocks were run again for the bias block only. The detector constant moves up to 2 dB from tt hot and cold, where the test mode has no row.
 
 ## Package
 
-Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the IP on one bond wire of 0.5 nH and 0.1 ohm on each rail to a decoupled board, with the pad and the mixer input on the die's ground, and the package rows (package_gain_band, package_s11_band, package_nf_900, package_rollett_k, package_rollett_delta, package_function and package_quiet) hold there at the six corners of signoff/jarnic.toml. On those wires without decoupling, the noise figure read 4.74 dB at ss_hot against 4.5 dB and K fell to -0.21, because M1's and M2's source currents return through the one VSS wire (doc/failures/41 and 43). jarnic_decap, 0.73 nF of MOS capacitor with 1 ohm in series across the die's rails, returns those currents on the die and keeps the loop with the wires below the band and damped. With it the noise figure reads 4.34 dB at ss_hot and 3.11 dB at tt, and 4.39 dB at ss_hot with 0.25 nH a rail, the worst of `make package-sweep` (0.25 to 1 nH at tt and ss_hot, commit 08e7218, extracted core). doc/package.md has the package model, every figure and what the integrator must give the macro. The macro keeps its pins.
+Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the IP on one bond wire of 0.5 nH and 0.1 ohm on each rail to a decoupled board, with the pad and the mixer input on the die's ground, and the package rows (package_gain_band, package_s11_band, package_nf_900, package_rollett_k, package_rollett_delta, package_function and package_quiet) hold there at the six corners of signoff/jarnic.toml. On those wires without decoupling, the noise figure read 4.74 dB at ss_hot against 4.5 dB and K fell to -0.21, because M1's and M2's source currents return through the one VSS wire (doc/failures/41 and 43). jarnic_decap, 0.73 nF of MOS capacitor with 1 ohm in series across the die's rails, returns those currents on the die and keeps the loop with the wires below the band and damped. With it the noise figure reads 4.10 dB at ss_hot and 2.95 dB at tt on the redrawn core (CI run of 0a30364), and in release 0.4 it read 4.39 dB at ss_hot with 0.25 nH a rail, the worst of `make package-sweep` (0.25 to 1 nH at tt and ss_hot, commit 08e7218, extracted core), which was not run again. doc/package.md has the package model, every figure and what the integrator must give the macro. The macro keeps its pins.
 
 ## Run time
 
@@ -137,7 +141,7 @@ Summed over their runs in the spec check, the benches took: testmode 80 min, sta
 
 ## Layout
 
-jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md), with M2, M2C and M3 interleaved in one row and the bias resistors in one row with Rf. `signoff run signoff/jarnic_core.toml` judges the core alone: zero DRC errors in KLayout and Magic, an LVS match, the core bench on Magic's extracted netlist at the five corners, and a planted layout fault that LVS catches. In signoff/jarnic.toml the core has its layout too, so every whole-IP row simulates the extracted core. `make extracted` takes Magic's netlist from `signoff extract` and merges its parallel fingers (jarnic/fingers.py), which changes no figure by more than 0.02 dB and makes the whole run about five times faster (doc/failures/21-extracted-run-time.md). The mirrors that set the LNA's currents are not yet drawn for gradients (doc/layout.md).
+jarnic_core is drawn by one Magic script from the kit's device generators (doc/layout.md), with M2, M2C and M3 interleaved in one row, the replicas of I1 and I2 beside M1 and M2, the bleed's replica inside MB's row and its ladder among MB's degeneration units, and the PMOS mirror as a six-row common-centroid array with dummies. The core measures 529 by 305 um (1.6121e5 um2, against 1.7761e5 in release 0.4). The RF wiring reads RFIN 94, G2 228, RFOUT 141, X 54 and G3 39 fF against budgets of 80, 250, 150, 100 and 50 fF (`make extracted`). `signoff run signoff/jarnic_core.toml` judges the core alone: zero DRC errors in KLayout and Magic, an LVS match, the core bench on Magic's extracted netlist at the five corners, and two planted layout faults that LVS catches. In signoff/jarnic.toml the core has its layout too, so every whole-IP row simulates the extracted core. `make extracted` takes Magic's netlist from `signoff extract` and merges its parallel fingers (jarnic/fingers.py), which changes no figure by more than 0.02 dB and makes the whole run about five times faster (doc/failures/21-extracted-run-time.md).
 
 ![jarnic_core](doc/layout_jarnic_core.png)
 

@@ -2,9 +2,9 @@
 
 The five locked corners pair slow transistors with high passives and low supply, and fast transistors with low passives and high supply. The specification's ranges allow every other pairing too, so before the corners count as closed we run each block's shortest bench once at the crossings of those ranges. `make crossings` does this outside CI. It is not a sign-off. It keeps the record below, and any crossing that breaks a row has to become a corner of signoff/jarnic.toml or a listed miss.
 
-Every figure here, except those of the intercept section, comes from one `make crossings CROSSING_JOBS=2` in the tree of commit a86f119 on this machine, with two cores given to it. The ac, noise and servo benches run the whole IP with jarnic_core extracted and the detector, test bus and control logic as schematics. The unit benches run the schematic of one block alone.
+Every figure of the core, noise and servo sections comes from the commands of `make crossings` on the redrawn core, run at the nine crossings in the tree of commit 7c23545 and at the six corners of signoff/jarnic.toml in the tree of 3a28d00, after `make extracted` in each (the commands below, with CROSSING_JOBS=2, were run one corner after another, without the target's own rebuild, while other runs used the machine). Between the two trees only the gate ties of the mirror's outer dummies (doc/failures/54) and the model changed; these benches were not run again at the crossings for them. The intercept section is from the model bench at the cold crossings in the tree of 3a28d00. The ac, noise and servo benches run the whole IP with jarnic_core extracted and the detector, test bus and control logic as schematics. The unit benches run the schematic of one block alone, and their tables are from the trees that each names.
 
-Against the previous record (`make crossings CROSSING_JOBS=4` in the tree of 37957da) the noise figures are new, because the noise bench joined the target. Every figure of the core, the servo, the bias, the detector and the test bus reads the same to the printed digit. The control decode's currents changed, because its unit bench now simulates the netlist that Yosys synthesises from rtl/jarnic_ctrl.sv in place of the hand-written one.
+Against the record of release 0.4 (tree of a86f119), every crossing now meets every binding row: S11 at ff_hot_rhigh_1v62 reads -9.60 dB where it read -8.74 dB, and the intercept at ff_cold_rhigh reads -8.10 dBm where it read -10.48 dBm.
 
 ## Corners
 
@@ -36,6 +36,7 @@ The core, its noise and the servo are judged in the whole IP by signoff, at each
 signoff sim crossings/jarnic_crossings.toml ac --corner CORNER --samples 0 -j 2 --out build/crossings/ac/CORNER
 signoff sim crossings/jarnic_crossings.toml noise --corner CORNER --samples 0 -j 2 --out build/crossings/noise/CORNER
 signoff sim crossings/jarnic_crossings.toml servo --corner CORNER --samples 0 -j 2 --out build/crossings/servo/CORNER
+signoff sim crossings/jarnic_crossings.toml servo_rfout --corner CORNER --samples 0 -j 2 --out build/crossings/servo_rfout/CORNER
 ```
 
 The `-j` is CROSSING_JOBS, so the target never runs more simulations at once than it was given cores. Mismatch rows are left out (`--samples 0`).
@@ -56,25 +57,23 @@ Figures are from the ac bench on the extracted core. The least gain and S11 are 
 
 | Crossing | Least gain (dB) | Gain at 900 MHz (dB) | Greatest S11 (dB) | Supply current (mA) | X (V) | RFOUT (V) | Verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 17.95 | 18.12 | -11.70 | 10.18 | 0.907 | 0.506 | met |
-| ss_cold | 17.20 | 17.42 | -10.23 | 6.85 | 0.814 | 0.374 | met |
-| ss_hot | 17.12 | 17.36 | -9.75 | 10.22 | 0.819 | 0.582 | met |
-| ff_cold | 18.11 | 18.22 | -12.23 | 10.64 | 0.994 | 0.452 | met |
-| ff_hot | 17.78 | 17.91 | -11.55 | 15.51 | 0.996 | 0.697 | met |
-| ss_hot_rlow | 17.32 | 17.50 | -11.34 | 15.21 | 0.813 | 0.559 | met |
-| ss_cold_1v98 | 17.86 | 18.07 | -10.90 | 7.27 | 0.991 | 0.398 | met |
-| ff_hot_1v62 | 16.54 | 16.67 | -10.78 | 14.71 | 0.809 | 0.651 | met |
-| ss_cold_rlow | 17.81 | 17.96 | -12.49 | 10.08 | 0.818 | 0.413 | met |
-| ff_cold_rhigh | 17.73 | 17.92 | -10.31 | 7.27 | 0.993 | 0.416 | met |
-| ff_hot_rhigh | 17.16 | 17.36 | -9.39 | 10.26 | 0.998 | 0.620 | met |
-| ff_cold_rhigh_1v62 | 16.98 | 17.16 | -9.55 | 6.85 | 0.812 | 0.390 | met |
-| ff_hot_rhigh_1v62 | 16.45 | 16.65 | -8.74 | 9.80 | 0.808 | 0.591 | missed (S11) |
-| sf_cold | 17.50 | 17.65 | -11.03 | 8.07 | 0.815 | 0.395 | met |
-| fs_cold | 17.41 | 17.59 | -11.34 | 8.19 | 0.814 | 0.401 | met |
+| tt | 18.42 | 18.56 | -12.17 | 10.05 | 0.907 | 0.520 | met |
+| ss_cold | 17.55 | 17.71 | -11.00 | 6.79 | 0.814 | 0.440 | met |
+| ss_hot | 17.67 | 17.89 | -10.77 | 10.06 | 0.819 | 0.513 | met |
+| ff_cold | 18.31 | 18.39 | -12.18 | 10.59 | 0.994 | 0.541 | met |
+| ff_hot | 18.04 | 18.15 | -11.62 | 15.23 | 0.996 | 0.617 | met |
+| ss_hot_rlow | 17.82 | 17.97 | -11.57 | 14.98 | 0.813 | 0.531 | met |
+| ss_cold_1v98 | 18.19 | 18.34 | -11.66 | 7.22 | 0.991 | 0.524 | met |
+| ff_hot_1v62 | 17.39 | 17.52 | -10.92 | 14.38 | 0.809 | 0.532 | met |
+| ss_cold_rlow | 17.99 | 18.10 | -12.57 | 9.96 | 0.818 | 0.448 | met |
+| ff_cold_rhigh | 17.96 | 18.08 | -10.89 | 7.27 | 0.993 | 0.531 | met |
+| ff_hot_rhigh | 17.43 | 17.58 | -10.11 | 10.10 | 0.998 | 0.594 | met |
+| ff_cold_rhigh_1v62 | 17.42 | 17.55 | -10.21 | 6.81 | 0.812 | 0.448 | met |
+| ff_hot_rhigh_1v62 | 17.21 | 17.39 | -9.60 | 9.61 | 0.807 | 0.511 | met |
+| sf_cold | 17.65 | 17.75 | -11.47 | 7.99 | 0.815 | 0.445 | met |
+| fs_cold | 17.88 | 18.02 | -11.84 | 8.11 | 0.814 | 0.450 | met |
 
-The gain at 900 MHz over every corner and the temperature sweeps of the ac bench runs from 16.65 dB (ff_cold_rhigh_1v62 at 125 C) to 18.22 dB (ff_hot at -40 C). That is a spread of 1.57 dB against the 3 dB limit, so the crossings leave the spread met.
-
-S11 misses at ff_hot_rhigh_1v62 with -8.74 dB at 0.96 GHz. This crossing is open. Nothing saturates there. The constant-gm bias holds gm1 Rf near 8.8 at every corner, so at high resistors and 125 C Rf grows to 449 ohm and gm1 falls to 19.6 mS, below the 1/Rs that the match needs. On top of that, the gain from RFIN to X rolls off across the band through the capacitance at X, and the input conductance falls with it. ss_hot reads -9.75 dB and ff_hot_rhigh at 1.98 V -9.39 dB, so the fast devices at 1.62 V cost the last 0.6 to 1.0 dB. The schematic with the wiring budget reads -9.40 dB here, so the drawn wiring at RFIN, G2 and X, still over its budget, takes 0.7 dB. Five attempts on the load, the cascode and C3 are recorded in doc/failures/22-crossing-match.md. One of them (a load of half the width) met the crossing at -9.04 dB extracted, but left X at 0.27 V at ss_hot_rlow, where the load could no longer carry M1's current. The schematic figures come from `signoff sim crossings/jarnic_crossings.toml ac --schematic --corner CORNER --samples 0` with the wiring budget of benches/wires.sp included, and gm1 and Rf from the diag bench on the schematic.
+Every crossing meets both limits. The least margin is S11 at ff_hot_rhigh_1v62, -9.60 dB at the band's top, where the release before missed with -8.74 dB (five attempts in doc/failures/22-crossing-match.md). The constant-gm bias holds gm1 Rf near 8.8 at every corner, so at high resistors and 125 C Rf grows and gm1 falls below the 1/Rs that the match needs, and the gain from RFIN to X rolls off across the band through the capacitance at X. The redrawn wiring (RFIN 94 fF, G2 228 fF and X 54 fF, against 169, 355 and 68 fF) gives back 0.86 dB of it.
 
 ## Noise
 
@@ -82,25 +81,25 @@ Figures are from the noise bench on the extracted core at 900 MHz, with the sour
 
 | Crossing | NF at 900 MHz (dB) | NF at X (dB) | Cancellation residual | Margin to 4.5 dB | Verdict |
 | --- | --- | --- | --- | --- | --- |
-| tt | 3.12 | 8.48 | 0.338 | 1.38 | met |
-| ss_cold | 2.83 | 8.00 | 0.383 | 1.67 | met |
-| ss_hot | 4.33 | 10.04 | 0.375 | 0.17 | met |
-| ff_cold | 2.34 | 7.34 | 0.284 | 2.16 | met |
-| ff_hot | 3.71 | 9.36 | 0.292 | 0.79 | met |
-| ss_hot_rlow | 3.88 | 9.89 | 0.281 | 0.62 | met |
-| ss_cold_1v98 | 2.66 | 7.81 | 0.362 | 1.84 | met |
-| ff_hot_1v62 | 3.80 | 9.70 | 0.278 | 0.70 | met |
-| ss_cold_rlow | 2.46 | 7.66 | 0.305 | 2.04 | met |
-| ff_cold_rhigh | 2.56 | 7.72 | 0.337 | 1.94 | met |
-| ff_hot_rhigh | 4.25 | 9.87 | 0.384 | 0.25 | met |
-| ff_cold_rhigh_1v62 | 2.74 | 7.94 | 0.367 | 1.76 | met |
-| ff_hot_rhigh_1v62 | 4.41 | 10.16 | 0.390 | 0.09 | met |
-| sf_cold | 2.63 | 7.81 | 0.353 | 1.87 | met |
-| fs_cold | 2.56 | 7.77 | 0.336 | 1.94 | met |
+| tt | 2.96 | 8.30 | 0.285 | 1.54 | met |
+| ss_cold | 2.78 | 7.82 | 0.386 | 1.72 | met |
+| ss_hot | 4.09 | 9.89 | 0.313 | 0.41 | met |
+| ff_cold | 2.19 | 7.14 | 0.233 | 2.31 | met |
+| ff_hot | 3.58 | 9.18 | 0.229 | 0.92 | met |
+| ss_hot_rlow | 3.78 | 9.71 | 0.215 | 0.72 | met |
+| ss_cold_1v98 | 2.64 | 7.63 | 0.376 | 1.86 | met |
+| ff_hot_1v62 | 3.72 | 9.55 | 0.203 | 0.78 | met |
+| ss_cold_rlow | 2.31 | 7.45 | 0.255 | 2.19 | met |
+| ff_cold_rhigh | 2.55 | 7.53 | 0.357 | 1.95 | met |
+| ff_hot_rhigh | 4.17 | 9.69 | 0.378 | 0.33 | met |
+| ff_cold_rhigh_1v62 | 2.62 | 7.77 | 0.348 | 1.88 | met |
+| ff_hot_rhigh_1v62 | 4.07 | 10.01 | 0.295 | 0.43 | met |
+| sf_cold | 2.55 | 7.62 | 0.346 | 1.95 | met |
+| fs_cold | 2.40 | 7.59 | 0.292 | 2.10 | met |
 
-Every crossing meets the limit. The worst is ff_hot_rhigh_1v62 (ff, 1.62 V, 125 C, high resistors and capacitors) at 4.41 dB, 0.09 dB under the limit and 0.08 dB worse than ss_hot, which had been the least margin of the release. ff_hot_rhigh at 1.98 V reads 4.25 dB. The three worst are the hot corners with high resistors, for three reasons that add. The constant-gm bias lowers every transconductance as the resistors rise, the devices' noise grows with temperature, and gm2/gm3 falls short of 1 + Rf/Rs, because the ratio follows the transistors while Rf follows the resistors. The residual is highest wherever the resistors are high (0.337 to 0.390, against 0.278 to 0.305 with low resistors), and at the cold corners the lower device noise makes up for it. At 1.62 V the fast crossing also has the least gain of any corner (16.65 dB at 900 MHz), so the noise of M3, the bleed and the servos counts for more at the input.
+Every crossing meets the limit. The worst is ff_hot_rhigh at 1.98 V with 4.17 dB, 0.33 dB under the limit, then ss_hot (4.09 dB) and ff_hot_rhigh_1v62 (4.07 dB). The hot corners with high resistors stay the worst, because the constant-gm bias lowers every transconductance as the resistors rise, the devices' noise grows with temperature, and gm2/gm3 falls short of 1 + Rf/Rs there. MP16 gives M3 more current at 1.98 V, which the intercept at the fast cold corner needs, and costs about 0.06 dB of NF at ff_hot_rhigh (schematic, doc/failures/53-servo-room-in-samples.md), so that crossing now leads ff_hot_rhigh_1v62.
 
-Mismatch was run at the two hot high-resistor crossings outside the target, with the noise bench in 20 fixed-seed samples (`signoff sim crossings/jarnic_crossings.toml noise --corner C --samples 20 -j 2`, extracted core, tree of a86f119). The default draw gives a worst sample of 4.49 dB at ff_hot_rhigh_1v62 (sample 19, 4.30 to 4.49 dB over the samples) and 4.32 dB at ff_hot_rhigh, where ss_hot reads 4.39 dB in the same draw, as in the CI run of 9952df9. A second draw (`--seed 1`) at ff_hot_rhigh_1v62 gives 4.50 dB to the second decimal (4.4986 dB, sample 10010), met by 0.0014 dB. The cancellation residual stays at or under 0.41 in every sample there, against the 0.45 of cancel_mismatch. So the noise rows hold at both crossings in samples too, but they have no margin left at ff_hot_rhigh_1v62, and any change that costs noise must be run there. The other crossings were not run in samples.
+The crossings were not run in mismatch samples for the redrawn core. In the release before, the worst of 20 samples at ff_hot_rhigh_1v62 lay 0.08 dB above its nominal figure (4.49 against 4.41 dB, tree of a86f119); at ss_hot the redrawn core gives 4.15 dB in 20 samples against 4.09 dB nominal (the CI run of the README).
 
 The bench prints the temperature that the source's own noise stands for (source_temp_k), and it reads the corner's temperature at every crossing (233.15, 300.15 and 398.15 K). The bench subtracts that contribution and puts back the one of 290 K, so the figures are referred to 290 K as the definition asks.
 
@@ -110,21 +109,60 @@ Figures are from the servo bench on the extracted core. The limit is the specifi
 
 | Crossing | Phase margin (deg) | Crossover (kHz) | DC loop gain (dB) | Verdict |
 | --- | --- | --- | --- | --- |
-| tt | 68.4 | 414 | 53.1 | met |
-| ss_cold | 64.8 | 332 | 59.8 | met |
-| ss_hot | 67.4 | 313 | 48.7 | met |
-| ff_cold | 68.7 | 431 | 50.2 | met |
-| ff_hot | 69.1 | 332 | 42.3 | met |
-| ss_hot_rlow | 73.5 | 501 | 36.4 | met |
-| ss_cold_1v98 | 60.3 | 242 | 54.1 | met |
-| ff_hot_1v62 | 73.7 | 488 | 40.4 | met |
-| ss_cold_rlow | 67.8 | 499 | 54.6 | met |
-| ff_cold_rhigh | 61.1 | 208 | 49.6 | met |
-| ff_hot_rhigh | 61.6 | 168 | 42.9 | met |
-| ff_cold_rhigh_1v62 | 67.8 | 350 | 56.5 | met |
-| ff_hot_rhigh_1v62 | 68.8 | 285 | 45.6 | met |
-| sf_cold | 65.0 | 345 | 57.0 | met |
-| fs_cold | 68.9 | 473 | 57.2 | met |
+| tt | 76.0 | 737 | 53.1 | met |
+| ss_cold | 73.1 | 615 | 59.8 | met |
+| ss_hot | 75.6 | 551 | 48.7 | met |
+| ff_cold | 77.8 | 714 | 50.2 | met |
+| ff_hot | 79.1 | 504 | 42.2 | met |
+| ss_hot_rlow | 79.6 | 816 | 36.4 | met |
+| ss_cold_1v98 | 73.0 | 437 | 54.1 | met |
+| ff_hot_1v62 | 79.9 | 749 | 40.4 | met |
+| ss_cold_rlow | 75.4 | 882 | 54.6 | met |
+| ff_cold_rhigh | 73.9 | 344 | 49.6 | met |
+| ff_hot_rhigh | 74.6 | 261 | 43.0 | met |
+| ff_cold_rhigh_1v62 | 74.9 | 603 | 56.5 | met |
+| ff_hot_rhigh_1v62 | 77.1 | 456 | 45.5 | met |
+| sf_cold | 74.2 | 603 | 57.0 | met |
+| fs_cold | 75.0 | 849 | 57.2 | met |
+
+## RFOUT servo
+
+Figures are from the servo_rfout bench on the extracted core, with the loop broken at VB3 and the X servo closed. The project's rows ask for a DC loop gain of 20 dB or more, a phase margin of 45 degrees or more, RFOUT within 10 mV of its set point, and 0.22 V or more from D2 to RFOUT (rfout_servo_gain_mismatch, rfout_servo_pm, rfout_servo_error_mismatch, rfout_cascode_room).
+
+| Crossing | DC loop gain (dB) | Phase margin (deg) | Crossover (kHz) | Error against set point (mV) | VDD - VB3 (V) | RFOUT - D2 (V) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 48.4 | 62.7 | 589 | -1.4 | 0.492 | 0.297 | met |
+| ss_cold | 47.0 | 60.6 | 418 | -2.2 | 0.304 | 0.286 | met |
+| ss_hot | 40.8 | 63.6 | 451 | -2.4 | 0.271 | 0.258 | met |
+| ff_cold | 50.3 | 62.8 | 740 | -1.0 | 0.708 | 0.337 | met |
+| ff_hot | 47.3 | 63.6 | 650 | -1.6 | 0.612 | 0.296 | met |
+| ss_hot_rlow | 30.3 | 65.3 | 519 | -4.2 | 0.178 | 0.252 | met |
+| ss_cold_1v98 | 50.0 | 62.6 | 562 | -1.3 | 0.591 | 0.354 | met |
+| ff_hot_1v62 | 43.5 | 63.7 | 537 | -2.9 | 0.369 | 0.241 | met |
+| ss_cold_rlow | 45.0 | 59.5 | 498 | -2.4 | 0.249 | 0.276 | met |
+| ff_cold_rhigh | 50.5 | 63.0 | 551 | -0.8 | 0.749 | 0.346 | met |
+| ff_hot_rhigh | 48.7 | 63.9 | 489 | -1.5 | 0.673 | 0.313 | met |
+| ff_cold_rhigh_1v62 | 49.1 | 61.3 | 433 | -1.6 | 0.464 | 0.280 | met |
+| ff_hot_rhigh_1v62 | 46.0 | 64.4 | 434 | -2.4 | 0.446 | 0.252 | met |
+| sf_cold | 48.9 | 59.5 | 404 | -1.9 | 0.399 | 0.276 | met |
+| fs_cold | 46.9 | 61.0 | 519 | -2.1 | 0.318 | 0.282 | met |
+
+The servo regulates at every crossing. The least loop gain is at ss_hot_rlow (30.3 dB), where VB3 keeps 0.178 V under VDD, and the least room for M2C is at ff_hot_1v62 (0.241 V).
+
+## Intercept at the cold crossings
+
+Figures are from the model bench (`make crossing-iip3`, here its commands by hand, tree of 3a28d00): the Verilog-A model fitted at the crossing from block runs of the extracted core, and the whole IP's two-tone beside it. The limit is the specification's -10 dBm (iip3).
+
+| Crossing | Model IIP3 (dBm) | Transistor IIP3 (dBm) | Verdict |
+| --- | --- | --- | --- |
+| ss_cold_1v98 | -6.24 | -6.21 | met |
+| ss_cold_rlow | -4.48 | -4.47 | met |
+| ff_cold_rhigh | -8.10 | -8.07 | met |
+| ff_cold_rhigh_1v62 | -8.90 | -8.88 | met |
+| sf_cold | -4.85 | -4.85 | met |
+| fs_cold | -8.13 | -8.10 | met |
+
+Every cold crossing meets the limit. The least is ff_cold_rhigh_1v62 with -8.90 dBm. The bleed's share of I2 now falls at the cold corners and at 1.98 V (doc/failures/53-servo-room-in-samples.md), which gives M3 the overdrive that the intercept needs there. Before the model took the zero of Rf's coupling capacitor (doc/model.md), its fit failed at four of these crossings by 5.1 to 6.4 %.
 
 ## Bias
 
@@ -264,26 +302,11 @@ Figures are from jarnic_ctrl in kit standard cells (benches/unit/ctrl_unit.sp). 
 
 The decode holds at every crossing. With PD high and TSEL at mid-rail the input gates draw up to 38.9 uA at ff, 125 C and 1.98 V, where the hand-written netlist of the previous record drew 74.4 uA. This is a floating-pin case with no row, and it goes away when the pins are driven to a rail.
 
-## The intercept at the cold crossings
-
-The intercept is least where M3's overdrive is least, and the constant-gm bias scales every overdrive as 1/(mu Cox R). So the cold crossings, where the mobility is highest, are where the model's row iip3 could fail. `make crossing-iip3` runs the model bench (the Verilog-A model fitted at the corner, beside the whole IP's own two-tone) at the six cold crossings, on the extracted core. The figures below come from the target's command, `signoff sim crossings/jarnic_crossings.toml model --corner C --samples 0`, at each corner in the tree of commit 9b484ee.
-
-| Crossing | Model IIP3 | Transistor IIP3 | Model gain less transistor gain | Supply current (ac bench of make crossings above, same circuits) |
-| --- | --- | --- | --- | --- |
-| ss_cold_1v98 | -9.21 dBm | -9.18 dBm | -0.055 dB | 7.27 mA |
-| ss_cold_rlow | -5.86 dBm | -5.85 dBm | -0.044 dB | 10.08 mA |
-| ff_cold_rhigh | -10.48 dBm | -10.48 dBm | -0.057 dB | 7.27 mA |
-| ff_cold_rhigh_1v62 | -9.04 dBm | -9.03 dBm | -0.058 dB | 6.85 mA |
-| sf_cold | -7.21 dBm | -7.19 dBm | -0.058 dB | 8.07 mA |
-| fs_cold | -7.80 dBm | -7.78 dBm | -0.047 dB | 8.19 mA |
-
-The locked corners read -8.49 dBm at ss_cold (high resistors) and -7.78 dBm at ff_cold (low resistors) in the CI run of 9952df9 (model on the extracted core). Fast transistors with high resistors at 1.98 V and -40 C miss the specification's -10 dBm by 0.48 dB. High resistors cut the bias currents by a third there (7.27 against 10.64 mA at ff_cold), and M3's overdrive with them. The model follows the transistors within 0.03 dB at every crossing, so the miss is the circuit's. The attempts to recover it are in doc/failures/38-intercept-fast-cold.md, and the crossing stands in signoff/pending as crossing_iip3_fast_cold.
-
 ## Open
 
 | Crossing | Row | Figure | Limit | State |
 | --- | --- | --- | --- | --- |
-| ff_hot_rhigh_1v62 | s11_band | -8.74 dB, extracted | -9 dB or less | open, listed as crossing_s11_fast in signoff/pending |
-| ff_cold_rhigh | iip3 | -10.48 dBm, model on the extracted core | -10 dBm or more | open, listed as crossing_iip3_fast_cold in signoff/pending |
-| ff_hot_rhigh_1v62 | nf_900 | 4.41 dB, and 4.49 dB in the worst of 20 samples, extracted | 4.5 dB or less | met with the least margin of any corner, no listing needed |
+| ff_hot_rhigh_1v62 | s11_band | -9.60 dB, extracted | -9 dB or less | met in the core revision, was crossing_s11_fast |
+| ff_cold_rhigh | iip3 | -8.10 dBm, model on the extracted core | -10 dBm or more | met in the core revision, was crossing_iip3_fast_cold |
+| ff_hot_rhigh | nf_900 | 4.17 dB, extracted (not run in samples) | 4.5 dB or less | met with the least margin of any crossing, no listing needed |
 | every hot and cold crossing | detector constant share of the testmode budget | up to 2.05 dB from tt, schematic | 1.0 dB at 27 C | no row away from 27 C, listed |
