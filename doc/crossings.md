@@ -230,6 +230,28 @@ Commit 2d7d3f9 cut the replicas to the same current density on fewer fingers (VB
 
 The block still draws more than the 0.5 mA that the budget gives the bias and servo at typical, at tt too (0.72 mA), so this is not a crossing effect. It stands in signoff/pending as bias_current_budget.
 
+The core revision put the VB2 replica back on 16 fingers (doc/failures/53) and added the bleed replica's chain of the servo redesign, so the bias unit benches were run again at every crossing in the tree of 0a30364 (`python3 crossings/units.py crossings/jarnic_crossings.toml --benches bias_unit bias_startup --jobs 2 --out build/crossings/unit`, schematic):
+
+| Crossing | Bias current (uA) | iref (uA) | VREP less VB1 (mV) | iref ratio 20 us after EN | Settling to 5 % (us) | Verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1140 | 47.4 | -0.51 | 0.99990 | 0.52 | met |
+| ss_cold | 782 | 32.4 | -0.51 | 0.99992 | 0.20 | met |
+| ss_hot | 1139 | 47.5 | -0.58 | 1.00000 | 1.03 | met |
+| ff_cold | 1197 | 49.7 | -0.38 | 0.99993 | 0.24 | met |
+| ff_hot | 1695 | 70.6 | -0.49 | 0.99995 | 0.84 | met |
+| ss_hot_rlow | 1693 | 71.2 | -0.54 | 0.99999 | 1.10 | met |
+| ss_cold_1v98 | 830 | 34.2 | -0.56 | 0.99991 | 0.73 | met |
+| ff_hot_1v62 | 1617 | 67.7 | -0.51 | 1.00000 | 1.14 | met |
+| ss_cold_rlow | 1141 | 47.7 | -0.42 | 0.99996 | 0.56 | met |
+| ff_cold_rhigh | 825 | 34.0 | -0.45 | 0.99974 | 0.68 | met |
+| ff_hot_rhigh | 1127 | 46.7 | -0.56 | 0.99999 | 0.47 | met |
+| ff_cold_rhigh_1v62 | 780 | 32.3 | -0.46 | 0.99965 | 0.09 | met |
+| ff_hot_rhigh_1v62 | 1080 | 45.0 | -0.58 | 1.00000 | 1.10 | met |
+| sf_cold | 908 | 37.8 | -0.46 | 0.99980 | 0.48 | met |
+| fs_cold | 939 | 38.9 | -0.47 | 0.99995 | 0.10 | met |
+
+The block draws 1.14 mA at tt and 0.78 to 1.70 mA over the crossings, and every start-up and VREP figure holds. The other unit benches (detector, test bus, control decode) were not run again; their tables above are from the trees they name.
+
 ## Detector
 
 Figures are from the schematic of jarnic_det with its test bus (benches/unit/det_unit.sp). IDET comes from an ideal 10 uA source in this bench, so the figures show the detector alone, without the bias moving with it. The test-mode budget gives the detector constant a share of 1.0 dB (k within 1.26 times its typical value) and the square law a share of 0.2 dB from -40 to -30 dBm. Both shares belong to the testmode row, which is taken at 27 C.
