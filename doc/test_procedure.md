@@ -51,28 +51,28 @@ and the gain from RFIN to RFOUT follows as
 
 where A is the pin amplitude of a matched source at available power P. dV must come out positive, because the tone pulls DET down. A negative dV shows DET and DUM swapped on the bus, and fails the part. In decibels, G_dB = 20 log10(G). The calibration constant is
 
-    k = 16.426 /V
+    k = 15.894 /V
 
-from benches/calibration.sp, written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm on commit 73f695c, with the whole IP on the extracted core. A tester that has its own golden parts can take k again in the same way, from one part at -35 dBm against a gain measured on a network analyser.
+from benches/calibration.sp, written by `make calibrate` from the testmode bench at tt, 27 C, -35 dBm on commit 7c23545, with the whole IP on the extracted core. A tester that has its own golden parts can take k again in the same way, from one part at -35 dBm against a gain measured on a network analyser.
 
 ## Example
 
-At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 9952df9 read DET_off 1.129671 V, DUM_off 1.129628 V, DUM_on 1.129677 V and DET_on 1.118935 V. So dV = 10.785 mV and G = sqrt(10.785e-3 / 16.426) / 3.162e-3 = 8.103, or 18.17 dB, against the .ac gain of 18.12 dB. The change at -40 dBm is about 11 mV, so the 0.1 mV resolution of the meter costs at most 0.16 dB over the four readings.
+At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 0a30364 read DET_off 1.129670 V, DUM_off 1.129629 V, DUM_on 1.129662 V and DET_on 1.118163 V. So dV = 11.540 mV and G = sqrt(11.540e-3 / 15.894) / 3.162e-3 = 8.522, or 18.61 dB, against the .ac gain of 18.56 dB. The change at -40 dBm is about 12 mV, so the 0.1 mV resolution of the meter costs at most 0.15 dB over the four readings.
 
 ## Pass band
 
-A part passes when G_dB lies between 16.0 and 20.2 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.22 dB at ff_hot and -40 C (row gain_900_ceiling in the CI run of 9952df9, extracted core), plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
+A part passes when G_dB lies between 16.0 and 20.6 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.56 dB at tt and 27 C (row gain_900_ceiling in the CI run of 0a30364, extracted core), plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
 
 ## Error budget
 
-The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 27 C, at both levels, and the project's testmode_crossing row at ss_hot_rlow. doc/testmode_budget.md splits the error into its terms. In the CI run of 9952df9, with the whole IP on the extracted core and the calibration above, the rows read:
+The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 27 C, at both levels, and the project's testmode_crossing row at ss_hot_rlow. doc/testmode_budget.md splits the error into its terms. In the CI run of 0a30364, with the whole IP on the redrawn, extracted core and the calibration above, the rows read:
 
 | Corner | -40 dBm | -30 dBm |
 | --- | --- | --- |
 | tt | 0.05 dB | 0.11 dB |
-| ss_cold | 0.93 dB | 0.74 dB |
-| ff_hot | 0.94 dB | 1.04 dB |
-| ss_hot_rlow | 1.16 dB | 1.29 dB |
+| ss_cold | 0.90 dB | 0.70 dB |
+| ff_hot | 0.88 dB | 0.98 dB |
+| ss_hot_rlow | 1.11 dB | 1.26 dB |
 
 | Term | Budget of the architecture | Seen against tt |
 | --- | --- | --- |
@@ -82,7 +82,7 @@ The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 
 | readings, 0.1 mV each | ±0.2 dB | not simulated (the bench reads exact averages) |
 | test bus | | under 0.02 dB at 27 C |
 
-Every term stays inside its share, and the worst total of the locked corners is 1.04 dB at ff_hot, -30 dBm.
+Every term stays inside its share, and the worst total of the locked corners is 0.98 dB at ff_hot, -30 dBm (CI run of 0a30364).
 
 ## Mismatch
 
