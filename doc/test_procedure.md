@@ -86,7 +86,7 @@ Every term stays inside its share, and the worst total of the locked corners is 
 
 ## Mismatch
 
-`make testmode-mismatch JOBS=8` ran this procedure in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core of release 0.3 and k = 16.426 /V; it was not run again on the redrawn core (`signoff sim signoff/jarnic.toml testmode --corner tt --samples 20 --at temp=27 --at pin_dbm=-40,-30 -j 8`, then `python3 -m jarnic.testmode build/testmode_mismatch --samples`). The gain error against each sample's own .ac gain was:
+`make testmode-mismatch JOBS=8` ran this procedure in 20 fixed-seed mismatch samples at tt, 27 C, at both levels, on commit 9952df9 with the whole IP on the extracted core of that tree and k = 16.426 /V; it was not run again on the redrawn core (`signoff sim signoff/jarnic.toml testmode --corner tt --samples 20 --at temp=27 --at pin_dbm=-40,-30 -j 8`, then `python3 -m jarnic.testmode build/testmode_mismatch --samples`). The gain error against each sample's own .ac gain was:
 
 | Pin | Samples | Mean | Sigma | Worst | Worst sample |
 | --- | --- | --- | --- | --- | --- |
