@@ -121,23 +121,23 @@ Every bench above ties VDD and VSS to ideal sources. benches/package.sp puts the
 
 ## Run time
 
-The CI run of 42b1c37 (`bash .ci/run` in a fresh clone, empty HOME, nothing else running, 8 cores) took 27.9 minutes of wall time and 168.7 minutes of CPU time (user and system, /usr/bin/time). `signoff run signoff/jarnic.toml` took 19.2 minutes for its rows and 5.3 minutes for its four faults, signoff/jarnic_core.toml under 2 minutes, and `make sim` with the layout, the extraction and the chain about a minute. The CI run of a15dcc6, which changed only bench time-outs and documents, gave the same figures and took 24.6 minutes of wall time and 143.4 minutes of CPU time. Each bench's `minutes` in signoff/jarnic.toml is at least three times the CPU time of its slowest run, measured alone on one thread by running the run deck of that CI run again under /usr/bin/time, and at least three times the longest wall time of one run in that CI run, where eight runs share the eight cores:
+The CI run of 0a30364 (`bash .ci/run` in a fresh clone, empty HOME, nothing else running, 8 cores) took 33.5 minutes of wall time and 169.9 minutes of CPU time (user and system, /usr/bin/time), over the 30 minutes that CI aims at. `signoff run signoff/jarnic.toml` took 19.0 minutes for its rows and 11.5 minutes for its five faults, signoff/jarnic_core.toml under 2 minutes, and `make sim` with the layout, the extraction and the chain about a minute. The faults grew by 6 minutes against release 0.4, because bleed_sink_miscount is caught by the model's intercept, whose bench runs at six corners on the planted copy. Each bench's `minutes` in signoff/jarnic.toml is at least three times the CPU time of its slowest run, measured alone on one thread, and at least three times the longest wall time of one run in that CI run, where eight runs share the eight cores, except model, whose longest CI run took 122 s against its 6 minutes:
 
 | Bench | CPU time, one run alone | Longest wall time in CI | minutes |
 | --- | --- | --- | --- |
-| testmode | 569 s (ss_cold, -30 dBm) | 704 s | 36 |
-| model | | 110 s (tt) | 6 |
-| twotone | 57.4 s (tt) | 77 s | 4 |
-| flow | | 64 s | 5 |
-| chain | 35.2 s (tt) | 47 s | 3 |
-| chain_package | 60.3 s (tt, with signoff's set-up) | 43 s | 4 |
-| supply | 23.3 s (tt) | 31 s | 2 |
-| startup | 5.7 s (tt) | 10.5 s | 2 |
-| latch | | 7.3 s | 1 |
-| noise, ac, servo, sparam and the package ac, noise and sparam | | under 4.1 s | 1 |
-| servo_rfout, logic | | 2 s, 1 s | 1 |
+| testmode | 569 s (ss_cold, -30 dBm, release 0.4) | 659 s | 36 |
+| model | 111 s (ss_cold, with signoff's set-up) | 122 s (ss_cold) | 6 |
+| twotone | 57.4 s (tt, release 0.4) | 74 s | 4 |
+| flow | | 61 s | 5 |
+| chain | 35.2 s (tt, release 0.4) | 45 s | 3 |
+| chain_package | 60.3 s (tt, with signoff's set-up, release 0.4) | 48 s | 4 |
+| supply | 23.3 s (tt, release 0.4) | 30 s | 2 |
+| startup | 5.7 s (tt, release 0.4) | 11.7 s | 2 |
+| latch | | 8.1 s | 1 |
+| noise, ac, servo, servo_rfout, sparam and the package ac, noise and sparam | | under 4.7 s | 1 |
+| logic | | 0.4 s | 1 |
 
-Summed over their runs in the spec check, the benches took: testmode 80 min, startup 16 min, latch 10.5 min, model 10.6 min, twotone 6.7 min, chain 4.5 min, chain_package 4.2 min, noise 3.8 min, servo 2.9 min, supply 2.7 min, ac 2.4 min, and the rest under a minute each. The wall times are taken from the run folders' file times.
+The wall times are taken from the run folders' file times. The CPU times marked release 0.4 were not measured again on the redrawn core.
 
 ## Layout
 
