@@ -76,9 +76,9 @@ The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 
 
 | Term | Budget of the architecture | Seen against tt |
 | --- | --- | --- |
-| input match | ±0.6 dB | -0.52 dB (ff_hot) to +0.59 dB (ss_cold) |
-| detector constant k | ±1.0 dB | -0.92 dB (ss_hot_rlow) to +0.28 dB (ss_cold) |
-| square law, -40 to -30 dBm | ±0.2 dB | -0.12 to -0.19 dB |
+| input match | ±0.6 dB | -0.46 dB (ff_hot) to +0.57 dB (ss_cold) |
+| detector constant k | ±1.0 dB | -0.91 dB (ss_hot_rlow) to +0.28 dB (ss_cold) |
+| square law, -40 to -30 dBm | ±0.2 dB | -0.12 to -0.18 dB |
 | readings, 0.1 mV each | ±0.2 dB | not simulated (the bench reads exact averages) |
 | test bus | | under 0.02 dB at 27 C |
 
