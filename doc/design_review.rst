@@ -481,4 +481,9 @@ README.
      - Outer dummies of odd pieces are gated off from VDD, and the schematic carries them
        (doc/failures/54).
      - Rows startup and startup_mismatch; LVS.
-
+   * - CR8
+     - Documents claimed more than was run: test-mode readings without the detector's noise, 27 C
+       figures under hot and cold columns, a pin current bound from three corners.
+     - note
+     - Stated in doc/test_procedure.md, doc/datasheet.md and the README.
+     - None, documents only.

@@ -46,8 +46,8 @@ The figures are from the `signoff run signoff/jarnic.toml` of one `bash .ci/run`
 | iip3_transistors | the same, whole IP (own row) | -6.33 dBm | -8.54 dBm (ss_hot_rlow) | -10 dBm or more | extracted core |
 | iip3_model_agreement | model against transistors (own row) | 0.035 dB | 0.035 dB (tt) | 1 dB or less | model |
 | model_gain | the model's gain at 900 MHz against the whole IP's | 0.049 dB | 0.063 dB (ff_cold) | 0.5 dB or less | model |
-| testmode | test-mode gain against .ac gain, -40 and -30 dBm | 0.05, 0.11 dB | 0.98 dB (ff_hot, -30 dBm) | 2 dB or less | extracted core |
-| testmode_crossing | the same at ss_hot_rlow (own row) | | 1.26 dB (-30 dBm) | 2 dB or less | extracted core |
+| testmode | test-mode gain against .ac gain, -40 and -30 dBm, 27 C | 0.05, 0.11 dB | 0.98 dB (ff_hot at 27 C, -30 dBm) | 2 dB or less | extracted core |
+| testmode_crossing | the same with ss_hot_rlow's process, supply and passives, 27 C (own row) | | 1.26 dB (27 C, -30 dBm) | 2 dB or less | extracted core |
 | idd | supply current, normal mode | 10.05 mA | | 11 mA or less at tt | extracted core |
 | rollett_k | Rollett K, least from 10 MHz to 10 GHz | 2.51 | 2.32 (ff_hot) | 1 or more | extracted core |
 | rollett_delta | abs(Delta), greatest | 0.85 | 0.87 (ss_hot) | 1 or less | extracted core |
@@ -80,7 +80,7 @@ The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread a
 
 In power-down EN is low, the bias block sits in its forced dead state, and clamps hold every node that would otherwise keep a charge. MVB3 pulls VB3, M3's gate bias, to VSS, because with the RFOUT servo off nothing else drives it and M3 would hold RFOUT up. MPDNE and MPDSRV pull the servo OTA's NE and the tail line ISRV to VDD, so that no PMOS carries subthreshold current into the clamp, and MPD holds SOUT at VDD as before. So the part draws the same current whichever state it entered power-down from. The supply bench of the CI run of 42b1c37 reads 8.40 nA at tt from the supply ramp, and 8.36, 8.43 and 8.41 nA 50 us after PD rises from normal, detector and replica mode (1.08 nA against up to 1.33 nA at ss_cold, 330 nA at ss_hot and 6.93 uA at ff_hot, extracted core). Row pd_entry holds the difference within 10 % of the ramp's current plus 0.5 nA, an allowance derived in benches/supply.sp. Before the clamps the part drew 8.3 uA at tt 25 us after PD (doc/failures/49).
 
-jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so an open PD powers the part down, and three weak NMOS in series pull each TSEL pin down to VSS, so open TSEL pins read 00. A driven pin costs 1.2 uA at most (an ngspice .op of the pull devices alone at tt, ss_cold and ff_hot, schematic, doc/datasheet.md). The supply bench reads the part with TSEL open in both modes and with every pin open, each modelled as 1 Gohm to mid-rail (rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open).
+jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so an open PD powers the part down, and three weak NMOS in series pull each TSEL pin down to VSS, so open TSEL pins read 00. A driven pin costs 0.35 to 1.17 uA at tt, ss_cold and ff_hot (an ngspice .op of the pull devices alone, schematic, doc/datasheet.md), and a fast, cold part draws more. The supply bench reads the part with TSEL open in both modes and with every pin open, each modelled as 1 Gohm to mid-rail (rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open).
 
 ## How the core holds its levels
 

@@ -61,7 +61,7 @@ At tt, -40 dBm (A = 3.162 mV), the testmode bench of the CI run of 0a30364 read 
 
 ## Pass band
 
-A part passes when G_dB lies between 16.0 and 20.6 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.56 dB at tt and 27 C (row gain_900_ceiling in the CI run of 0a30364, extracted core), plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. The readings at -40 and -30 dBm should agree within about 0.5 dB. A larger gap shows compression or a detector that has left its square law.
+A part passes when G_dB lies between 16.0 and 20.6 dB at both levels. The low limit is the specification's 14 dB at 900 MHz plus the 2 dB that the test mode may read away from the .ac gain. The high limit is the greatest .ac gain at 900 MHz over every corner and temperature, 18.56 dB at tt and 27 C (row gain_900_ceiling in the CI run of 0a30364, extracted core), plus the same 2 dB. A reading above it points to a fault, such as an open feedback resistor, rather than a good part. Averaged readings at -40 and -30 dBm should agree within about 0.5 dB, and a larger gap shows compression or a detector that has left its square law. Single readings at -40 dBm can differ by more, because each carries the detector's own low-frequency noise. So the tester repeats the off and on readings and averages them before it applies this check and the pass band.
 
 ## Error budget
 
@@ -80,9 +80,10 @@ The testmode row holds G within 2 dB of the .ac gain at tt, ss_cold and ff_hot, 
 | detector constant k | ±1.0 dB | -0.91 dB (ss_hot_rlow) to +0.28 dB (ss_cold) |
 | square law, -40 to -30 dBm | ±0.2 dB | -0.12 to -0.18 dB |
 | readings, 0.1 mV each | ±0.2 dB | not simulated (the bench reads exact averages) |
+| detector noise | not budgeted | not simulated, because the bench is a noiseless transient. The detector's own low-frequency noise, which DET and DUM do not cancel when they are read microseconds apart, moves a single reading at -40 dBm by a large share of this budget |
 | test bus | | under 0.02 dB at 27 C |
 
-Every term stays inside its share, and the worst total of the locked corners is 0.98 dB at ff_hot, -30 dBm (CI run of 0a30364).
+Every simulated term stays inside its share, and the worst total of the locked corners is 0.98 dB at ff_hot, -30 dBm (CI run of 0a30364).
 
 ## Mismatch
 
