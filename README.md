@@ -80,7 +80,7 @@ The project's other rows (VREP on TEST, S11 at ss_hot_rlow, the current spread a
 
 In power-down EN is low, the bias block sits in its forced dead state, and clamps hold every node that would otherwise keep a charge. MVB3 pulls VB3, M3's gate bias, to VSS, because with the RFOUT servo off nothing else drives it and M3 would hold RFOUT up. MPDNE and MPDSRV pull the servo OTA's NE and the tail line ISRV to VDD, so that no PMOS carries subthreshold current into the clamp, and MPD holds SOUT at VDD as before. So the part draws the same current whichever state it entered power-down from. The supply bench of the CI run of 42b1c37 reads 8.40 nA at tt from the supply ramp, and 8.36, 8.43 and 8.41 nA 50 us after PD rises from normal, detector and replica mode (1.08 nA against up to 1.33 nA at ss_cold, 330 nA at ss_hot and 6.93 uA at ff_hot, extracted core). Row pd_entry holds the difference within 10 % of the ramp's current plus 0.5 nA, an allowance derived in benches/supply.sp. Before the clamps the part drew 8.3 uA at tt 25 us after PD (doc/failures/49).
 
-jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so an open PD powers the part down, and three weak NMOS in series pull each TSEL pin down to VSS, so open TSEL pins read 00. A driven pin costs 0.35 to 1.17 uA at tt, ss_cold and ff_hot (an ngspice .op of the pull devices alone, schematic, doc/datasheet.md), and a fast, cold part draws more. The supply bench reads the part with TSEL open in both modes and with every pin open, each modelled as 1 Gohm to mid-rail (rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open).
+jarnic_pins gives each static pin a default: a weak PMOS pulls PD up to VDD, so an open PD powers the part down, and three weak NMOS in series pull each TSEL pin down to VSS, so open TSEL pins read 00. A driven pin costs 0.35 to 1.17 uA at tt, ss_cold and ff_hot (an ngspice .op of the pull devices alone, schematic, on the tree of 331a80f, doc/datasheet.md), and a fast, cold part draws more. The supply bench reads the part with TSEL open in both modes and with every pin open, each modelled as 1 Gohm to mid-rail (rows pins_open_pd, tsel_open_pd, tsel_open_normal and test_tsel_open).
 
 ## How the core holds its levels
 
